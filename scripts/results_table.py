@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Merge the spec tables of `signoff sim` runs into one results table."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -11,6 +12,11 @@ class TableError(ValueError):
     """A table that can't be read as signoff writes it."""
 
 
+def split_cells(line):
+    # An escaped pipe is text inside a cell, as in Markdown, and stays escaped for the merged table.
+    return [cell.strip() for cell in re.split(r"(?<!\\)\|", line[1:-1])]
+
+
 def read_table(path):
     rows = []
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
@@ -19,7 +25,7 @@ def read_table(path):
     for number, line in enumerate(lines, start=1):
         if not (line.startswith("|") and line.endswith("|")):
             raise TableError(f"{path}: line {number} is not a table row")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        cells = split_cells(line)
         if len(cells) != len(HEADER):
             raise TableError(f"{path}: line {number} has {len(cells)} cells, expected {len(HEADER)}")
         if number == 1:

@@ -11,7 +11,7 @@ spec.loader.exec_module(results_table)
 
 def test_rows_of_every_bench_in_order():
     rows = results_table.merged(CASES)
-    assert [row[0] for row in rows] == ["ampm", "large", "large"]
+    assert [row[0] for row in rows] == ["ampm", "large", "large", "stability"]
     assert rows[1][3] == "9.1" and rows[1][8] == "met"
     assert rows[2][8] == "failed"
 
@@ -20,7 +20,22 @@ def test_command_prints_one_table(capsys):
     assert results_table.main(["results_table.py", str(CASES)]) == 0
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("| Bench | Row |")
-    assert len(out) == 5
+    assert len(out) == 6
+
+
+def test_escaped_pipe_stays_in_its_cell():
+    rows = results_table.merged(CASES)
+    assert rows[3][1].endswith("(K above 1 with \\|delta\\| below 1)")
+    assert rows[3][3] == "1.0543" and rows[3][8] == "met"
+
+
+def test_unescaped_pipe_in_a_cell_fails(tmp_path):
+    folder = tmp_path / "boltburst.sim.stability" / "spec"
+    folder.mkdir(parents=True)
+    text = (CASES / "boltburst.sim.stability" / "spec" / "table.md").read_text()
+    (folder / "table.md").write_text(text.replace("\\|delta\\|", "|delta|"))
+    with pytest.raises(results_table.TableError):
+        results_table.merged(tmp_path)
 
 
 def test_missing_folder_fails(tmp_path):
