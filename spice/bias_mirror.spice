@@ -24,9 +24,15 @@ xbuf2_n out out_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 .subckt bias_mirror iref vb_drv vb_pa main_en main_pre vdd vddl vss loop_out loop_in
 
 * vddl detector
-* The pull-up gate sits on vddl, so it only conducts hard once vddl has gone.
-xdet_n low vddl vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdet_p low vddl vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tens of nA while vddl is present
+* The weak pull-down sets the trip near 0.8 V of vddl (0.77 to 0.94 V over process, supply and
+* temperature), above the 0.5 to 0.71 V at which the shifters' input devices let go of their
+* latches. Every shifter is then forced off while its input still holds it, however slowly vddl falls.
+xdet_n sense vddl vss vss sg13_hv_nmos w=0.3u l=8u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak on purpose
+xdet_p sense vddl vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ tens of nA while vddl is present
+xgood_p good sense vdd vdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xgood_n good sense vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xlow_p low good vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlow_n low good vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * level shifters
 xshift_en main_en en en_b low vdd vddl vss mirror_shifter
@@ -76,6 +82,7 @@ xc_pa vb_pa vss cap_cmim w=30u l=30u $ 1.35 pF centre-tap decoupling
 
 * wire loads
 xcw_line line vss cparasitic c=5f
+xcw_low low vss cparasitic c=5f $ runs to both shifters
 xcw_collector collector vss cparasitic c=2f
 xcw_loop loop_in vss cparasitic c=3f
 .ends bias_mirror

@@ -2,18 +2,25 @@ boltburst-pa supply current with vddl lost from each level-shifter latch state
 .include ../spice/pa_top.spice
 .include reference.inc
 
-* supplies and reference
-* vddl stays up for the first 200 ns, falls over t_vddl_fall with every control high
-* (from 300 ns), comes back with every control low (450 ns) and falls again (from 600 ns).
+* timeline
+* Every control goes high at 200 ns, so every shifter latch is set when vddl starts to fall at
+* 400 ns. Once vddl has been gone for 300 ns it returns with every control low, and falls again
+* from the cleared latches 200 ns later. Each current is measured over the last 100 ns of its
+* 300 ns with no vddl, whatever the fall time.
+* The times are written out in each source, because a .param derived from t_vddl_fall would
+* keep this file's default when the bench is run at another fall time.
 .param t_vddl_fall=10n
+
+* supplies and reference
 vdd vdd 0 {vdd}
-vddl vddl 0 pwl(0 {vddl} 300n {vddl} {300n+t_vddl_fall} 0 450n 0 460n {vddl} 600n {vddl} {600n+t_vddl_fall} 0)
+vddl vddl 0 pwl(0 {vddl} 400n {vddl} {400n + t_vddl_fall} 0 {700n + t_vddl_fall} 0
++ {710n + t_vddl_fall} {vddl} {910n + t_vddl_fall} {vddl} {910n + 2*t_vddl_fall} 0)
 vbench vdd_bench 0 {vdd}
 xref vdd vdd_bench iref reference
 
-* controls from vddl-domain gates through a standard cell's drive: low, then high from 220 ns
-* until vddl goes at 300 ns, so that every shifter latch is set when it goes
-vcontrol control_src 0 pwl(0 0 220n 0 222n {vddl} 300n {vddl} {300n+t_vddl_fall} 0)
+* controls from vddl-domain gates through a standard cell's drive
+* A gate's output high follows its own supply down.
+vcontrol control_src 0 pwl(0 0 200n 0 202n {vddl} 400n {vddl} {400n + t_vddl_fall} 0)
 rcas_en control_src cas_en 2k
 rcas_pre control_src cas_pre 2k
 rmain_en control_src main_en 2k
@@ -27,23 +34,40 @@ rln rfout_n 0 50
 
 * Losing vddl with every control high stalls the trapezoidal step on a driver HBT as its
 * current and temperature collapse, so this deck integrates with gear and a finer abstol.
-.option method=gear abstol=1e-10 reltol=3e-4
+.option method=gear
 
 xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
 
-.save i(vdd) v(vddl)
+vset_gone set_gone_node 0 {400n + t_vddl_fall}
+vclear_gone clear_gone_node 0 {910n + 2*t_vddl_fall}
+vend end_node 0 {1210n + 2*t_vddl_fall}
+.save i(vdd) v(vddl) v(set_gone_node) v(clear_gone_node) v(end_node)
 
 .control
-tran 0.2n 800n 0 2n
+op
+let t_end = v(end_node)
+tran 0.2n $&t_end 0 2n
 let t_last = time[length(time)-1]
-if t_last < 799.9e-9
+if t_last < 0.9999*v(end_node)[0]
   echo "error: the transient stopped early, at $&t_last s"
 end
 
 * vddl lost from the set and the cleared latches
 let isupply = -i(vdd)
-meas tran ipd_set_a avg isupply from=380n to=440n
-meas tran ipd_clear_a avg isupply from=700n to=800n
+let set_from = v(set_gone_node)[0] + 200n
+let set_to = v(set_gone_node)[0] + 300n
+let clear_from = v(clear_gone_node)[0] + 200n
+let clear_to = v(clear_gone_node)[0] + 300n
+meas tran ipd_set_a avg isupply from=$&set_from to=$&set_to
+meas tran ipd_clear_a avg isupply from=$&clear_from to=$&clear_to
+meas tran vddl_set_max max v(vddl) from=$&set_from to=$&set_to
+meas tran vddl_clear_max max v(vddl) from=$&clear_from to=$&clear_to
+if vddl_set_max > 1m
+  echo "error: vddl is still $&vddl_set_max V in the set-latch window"
+end
+if vddl_clear_max > 1m
+  echo "error: vddl is still $&vddl_clear_max V in the cleared-latch window"
+end
 let ipd_novddl_ua = 1e6*ipd_set_a
 if ipd_clear_a > ipd_set_a
   let ipd_novddl_ua = 1e6*ipd_clear_a

@@ -68,12 +68,26 @@ same with gear as the `large` figure with the trapezoidal rule (12.86 dBm both).
 
 ## Current left on when vddl falls slowly
 
-With vddl falling over 100 ns from the set latches, `powerdown` reads 6.19 uA at ff_cold
-(85 C, 2.1 V) and 0.64 uA at the slow corners, against 0.03 uA when vddl falls in 10 ns,
-and the tt run stops with 'timestep too small' as the driver's current collapses. Some
-control is left partly on while vddl passes through the range where neither the shifter
-nor the vddl detector holds it. The cause is not found yet, so the project row
-`powerdown_novddl` runs both fall times and stays open.
+With vddl falling over 100 ns from the set latches, the first `novddl` bench read 6.19 uA at
+ff_cold (85 C, 2.1 V), against 0.03 uA for a 10 ns fall, and some runs stopped with
+'timestep too small'. Two things were wrong. The bench measured in a fixed window from
+380 to 440 ns, which a 100 ns fall starting at 300 ns still overlapped, and it could not
+run a 1 us fall at all. Worse, a DC sweep of the vddl detector against the shifters' input
+device (`sg13_hv_nmos` 4u/0.45u at 1 uA) showed that the detector tripped 15 to 45 mV
+below the point where the shifter input lets go of its latch, at every process corner,
+supply and temperature. A slowly falling vddl therefore crossed a band in which the
+latch was held by neither.
+
+Fixes: the detector's pull-down is now a weak 0.3u/8u device followed by two inverters,
+so it trips at 0.77 to 0.94 V of vddl (0.14 V or more above the shifters' hold, and 0.14 V
+or more below the lowest vddl of 1.08 V), and its output edge is sharp. The bench now
+drops vddl over 10 ns, 100 ns and 1 us, and measures each state over the last 100 ns of
+300 ns with vddl gone, checking that vddl is really at 0 V there. The stalls went away
+once the deck stopped loosening the project's tolerances (it had reltol 3e-4 and abstol
+1e-10 on top of gear); the driver HBT that ngspice named was at a steady operating point
+when the step collapsed, at the detector's edge. With plain gear, all twelve runs at
+85 C and 2.1 V and four at -20 C and 1.9 V complete (`signoff sim ... novddl`, working
+tree of 2026-12-20), and the worst figure is 0.014 uA at ff_cold with a 10 ns fall.
 
 ## Slow corners short of PAE
 
