@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := large ampm enable reenable powerdown novddl stability bias_loop system terminations_ac model seq
 
-.PHONY: all check setup tests signoff table timestep clean
+.PHONY: all check setup tests signoff table timestep crossed clean
 
 all: setup rtl table
 
@@ -48,6 +48,17 @@ timestep: setup rtl
 	signoff sim signoff/boltburst.toml large --corner tt --samples 0 --at tstep=0.35e-12
 	cp build/signoff/boltburst.sim.large/spec/values.csv build/timestep_0p35ps.csv
 	python3 scripts/compare_runs.py build/timestep_1ps.csv build/timestep_0p35ps.csv
+
+# crossed corners, outside CI: each block's shortest bench, then the table of their rows
+CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,slow_passives_fast_devices,fast_passives_slow_devices,sf_cold_lv,fs_hot_hv
+CROSSED_BENCHES := mirror_dc divider_dc large enable powerdown novddl stability
+
+crossed: setup rtl
+	@for bench in $(CROSSED_BENCHES); do \
+	    signoff sim signoff/crossed/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status; \
+	done
+	python3 scripts/results_table.py build/signoff crossed
 
 clean:
 	rm -rf build

@@ -51,11 +51,11 @@ def merged(folder, config="boltburst"):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: results_table.py BUILD_SIGNOFF_FOLDER", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: results_table.py BUILD_SIGNOFF_FOLDER [CONFIG]", file=sys.stderr)
         return 2
     try:
-        rows = merged(argv[1])
+        rows = merged(*argv[1:])
     except (OSError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

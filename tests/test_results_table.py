@@ -38,6 +38,15 @@ def test_unescaped_pipe_in_a_cell_fails(tmp_path):
         results_table.merged(tmp_path)
 
 
+def test_other_configuration_by_name(tmp_path, capsys):
+    folder = tmp_path / "crossed.sim.large" / "spec"
+    folder.mkdir(parents=True)
+    folder.joinpath("table.md").write_text((CASES / "boltburst.sim.large" / "spec" / "table.md").read_text())
+    assert results_table.main(["results_table.py", str(tmp_path), "crossed"]) == 0
+    assert len(capsys.readouterr().out.splitlines()) == 4
+    assert results_table.main(["results_table.py", str(tmp_path)]) == 1
+
+
 def test_missing_folder_fails(tmp_path):
     assert results_table.main(["results_table.py", str(tmp_path)]) == 1
 
