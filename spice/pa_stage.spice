@@ -25,10 +25,4 @@ xc_cb_n cb_n vss cap_cmim w=7u l=7u
 
 * local supply decoupling
 xc_vdd vdd vss cap_cmim w=40u l=40u
-
-* wire loads
-xcw_mid_p mid_p vss cparasitic c=4f
-xcw_mid_n mid_n vss cparasitic c=4f
-xcw_outp outp vss cparasitic c=6f
-xcw_outn outn vss cparasitic c=6f
 .ends pa_stage

@@ -1,0 +1,264 @@
+# pa_stage: cascode npn13G2 differential power stage, drawn with the SG13_dev PCells
+# Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]
+import os
+import sys
+
+import klayout.db as db
+
+# device sizes, as in the schematic
+HBT_NX = 10
+BASE_RES_W, BASE_RES_L = 6.0, 0.5
+FEED_RES_W, FEED_RES_L = 1.0, 4.0
+BYPASS_W, BYPASS_L = 7.0, 7.0
+DECAP_W, DECAP_L = 40.0, 40.0
+
+# spacings and strap sizes, um
+CLEAR = 0.5
+FEED_CLEAR = 1.0
+BASE_BUS = 1.0
+EMITTER_BUS = 1.2
+CB_PAD = 2.0
+COLLECTOR_PAD = 3.0
+PORT_STUB = 2.0
+GRID = 0.005
+
+LAYERS = {
+    "Activ": (1, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+# via between each metal and the next: name, size, space, enclosure by the lower and by the upper metal
+# Via1 to Via4 take the array space (V1.b1), since most of them sit in arrays of more than three by three.
+VIAS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
+        ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5)]
+CONTACT = ("Cont", 0.16, 0.18, 0.07, 0.07)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def load_library():
+    if db.Library.library_by_name("SG13_dev"):
+        return
+    import pya  # noqa: F401  the kit's PCell code imports it
+    kit = os.environ.get("KLAYOUT_PATH") or os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+    python = os.path.join(kit.split(":")[0], "python")
+    sys.path += [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
+    import sg13g2_pycell_lib  # noqa: F401
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("pa_stage")
+
+    def layer(self, name, datatype=None):
+        number, kind = LAYERS[name]
+        return self.layout.layer(number, kind if datatype is None else datatype)
+
+    def box(self, name, x0, y0, x1, y1):
+        self.top.shapes(self.layer(name)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+
+    def vias(self, via, x0, y0, x1, y1):
+        name, size, space, below, above = via
+        inset = max(below, above)
+        pitch = size + space
+        for lo, hi in ((x0, x1), (y0, y1)):
+            if hi - lo < size + 2 * inset - 1e-9:
+                raise ValueError(f"{name} does not fit in ({x0:g},{y0:g};{x1:g},{y1:g})")
+        nx = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
+        ny = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+        left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
+        bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(name, x, y, x + size, y + size)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Metal from lower to upper on one box, with every via between."""
+        first, last = METALS.index(lower), METALS.index(upper)
+        for metal in METALS[first:last + 1]:
+            self.box(metal, x0, y0, x1, y1)
+        for via in VIAS[first:last]:
+            self.vias(via, x0, y0, x1, y1)
+
+    def pcell(self, name, params, x, y, mirror=False):
+        """Place a PCell with its origin at (x, y); a mirrored one turns about the vertical axis."""
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x), snap(y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
+    def label(self, text, metal, x, y, x0, y0, x1, y1):
+        self.top.shapes(self.layer(metal, 2)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
+        self.top.shapes(self.layer(metal, 25)).insert(db.DText(text, snap(x), snap(y)))
+
+
+def shapes_of(layout, cell, name):
+    """Boxes of one layer of a PCell, in um, lowest first."""
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+    return sorted((box.to_dtype(layout.dbu) for box in (polygon.bbox() for polygon in region.each())),
+                  key=lambda box: (box.bottom, box.left))
+
+
+def draw(output):
+    load_library()
+    d = Drawing()
+    layout = d.layout
+
+    # kit geometry
+    hbt = layout.create_cell("npn13G2", "SG13_dev", {"Nx": str(HBT_NX)})
+    ring = db.Region(hbt.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
+    ring = max(ring.each(), key=lambda polygon: polygon.area()).to_dtype(layout.dbu)
+    outer, inner = ring.bbox(), db.DPolygon(list(ring.each_point_hole(0))).bbox()
+    ring_width = inner.left - outer.left
+    base_strip = min((box for box in shapes_of(layout, hbt, "Metal1") if box.width() > 10), key=lambda box: box.bottom)
+    collector_strip = max((box for box in shapes_of(layout, hbt, "Metal1") if box.width() > 10), key=lambda box: box.top)
+    emitter_strip = shapes_of(layout, hbt, "Metal2")[0]
+    implant = hbt.dbbox()
+    pitch = outer.height() - ring_width
+    base_res = layout.create_cell("rppd", "SG13_dev", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": "0"})
+    feed_res = layout.create_cell("rppd", "SG13_dev", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": "0"})
+    base_ends, feed_ends = shapes_of(layout, base_res, "Metal1"), shapes_of(layout, feed_res, "Metal1")
+    bypass = layout.create_cell("cmim", "SG13_dev", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"})
+    decap = layout.create_cell("cmim", "SG13_dev", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"})
+    bypass_box, decap_box = bypass.dbbox(), decap.dbbox()
+    bypass_plate, decap_plate = shapes_of(layout, bypass, "TopMetal1")[0], shapes_of(layout, decap, "TopMetal1")[0]
+
+    # vertical plan, CE origin at y = 0
+    ce_y, cb_y = 0.0, pitch
+    base_bus = (ce_y + base_strip.top - 2 * BASE_BUS, ce_y + base_strip.top)
+    cb_bus = (cb_y + base_strip.top - BASE_BUS, cb_y + base_strip.top)
+    collector = (cb_y + implant.top + CLEAR, cb_y + implant.top + CLEAR + COLLECTOR_PAD)
+    ground = (ce_y + outer.bottom, ce_y + emitter_strip.top + 0.13)
+    res_y = ce_y + implant.bottom - CLEAR - base_res.dbbox().top
+    top = collector[1] + PORT_STUB
+    decap_y = collector[1] - decap_box.top
+
+    # horizontal plan for the right half; the left half is its mirror image
+    feed_x = decap_box.width() / 2 + FEED_CLEAR - feed_res.dbbox().left
+    hbt_x = feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
+    ring_in, ring_out = hbt_x + outer.left, hbt_x + outer.right
+    cb_pad = (ring_out + CLEAR, ring_out + CLEAR + CB_PAD)
+    bypass_x = cb_pad[1] + CLEAR - bypass_box.left
+    bypass_y = (cb_bus[0] + cb_bus[1]) / 2 - (bypass_box.top + bypass_box.bottom) / 2
+    res_x = hbt_x + (emitter_strip.left + emitter_strip.right) / 2 - BASE_RES_W / 2
+
+    for side, sign in (("p", -1), ("n", 1)):
+        def x(value):
+            return sign * value
+
+        def span(a, b):
+            return min(x(a), x(b)), max(x(a), x(b))
+
+        def box(name, x0, y0, x1, y1):
+            left, right = span(x0, x1)
+            d.box(name, left, y0, right, y1)
+
+        def vias(via, x0, y0, x1, y1):
+            left, right = span(x0, x1)
+            d.vias(via, left, y0, right, y1)
+
+        def stack(lower, upper, x0, y0, x1, y1):
+            left, right = span(x0, x1)
+            d.stack(lower, upper, left, y0, right, y1)
+
+        mirror = sign < 0
+        d.pcell("npn13G2", {"Nx": HBT_NX}, x(hbt_x), ce_y, mirror)
+        d.pcell("npn13G2", {"Nx": HBT_NX}, x(hbt_x), cb_y, mirror)
+        d.pcell("rppd", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": 0}, x(res_x), res_y, mirror)
+        d.pcell("rppd", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": 0},
+                x(feed_x), cb_bus[1] - feed_ends[-1].top, mirror)
+        d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(bypass_x), bypass_y, mirror)
+        strip = (hbt_x + emitter_strip.left, hbt_x + emitter_strip.right)
+
+        # CE base bus down to the series resistor
+        box("Metal1", strip[0], base_bus[0], strip[1], base_bus[1])
+        end = base_ends[-1]
+        box("Metal1", res_x + end.left, res_y + end.bottom, res_x + end.right, base_bus[0] + 0.1)
+
+        # input port
+        end = base_ends[0]
+        box("Metal1", res_x + end.left, res_y + end.bottom - PORT_STUB, res_x + end.right, res_y + end.top)
+        left, right = span(res_x + end.left, res_x + end.right)
+        bottom = res_y + end.bottom - PORT_STUB
+        d.label("in" + side, "Metal1", (left + right) / 2, bottom + 0.3, left, bottom, right, bottom + 0.6)
+
+        # mid node: CE collector up to the CB emitter on Metal2
+        via_row = (ce_y + collector_strip.bottom, ce_y + collector_strip.top)
+        vias(VIAS[0], strip[0], via_row[0], strip[1], via_row[1])
+        box("Metal2", strip[0], via_row[0] + 0.045, strip[1], cb_y + emitter_strip.bottom + 0.1)
+
+        # CE emitters to the ground planes
+        stack("Metal2", "Metal4", strip[0], ce_y + emitter_strip.bottom, strip[1], ce_y + emitter_strip.top)
+        box("Metal3", ring_in, ground[0], ring_out, ground[1])
+        box("Metal4", ring_in, ground[0], ring_out, ground[1])
+
+        # substrate ring ties on the sides, below and above the CB base crossing
+        for edge in (ring_in, ring_out - ring_width):
+            for y0, y1 in ((ce_y + inner.bottom, cb_bus[0] - 0.3), (cb_bus[1] + 0.3, cb_y + inner.top)):
+                box("Metal1", edge, y0, edge + ring_width, y1)
+                vias(CONTACT, edge, y0, edge + ring_width, y1)
+                vias(VIAS[0], edge, y0, edge + ring_width, y1)
+            box("Metal2", edge, ce_y + inner.bottom, edge + ring_width, cb_y + inner.top)
+            vias(VIAS[1], edge, ground[0] + 0.6, edge + ring_width, ground[1])
+
+        # CB base bus: in to the feed, out to the bypass capacitor
+        box("Metal1", feed_x + feed_ends[-1].left, cb_bus[0], cb_pad[1], cb_bus[1])
+        pad_y = ((cb_bus[0] + cb_bus[1]) / 2 - CB_PAD / 2, (cb_bus[0] + cb_bus[1]) / 2 + CB_PAD / 2)
+        stack("Metal1", "TopMetal1", cb_pad[0], pad_y[0], cb_pad[1], pad_y[1])
+        box("TopMetal1", cb_pad[0], pad_y[0], bypass_x + bypass_plate.left + 1.0, pad_y[1])
+
+        # bypass ground: its plate down to the CE ground planes beside the CB
+        plate_bottom = bypass_y + bypass_box.bottom
+        box("Metal5", bypass_x + bypass_box.left, ground[0], bypass_x + bypass_box.right, plate_bottom + 0.1)
+        stack("Metal3", "Metal5", cb_pad[0], ground[0], bypass_x + bypass_box.right, pad_y[0] - CLEAR)
+        box("Metal3", ring_out - ring_width, ground[0], cb_pad[0], ground[1])
+        box("Metal4", ring_out - ring_width, ground[0], cb_pad[0], ground[1])
+
+        # feed to the vcas bus on Metal2
+        end = feed_ends[0]
+        feed_y = cb_bus[1] - feed_ends[-1].top
+        box("Metal1", feed_x + end.left, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.top)
+        vias(VIAS[0], feed_x + end.left, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.bottom - 0.1)
+        box("Metal2", 0, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.bottom - 0.1)
+
+        # CE ground in to the decoupling plate
+        stack("Metal3", "Metal5", decap_box.width() / 2 - 1.5, ground[0], ring_in + ring_width, ground[1])
+
+        # collector up to TopMetal2 and the output port
+        box("Metal1", strip[0], cb_y + collector_strip.bottom, strip[1], collector[1])
+        stack("Metal1", "TopMetal2", strip[0], collector[0], strip[1], collector[1])
+        box("TopMetal2", strip[0], collector[1], strip[1], top)
+        left, right = span(strip[0], strip[1])
+        d.label("out" + side, "TopMetal2", (left + right) / 2, top - 1.0, left, top - 2.0, right, top)
+
+    # supply decoupling on the axis, fed from the top
+    d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -decap_box.width() / 2 - decap_box.left, decap_y)
+    plate_top = decap_y + decap_plate.top
+    d.box("TopMetal1", -3.0, plate_top - 1.0, 3.0, top)
+    d.stack("TopMetal1", "TopMetal2", -3.0, plate_top + 1.0, 3.0, top)
+    d.label("vdd", "TopMetal2", 0, top - 1.0, -3.0, top - 2.0, 3.0, top)
+
+    # vcas and vss ports at the bottom edge
+    bottom = min(res_y + base_ends[0].bottom - PORT_STUB, decap_y + decap_box.bottom)
+    vcas_y = cb_bus[1] - feed_ends[-1].top + feed_ends[0].bottom
+    d.box("Metal2", -0.5, bottom, 0.5, vcas_y - 0.1)
+    d.label("vcas", "Metal2", 0, bottom + 0.3, -0.5, bottom, 0.5, bottom + 0.6)
+    d.box("Metal5", -3.0, bottom, 3.0, decap_y + decap_box.bottom + 0.1)
+    d.label("vss", "Metal5", 0, bottom + 0.3, -3.0, bottom, 3.0, bottom + 0.6)
+
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
+    print(f"pa_stage: {d.top.dbbox().width():.2f} x {d.top.dbbox().height():.2f} um -> {output}")
+
+
+# klayout -rd output=FILE sets output; plain Python takes it as the first argument
+if "output" not in globals():
+    output = sys.argv[1] if len(sys.argv) > 1 and "klayout" not in os.path.basename(sys.argv[0]) else "build/gds/pa_stage.gds"
+draw(output)
