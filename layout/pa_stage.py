@@ -2,6 +2,7 @@
 # Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]
 import os
 import sys
+import types
 
 import klayout.db as db
 
@@ -18,7 +19,9 @@ FEED_CLEAR = 1.0
 BASE_BUS = 1.0
 EMITTER_BUS = 1.2
 CB_PAD = 2.0
-COLLECTOR_PAD = 3.0
+COLLECTOR_GAP = 0.1
+COLLECTOR_PAD = 2.0
+TIE_OVERLAP = 1.5
 PORT_STUB = 2.0
 GRID = 0.005
 
@@ -106,48 +109,56 @@ def shapes_of(layout, cell, name):
                   key=lambda box: (box.bottom, box.left))
 
 
-def draw(output):
-    load_library()
-    d = Drawing()
-    layout = d.layout
-
-    # kit geometry
+def plan(layout):
+    """Kit geometry of each PCell and the placement derived from it, in um."""
+    g = types.SimpleNamespace()
     hbt = layout.create_cell("npn13G2", "SG13_dev", {"Nx": str(HBT_NX)})
     ring = db.Region(hbt.begin_shapes_rec(layout.layer(*LAYERS["Activ"]))).merged()
     ring = max(ring.each(), key=lambda polygon: polygon.area()).to_dtype(layout.dbu)
-    outer, inner = ring.bbox(), db.DPolygon(list(ring.each_point_hole(0))).bbox()
-    ring_width = inner.left - outer.left
-    base_strip = min((box for box in shapes_of(layout, hbt, "Metal1") if box.width() > 10), key=lambda box: box.bottom)
-    collector_strip = max((box for box in shapes_of(layout, hbt, "Metal1") if box.width() > 10), key=lambda box: box.top)
-    emitter_strip = shapes_of(layout, hbt, "Metal2")[0]
+    outer, g.inner = ring.bbox(), db.DPolygon(list(ring.each_point_hole(0))).bbox()
+    g.ring_width = g.inner.left - outer.left
+    strips = [box for box in shapes_of(layout, hbt, "Metal1") if box.width() > 10]
+    g.base_strip = min(strips, key=lambda box: box.bottom)
+    g.collector_strip = max(strips, key=lambda box: box.top)
+    g.emitter_strip = shapes_of(layout, hbt, "Metal2")[0]
     implant = hbt.dbbox()
-    pitch = outer.height() - ring_width
     base_res = layout.create_cell("rppd", "SG13_dev", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": "0"})
     feed_res = layout.create_cell("rppd", "SG13_dev", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": "0"})
-    base_ends, feed_ends = shapes_of(layout, base_res, "Metal1"), shapes_of(layout, feed_res, "Metal1")
+    g.base_ends, g.feed_ends = shapes_of(layout, base_res, "Metal1"), shapes_of(layout, feed_res, "Metal1")
     bypass = layout.create_cell("cmim", "SG13_dev", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"})
     decap = layout.create_cell("cmim", "SG13_dev", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"})
-    bypass_box, decap_box = bypass.dbbox(), decap.dbbox()
-    bypass_plate, decap_plate = shapes_of(layout, bypass, "TopMetal1")[0], shapes_of(layout, decap, "TopMetal1")[0]
+    g.bypass_box, g.decap_box = bypass.dbbox(), decap.dbbox()
+    g.bypass_plate, g.decap_plate = shapes_of(layout, bypass, "TopMetal1")[0], shapes_of(layout, decap, "TopMetal1")[0]
 
-    # vertical plan, CE origin at y = 0
-    ce_y, cb_y = 0.0, pitch
-    base_bus = (ce_y + base_strip.top - 2 * BASE_BUS, ce_y + base_strip.top)
-    cb_bus = (cb_y + base_strip.top - BASE_BUS, cb_y + base_strip.top)
-    collector = (cb_y + implant.top + CLEAR, cb_y + implant.top + CLEAR + COLLECTOR_PAD)
-    ground = (ce_y + outer.bottom, ce_y + emitter_strip.top + 0.13)
-    res_y = ce_y + implant.bottom - CLEAR - base_res.dbbox().top
-    top = collector[1] + PORT_STUB
-    decap_y = collector[1] - decap_box.top
+    # vertical plan, CE origin at y = 0; the CB shares the CE's top ring row
+    g.ce_y, g.cb_y = 0.0, outer.height() - g.ring_width
+    g.base_bus = (g.ce_y + g.base_strip.top - 2 * BASE_BUS, g.ce_y + g.base_strip.top)
+    g.cb_bus = (g.cb_y + g.base_strip.top - BASE_BUS, g.cb_y + g.base_strip.top)
+    g.collector = (g.cb_y + g.collector_strip.top + COLLECTOR_GAP, g.cb_y + g.collector_strip.top + COLLECTOR_GAP + COLLECTOR_PAD)
+    g.ground = (g.ce_y + outer.bottom, g.ce_y + g.emitter_strip.top + 0.13)
+    g.res_y = g.ce_y + implant.bottom - CLEAR - base_res.dbbox().top
+    g.feed_y = g.cb_bus[1] - g.feed_ends[-1].top
+    g.top = g.collector[1] + PORT_STUB
+    g.decap_y = g.collector[1] - g.decap_box.top
+    g.plate_top = g.decap_y + g.decap_plate.top
 
     # horizontal plan for the right half; the left half is its mirror image
-    feed_x = decap_box.width() / 2 + FEED_CLEAR - feed_res.dbbox().left
-    hbt_x = feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
-    ring_in, ring_out = hbt_x + outer.left, hbt_x + outer.right
-    cb_pad = (ring_out + CLEAR, ring_out + CLEAR + CB_PAD)
-    bypass_x = cb_pad[1] + CLEAR - bypass_box.left
-    bypass_y = (cb_bus[0] + cb_bus[1]) / 2 - (bypass_box.top + bypass_box.bottom) / 2
-    res_x = hbt_x + (emitter_strip.left + emitter_strip.right) / 2 - BASE_RES_W / 2
+    g.feed_x = g.decap_box.width() / 2 + FEED_CLEAR - feed_res.dbbox().left
+    g.hbt_x = g.feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
+    g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
+    g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
+    g.cb_pad = (g.ring_out + CLEAR, g.ring_out + CLEAR + CB_PAD)
+    g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
+    g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
+    g.res_x = g.hbt_x + (g.emitter_strip.left + g.emitter_strip.right) / 2 - BASE_RES_W / 2
+    g.tie_x = g.decap_box.width() / 2 - TIE_OVERLAP
+    return g
+
+
+def draw(output):
+    load_library()
+    d = Drawing()
+    g = plan(d.layout)
 
     for side, sign in (("p", -1), ("n", 1)):
         def x(value):
@@ -169,96 +180,94 @@ def draw(output):
             d.stack(lower, upper, left, y0, right, y1)
 
         mirror = sign < 0
-        d.pcell("npn13G2", {"Nx": HBT_NX}, x(hbt_x), ce_y, mirror)
-        d.pcell("npn13G2", {"Nx": HBT_NX}, x(hbt_x), cb_y, mirror)
-        d.pcell("rppd", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": 0}, x(res_x), res_y, mirror)
+        d.pcell("npn13G2", {"Nx": HBT_NX}, x(g.hbt_x), g.ce_y, mirror)
+        d.pcell("npn13G2", {"Nx": HBT_NX}, x(g.hbt_x), g.cb_y, mirror)
+        d.pcell("rppd", {"w": f"{BASE_RES_W}u", "l": f"{BASE_RES_L}u", "b": 0}, x(g.res_x), g.res_y, mirror)
         d.pcell("rppd", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": 0},
-                x(feed_x), cb_bus[1] - feed_ends[-1].top, mirror)
-        d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(bypass_x), bypass_y, mirror)
-        strip = (hbt_x + emitter_strip.left, hbt_x + emitter_strip.right)
+                x(g.feed_x), g.feed_y, mirror)
+        d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(g.bypass_x), g.bypass_y, mirror)
 
         # CE base bus down to the series resistor
-        box("Metal1", strip[0], base_bus[0], strip[1], base_bus[1])
-        end = base_ends[-1]
-        box("Metal1", res_x + end.left, res_y + end.bottom, res_x + end.right, base_bus[0] + 0.1)
+        box("Metal1", g.strip[0], g.base_bus[0], g.strip[1], g.base_bus[1])
+        end = g.base_ends[-1]
+        box("Metal1", g.res_x + end.left, g.res_y + end.bottom, g.res_x + end.right, g.base_bus[0] + 0.1)
 
         # input port
-        end = base_ends[0]
-        box("Metal1", res_x + end.left, res_y + end.bottom - PORT_STUB, res_x + end.right, res_y + end.top)
-        left, right = span(res_x + end.left, res_x + end.right)
-        bottom = res_y + end.bottom - PORT_STUB
+        end = g.base_ends[0]
+        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - PORT_STUB, g.res_x + end.right, g.res_y + end.top)
+        left, right = span(g.res_x + end.left, g.res_x + end.right)
+        bottom = g.res_y + end.bottom - PORT_STUB
         d.label("in" + side, "Metal1", (left + right) / 2, bottom + 0.3, left, bottom, right, bottom + 0.6)
 
         # mid node: CE collector up to the CB emitter on Metal2
-        via_row = (ce_y + collector_strip.bottom, ce_y + collector_strip.top)
-        vias(VIAS[0], strip[0], via_row[0], strip[1], via_row[1])
-        box("Metal2", strip[0], via_row[0] + 0.045, strip[1], cb_y + emitter_strip.bottom + 0.1)
+        via_row = (g.ce_y + g.collector_strip.bottom, g.ce_y + g.collector_strip.top)
+        vias(VIAS[0], g.strip[0], via_row[0], g.strip[1], via_row[1])
+        box("Metal2", g.strip[0], via_row[0] + 0.045, g.strip[1], g.cb_y + g.emitter_strip.bottom + 0.1)
 
         # CE emitters to the ground planes
-        stack("Metal2", "Metal4", strip[0], ce_y + emitter_strip.bottom, strip[1], ce_y + emitter_strip.top)
-        box("Metal3", ring_in, ground[0], ring_out, ground[1])
-        box("Metal4", ring_in, ground[0], ring_out, ground[1])
+        stack("Metal2", "Metal4", g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
+        box("Metal3", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
+        box("Metal4", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
 
         # substrate ring ties on the sides, below and above the CB base crossing
-        for edge in (ring_in, ring_out - ring_width):
-            for y0, y1 in ((ce_y + inner.bottom, cb_bus[0] - 0.3), (cb_bus[1] + 0.3, cb_y + inner.top)):
-                box("Metal1", edge, y0, edge + ring_width, y1)
-                vias(CONTACT, edge, y0, edge + ring_width, y1)
-                vias(VIAS[0], edge, y0, edge + ring_width, y1)
-            box("Metal2", edge, ce_y + inner.bottom, edge + ring_width, cb_y + inner.top)
-            vias(VIAS[1], edge, ground[0] + 0.6, edge + ring_width, ground[1])
+        for edge in (g.ring_in, g.ring_out - g.ring_width):
+            for y0, y1 in ((g.ce_y + g.inner.bottom, g.cb_bus[0] - 0.3), (g.cb_bus[1] + 0.3, g.cb_y + g.inner.top)):
+                box("Metal1", edge, y0, edge + g.ring_width, y1)
+                vias(CONTACT, edge, y0, edge + g.ring_width, y1)
+                vias(VIAS[0], edge, y0, edge + g.ring_width, y1)
+            box("Metal2", edge, g.ce_y + g.inner.bottom, edge + g.ring_width, g.cb_y + g.inner.top)
+            vias(VIAS[1], edge, g.ground[0] + 0.6, edge + g.ring_width, g.ground[1])
 
         # CB base bus: in to the feed, out to the bypass capacitor
-        box("Metal1", feed_x + feed_ends[-1].left, cb_bus[0], cb_pad[1], cb_bus[1])
-        pad_y = ((cb_bus[0] + cb_bus[1]) / 2 - CB_PAD / 2, (cb_bus[0] + cb_bus[1]) / 2 + CB_PAD / 2)
-        stack("Metal1", "TopMetal1", cb_pad[0], pad_y[0], cb_pad[1], pad_y[1])
-        box("TopMetal1", cb_pad[0], pad_y[0], bypass_x + bypass_plate.left + 1.0, pad_y[1])
+        box("Metal1", g.feed_x + g.feed_ends[-1].left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
+        pad_y = ((g.cb_bus[0] + g.cb_bus[1]) / 2 - CB_PAD / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2 + CB_PAD / 2)
+        stack("Metal1", "TopMetal1", g.cb_pad[0], pad_y[0], g.cb_pad[1], pad_y[1])
+        box("TopMetal1", g.cb_pad[0], pad_y[0], g.bypass_x + g.bypass_plate.left + 1.0, pad_y[1])
 
         # bypass ground: its plate down to the CE ground planes beside the CB
-        plate_bottom = bypass_y + bypass_box.bottom
-        box("Metal5", bypass_x + bypass_box.left, ground[0], bypass_x + bypass_box.right, plate_bottom + 0.1)
-        stack("Metal3", "Metal5", cb_pad[0], ground[0], bypass_x + bypass_box.right, pad_y[0] - CLEAR)
-        box("Metal3", ring_out - ring_width, ground[0], cb_pad[0], ground[1])
-        box("Metal4", ring_out - ring_width, ground[0], cb_pad[0], ground[1])
+        plate_bottom = g.bypass_y + g.bypass_box.bottom
+        box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.bypass_x + g.bypass_box.right, plate_bottom + 0.1)
+        stack("Metal3", "Metal5", g.cb_pad[0], g.ground[0], g.bypass_x + g.bypass_box.right, pad_y[0] - CLEAR)
+        box("Metal3", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
+        box("Metal4", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
 
         # feed to the vcas bus on Metal2
-        end = feed_ends[0]
-        feed_y = cb_bus[1] - feed_ends[-1].top
-        box("Metal1", feed_x + end.left, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.top)
-        vias(VIAS[0], feed_x + end.left, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.bottom - 0.1)
-        box("Metal2", 0, feed_y + end.bottom - 0.8, feed_x + end.right, feed_y + end.bottom - 0.1)
+        end = g.feed_ends[0]
+        box("Metal1", g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.top)
+        vias(VIAS[0], g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
+        box("Metal2", 0, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
 
         # CE ground in to the decoupling plate
-        stack("Metal3", "Metal5", decap_box.width() / 2 - 1.5, ground[0], ring_in + ring_width, ground[1])
+        stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
 
         # collector up to TopMetal2 and the output port
-        box("Metal1", strip[0], cb_y + collector_strip.bottom, strip[1], collector[1])
-        stack("Metal1", "TopMetal2", strip[0], collector[0], strip[1], collector[1])
-        box("TopMetal2", strip[0], collector[1], strip[1], top)
-        left, right = span(strip[0], strip[1])
-        d.label("out" + side, "TopMetal2", (left + right) / 2, top - 1.0, left, top - 2.0, right, top)
+        box("Metal1", g.strip[0], g.cb_y + g.collector_strip.bottom, g.strip[1], g.collector[1])
+        stack("Metal1", "TopMetal2", g.strip[0], g.collector[0], g.strip[1], g.collector[1])
+        box("TopMetal2", g.strip[0], g.collector[1], g.strip[1], g.top)
+        left, right = span(g.strip[0], g.strip[1])
+        d.label("out" + side, "TopMetal2", (left + right) / 2, g.top - 1.0, left, g.top - 2.0, right, g.top)
 
     # supply decoupling on the axis, fed from the top
-    d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -decap_box.width() / 2 - decap_box.left, decap_y)
-    plate_top = decap_y + decap_plate.top
-    d.box("TopMetal1", -3.0, plate_top - 1.0, 3.0, top)
-    d.stack("TopMetal1", "TopMetal2", -3.0, plate_top + 1.0, 3.0, top)
-    d.label("vdd", "TopMetal2", 0, top - 1.0, -3.0, top - 2.0, 3.0, top)
+    d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -g.decap_box.width() / 2 - g.decap_box.left, g.decap_y)
+    d.box("TopMetal1", -3.0, g.plate_top - 1.0, 3.0, g.top)
+    d.stack("TopMetal1", "TopMetal2", -3.0, g.plate_top + 1.0, 3.0, g.top)
+    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -3.0, g.top - 2.0, 3.0, g.top)
 
     # vcas and vss ports at the bottom edge
-    bottom = min(res_y + base_ends[0].bottom - PORT_STUB, decap_y + decap_box.bottom)
-    vcas_y = cb_bus[1] - feed_ends[-1].top + feed_ends[0].bottom
+    bottom = min(g.res_y + g.base_ends[0].bottom - PORT_STUB, g.decap_y + g.decap_box.bottom)
+    vcas_y = g.feed_y + g.feed_ends[0].bottom
     d.box("Metal2", -0.5, bottom, 0.5, vcas_y - 0.1)
     d.label("vcas", "Metal2", 0, bottom + 0.3, -0.5, bottom, 0.5, bottom + 0.6)
-    d.box("Metal5", -3.0, bottom, 3.0, decap_y + decap_box.bottom + 0.1)
+    d.box("Metal5", -3.0, bottom, 3.0, g.decap_y + g.decap_box.bottom + 0.1)
     d.label("vss", "Metal5", 0, bottom + 0.3, -3.0, bottom, 3.0, bottom + 0.6)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    layout.write(output)
+    d.layout.write(output)
     print(f"pa_stage: {d.top.dbbox().width():.2f} x {d.top.dbbox().height():.2f} um -> {output}")
 
 
 # klayout -rd output=FILE sets output; plain Python takes it as the first argument
-if "output" not in globals():
-    output = sys.argv[1] if len(sys.argv) > 1 and "klayout" not in os.path.basename(sys.argv[0]) else "build/gds/pa_stage.gds"
-draw(output)
+if __name__ == "__main__":
+    if "output" not in globals():
+        output = sys.argv[1] if len(sys.argv) > 1 and "klayout" not in os.path.basename(sys.argv[0]) else "build/gds/pa_stage.gds"
+    draw(output)
