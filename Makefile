@@ -6,9 +6,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := large ampm enable reenable powerdown novddl stability bias_loop system terminations_ac model seq
 
-.PHONY: all check setup tests signoff table timestep clean
+KLAYOUT ?= klayout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: setup rtl table
+.PHONY: all check setup tests signoff table timestep clean gds png
+
+all: setup rtl gds table
 
 # Python package and its tools
 $(VENV)/.installed: pyproject.toml
@@ -33,7 +37,15 @@ table: setup rtl
 	done
 	python3 scripts/results_table.py build/signoff
 
-signoff: setup rtl
+# drawn power stage; the script runs every time because it takes seconds
+gds:
+	$(KLAYOUT) -zz -r layout/pa_stage.py -rd output=build/gds/pa_stage.gds
+
+# layout picture for the documentation
+png: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/pa_stage.gds doc/pa_stage_layout.png
+
+signoff: setup rtl gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \

@@ -23,6 +23,7 @@ COLLECTOR_GAP = 0.1
 COLLECTOR_PAD = 2.0
 TIE_OVERLAP = 1.5
 PORT_STUB = 2.0
+VDD_PAD = 6.0
 GRID = 0.005
 
 LAYERS = {
@@ -249,9 +250,9 @@ def draw(output):
 
     # supply decoupling on the axis, fed from the top
     d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -g.decap_box.width() / 2 - g.decap_box.left, g.decap_y)
-    d.box("TopMetal1", -3.0, g.plate_top - 1.0, 3.0, g.top)
-    d.stack("TopMetal1", "TopMetal2", -3.0, g.plate_top + 1.0, 3.0, g.top)
-    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -3.0, g.top - 2.0, 3.0, g.top)
+    d.box("TopMetal1", -VDD_PAD / 2, g.plate_top - 1.0, VDD_PAD / 2, g.top)
+    d.stack("TopMetal1", "TopMetal2", -VDD_PAD / 2, g.plate_top + 1.0, VDD_PAD / 2, g.top)
+    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_PAD / 2, g.top - 2.0, VDD_PAD / 2, g.top)
 
     # vcas and vss ports at the bottom edge
     bottom = min(g.res_y + g.base_ends[0].bottom - PORT_STUB, g.decap_y + g.decap_box.bottom)

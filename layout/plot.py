@@ -37,7 +37,7 @@ def plot(gds, png):
     view.insert_layer(view.end_layers(), label)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(png, WIDTH, HEIGHT, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(png, WIDTH, HEIGHT, 1, 1, 0, db.DBox(), False)
 
 
 if __name__ == "__main__":
