@@ -259,8 +259,8 @@ def draw(output):
     vcas_y = g.feed_y + g.feed_ends[0].bottom
     d.box("Metal2", -0.5, bottom, 0.5, vcas_y - 0.1)
     d.label("vcas", "Metal2", 0, bottom + 0.3, -0.5, bottom, 0.5, bottom + 0.6)
-    d.box("Metal5", -3.0, bottom, 3.0, g.decap_y + g.decap_box.bottom + 0.1)
-    d.label("vss", "Metal5", 0, bottom + 0.3, -3.0, bottom, 3.0, bottom + 0.6)
+    d.box("Metal5", VDD_PAD / 2, bottom, 1.5 * VDD_PAD, g.decap_y + g.decap_box.bottom + 0.1)
+    d.label("vss", "Metal5", VDD_PAD, bottom + 0.3, VDD_PAD / 2, bottom, 1.5 * VDD_PAD, bottom + 0.6)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     d.layout.write(output)

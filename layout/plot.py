@@ -21,8 +21,8 @@ def plot(gds, png):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "2")
-    view.set_config("text-font", "1")
+    view.set_config("default-text-size", "2.5")
+    view.set_config("text-font", "0")
     view.load_layout(gds, False)
     view.clear_layers()
     for (layer, datatype), colour, stipple in STYLE:
@@ -31,10 +31,11 @@ def plot(gds, png):
         node.fill_color = node.frame_color = colour
         node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
-    label = lay.LayerPropertiesNode()
-    label.source = "*/25@1"
-    label.frame_color = 0x000000
-    view.insert_layer(view.end_layers(), label)
+    for layer in (8, 10, 67, 134):
+        label = lay.LayerPropertiesNode()
+        label.source = f"{layer}/25@1"
+        label.frame_color = label.fill_color = 0x000000
+        view.insert_layer(view.end_layers(), label)
     view.max_hier()
     view.zoom_fit()
     view.save_image_with_options(png, WIDTH, HEIGHT, 1, 1, 0, db.DBox(), False)
