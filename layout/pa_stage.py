@@ -20,6 +20,7 @@ BASE_BUS = 1.0
 CB_PAD = 2.0
 COLLECTOR_GAP = 0.1
 COLLECTOR_PAD = 2.0
+COLLECTOR_PAD_W = 6.0
 TIE_OVERLAP = 1.5
 PORT_STUB = 2.0
 VDD_PAD = 6.0
@@ -132,7 +133,7 @@ def plan(layout):
 
     # vertical plan, CE origin at y = 0; the CB shares the CE's top ring row
     g.ce_y, g.cb_y = 0.0, outer.height() - g.ring_width
-    g.base_bus = (g.ce_y + g.base_strip.top - 2 * BASE_BUS, g.ce_y + g.base_strip.top)
+    g.base_bus = (g.ce_y + g.base_strip.top - BASE_BUS, g.ce_y + g.base_strip.top)
     g.cb_bus = (g.cb_y + g.base_strip.top - BASE_BUS, g.cb_y + g.base_strip.top)
     g.collector = (g.cb_y + g.collector_strip.top + COLLECTOR_GAP, g.cb_y + g.collector_strip.top + COLLECTOR_GAP + COLLECTOR_PAD)
     g.ground = (g.ce_y + outer.bottom, g.ce_y + g.emitter_strip.top + 0.13)
@@ -147,10 +148,11 @@ def plan(layout):
     g.hbt_x = g.feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
+    g.centre = (g.strip[0] + g.strip[1]) / 2
     g.cb_pad = (g.ring_out + CLEAR, g.ring_out + CLEAR + CB_PAD)
     g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
     g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
-    g.res_x = g.hbt_x + (g.emitter_strip.left + g.emitter_strip.right) / 2 - BASE_RES_W / 2
+    g.res_x = g.centre - BASE_RES_W / 2
     g.tie_x = g.decap_box.width() / 2 - TIE_OVERLAP
     return g
 
@@ -241,10 +243,13 @@ def draw(output):
         stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
 
         # collector up to TopMetal2 and the output port
-        box("Metal1", g.strip[0], g.cb_y + g.collector_strip.bottom, g.strip[1], g.collector[1])
-        stack("Metal1", "TopMetal2", g.strip[0], g.collector[0], g.strip[1], g.collector[1])
-        box("TopMetal2", g.strip[0], g.collector[1], g.strip[1], g.top)
-        left, right = span(g.strip[0], g.strip[1])
+        # The stack covers only the middle of the strip: a full-width one doubled the
+        # collector's wiring capacitance, and the strip's own resistance costs far less.
+        pad = (g.centre - COLLECTOR_PAD_W / 2, g.centre + COLLECTOR_PAD_W / 2)
+        box("Metal1", pad[0], g.cb_y + g.collector_strip.bottom, pad[1], g.collector[1])
+        stack("Metal1", "TopMetal2", pad[0], g.collector[0], pad[1], g.collector[1])
+        box("TopMetal2", pad[0], g.collector[1], pad[1], g.top)
+        left, right = span(*pad)
         d.label("out" + side, "TopMetal2", (left + right) / 2, g.top - 1.0, left, g.top - 2.0, right, g.top)
 
     # supply decoupling on the axis, fed from the top
