@@ -1,12 +1,5 @@
 # Return inductance of the stage's supply decoupling and ground grid, from the drawn geometry
 # Run: $PYTHON_EXE layout/return_inductance.py
-#
-# The common-mode (2f0) current of both sides leaves the collectors, returns through the
-# centre tap of the output transformer into the vdd pad, crosses the decoupling capacitor,
-# and flows back through the ground ties and planes to the CE emitters. Each strap of that
-# return path is taken as a straight bar with the partial self-inductance of Ruehli's
-# approximation, and the two sides' ground paths are in parallel. Mutual inductance
-# between the sides is left out (they are 40 um apart), so the figure is a little high.
 import math
 import os
 import sys
@@ -43,6 +36,12 @@ def estimate():
     strip_length = g.strip[1] - g.strip[0]
     plate = g.decap_plate.width()
 
+    # The common-mode (2f0) current of both sides comes back from the output transformer's
+    # centre tap into the vdd pad, crosses the decoupling capacitor and returns through the
+    # ground ties and planes to the CE emitters. Each strap is a straight bar (Ruehli,
+    # "Inductance Calculations in a Complex Integrated Circuit Environment"), and the two
+    # sides' ground arms are in parallel. Mutual inductance is left out, so the figure is
+    # on the high side.
     shared = {
         # vdd pad from the top edge into the plate, TopMetal2 over TopMetal1
         "vdd pad": bar(g.top - g.plate_top, pa_stage.VDD_PAD, THICKNESS["TopMetal1"] + THICKNESS["TopMetal2"]),
