@@ -6,9 +6,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := large ampm enable reenable powerdown novddl stability bias_loop system terminations_ac model seq
 
-.PHONY: all check setup tests signoff table timestep crossed clean
+KLAYOUT ?= klayout
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-all: setup rtl table
+.PHONY: all check setup tests signoff table timestep crossed clean gds png
+
+all: setup rtl gds table
 
 # Python package and its tools
 $(VENV)/.installed: pyproject.toml
@@ -26,14 +30,22 @@ tests: setup
 
 # every bench at the typical corner, then the results table
 # A missed row (exit 1) still leaves its figures in the table; anything worse stops make.
-table: setup rtl
+table: setup rtl gds
 	@for bench in $(TYPICAL_BENCHES); do \
 	    signoff sim signoff/boltburst.toml $$bench --corner tt --samples 0; \
 	    status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
 	python3 scripts/results_table.py build/signoff
 
-signoff: setup rtl
+# drawn power stage; the script runs every time because it takes seconds
+gds:
+	$(KLAYOUT) -zz -r layout/pa_stage.py -rd output=build/gds/pa_stage.gds
+
+# layout picture for the documentation
+png: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/pa_stage.gds doc/pa_stage_layout.png
+
+signoff: setup rtl gds
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit 1; \
@@ -42,7 +54,7 @@ signoff: setup rtl
 check: tests signoff
 
 # time-step halving check on the large-signal bench
-timestep: setup rtl
+timestep: setup rtl gds
 	signoff sim signoff/boltburst.toml large --corner tt --samples 0 --at tstep=1e-12
 	cp build/signoff/boltburst.sim.large/spec/values.csv build/timestep_1ps.csv
 	signoff sim signoff/boltburst.toml large --corner tt --samples 0 --at tstep=0.35e-12
@@ -53,7 +65,7 @@ timestep: setup rtl
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,slow_passives_fast_devices,fast_passives_slow_devices,sf_cold_lv,fs_hot_hv
 CROSSED_BENCHES := mirror_dc divider_dc large enable powerdown novddl stability
 
-crossed: setup rtl
+crossed: setup rtl gds
 	@for bench in $(CROSSED_BENCHES); do \
 	    signoff sim signoff/crossed/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0; \
 	    status=$$?; [ $$status -le 1 ] || exit $$status; \
