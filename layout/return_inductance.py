@@ -4,11 +4,6 @@ import math
 import os
 import sys
 
-import klayout.db as db
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import pa_stage  # noqa: E402
-
 MU0 = 4e-7 * math.pi
 
 # thicknesses and heights of the SG13G2 back end, um (the kit's 2.5D stack)
@@ -28,6 +23,12 @@ def plates(length, width, separation):
 
 
 def estimate():
+    # KLayout is only needed for the drawn geometry, so the formulas above import without it.
+    import klayout.db as db
+
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    import pa_stage
+
     pa_stage.load_library()
     layout = db.Layout()
     layout.technology_name = "sg13g2"
