@@ -121,3 +121,24 @@ The `wake` command bench (the model's settling part) passed at all four corners 
 working tree, but in the clean-clone CI run its own d_cosim enable deck hung at time 0 at
 ss_cold and at tt ended 1.86 V away from the full-drive operating point. It is out of the
 configuration, and `model_settle` is pending, until the difference is found.
+
+## Drawn stage short of PAE at 30 GHz
+
+The first full layout of `pa_stage` ran the via stack from each collector strip to
+TopMetal2 over the whole 18.5 um strip. `large` at ss_hot on the extracted stage gave
+13.0% PAE at 30 GHz and 20.0% at 28 GHz, against 14.4% and 21.0% on the schematic,
+because each output carried 12.9 fF of wiring where the schematic had estimated 6 fF.
+The stack now covers only the middle 6 um of the strip and the CE base bus is narrower,
+which brings each output to 6.8 fF; the same run then gave 14.3% and 21.3%.
+
+## Layout traps on the way to a clean DRC and LVS
+
+- Via1 to Via4 arrays larger than 3 x 3 need 0.29 um spacing (V1.b1 and its
+  counterparts), not 0.22 um. The first DRC run had several thousand of these.
+- LVS refuses a schematic that still holds `cparasitic` wire loads, so the drawn stage
+  lost them before its first match.
+- The npn13G2 PCell's substrate ring carries no contacts. The script adds them on the
+  ring's sides and ties them to vss, or the extraction finds no path from the substrate
+  to vss.
+- The standalone KLayout Python module does not register the SG13_dev library, so the
+  script imports the kit's PCell library itself when run outside `klayout`.
