@@ -116,3 +116,39 @@ that covers it. A run marked pending is listed in ``signoff/pending``.
        rise of tx_en, 15 and 30 ns after a fall during the cascode hold and during the
        wake-up (project row ``settle_reenable``); ``mirror_dc`` prints ``resettle_ns``;
        the Icarus bench checks the rise during the hold.
+
+Review of the first cut
+-----------------------
+
+The first cut's clean-clone sign-off run and its waveforms at the four corners gave six
+more cases (D1 to D6), and a review of the revised plan by reading and hand calculation
+with the kit's model cards gave five (E1 to E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D5
+     - A logic supply that falls over 100 ns left 6.19 uA flowing at ff_cold, and some
+       runs stalled. The vddl detector tripped 15 to 45 mV below the point where the
+       shifters' inputs let go of their latches, and the bench measured in a fixed
+       window that a slow fall still overlapped.
+     - medium
+     - The detector's weak pull-down and two inverters trip at 0.77 to 0.94 V of vddl,
+       above the shifters' hold at every process corner, supply and temperature. The
+       bench measures each latch state 200 to 300 ns after vddl has gone.
+     - ``novddl`` with falls of 10 ns, 100 ns and 1 us, at 85 C and 2.1 V
+       (``powerdown_novddl``) and at each corner's own supply and temperature
+       (``powerdown_novddl_corner``).
+   * - D6
+     - ``make`` on a fresh clone stopped in ``scripts/results_table.py``, which split the
+       escaped pipes of the ``stability_mu`` row's description into cells.
+     - medium
+     - Cells are split as Markdown does, so an escaped pipe stays in its cell.
+     - ``tests/test_results_table.py`` holds a row with escaped pipes and one with a bare
+       pipe that must fail; ``make`` and ``make check`` are run on a fresh clone.
