@@ -24,6 +24,13 @@ admittances then come from the sampled waveforms by FFT, and work out as
 Y1 = Gopt (1 - j 0.866 xi), Y2 = +j 1.650 xi Gopt and Y3 a short. The current
 peak at |xi| = 1 is 1.687 times its value at xi = 0.
 
+Fixed Gopt. The family holds G1 at Gopt for every xi, so the fundamental's
+target impedance is Z1 = Ropt (1 + j 0.866 xi) / (1 + 0.75 xi^2), not
+Ropt + jX. A fit from B1/G1 alone would read a plain series load
+Ropt (1 + j 0.866) as xi = 1 while it takes only 0.57 of the power. We
+therefore fit xi from B1 and B2 against the design's own Gopt (given as
+--ropt) and print G1/Gopt beside it.
+
 AC route. The AC deck drives the passive network at the two collectors (cp,
 cn) with 1 A AC current sources, differentially and then in phase, and writes
 the four collector voltages into one file:
@@ -71,11 +78,15 @@ default) in steady state.
 
 Command line:
 
-    python3 -m boltburst.terminations ac [FILE]
-    python3 -m boltburst.terminations tran [FILE] [--f0 HZ] [--cycles N]
+    python3 -m boltburst.terminations ac [FILE] --ropt OHM
+    python3 -m boltburst.terminations tran [FILE] --ropt OHM [--f0 HZ] [--cycles N]
 
 FILE defaults to terminations_ac.txt or terminations_tran.txt in
-$SIGNOFF_DIR. For tran, --f0 falls back to $SIGNOFF_FC.
+$SIGNOFF_DIR. For tran, --f0 falls back to $SIGNOFF_FC. Both routes need
+--ropt, the load line per collector in ohm. The tran route also prints the
+collector swing: V2/V1 (common-mode 2f0 over differential f0 voltage),
+V1/Vdc and I1/I0 (differential f0 current over the DC current), all per
+collector.
 """
 
 import argparse
@@ -86,7 +97,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from boltburst.waveforms import WrdataError, phasor, read_wrdata
+from boltburst.waveforms import WrdataError, cycle_average, phasor, read_wrdata
 
 BANDS_HZ = (24e9, 28e9, 30e9)
 
@@ -165,23 +176,26 @@ def y2_reference(xi):
 
 # fitting xi
 
-def xi_from_y1(y1, gopt=None):
-    """xi from a measured Y1, from B/G alone or against a given Gopt."""
-    y1 = complex(y1)
-    if gopt is None:
-        if y1.real <= 0:
-            raise TerminationError(f"Y1 = {y1:.4g} S has no positive conductance (current direction swapped?)")
-        return -(y1.imag / y1.real) / Y1_SLOPE
-    if gopt <= 0:
+def _check_gopt(gopt):
+    if not (np.isfinite(gopt) and gopt > 0):
         raise TerminationError(f"Gopt must be positive, got {gopt}")
-    return -y1.imag / (gopt * Y1_SLOPE)
+
+
+def xi_from_y1(y1, gopt):
+    """xi from the susceptance of a measured Y1, against the design's Gopt."""
+    _check_gopt(gopt)
+    return -complex(y1).imag / (gopt * Y1_SLOPE)
 
 
 def xi_from_y2(y2, gopt):
-    """xi from a measured Y2. Gopt is the conductance of Y1 at the same f0."""
-    if gopt <= 0:
-        raise TerminationError(f"Gopt must be positive, got {gopt}")
+    """xi from the susceptance of a measured Y2, against the design's Gopt."""
+    _check_gopt(gopt)
     return complex(y2).imag / (gopt * Y2_SLOPE)
+
+
+def z1_reference(xi, ropt):
+    """The family's fundamental impedance, Ropt (1 + j 0.866 xi) / (1 + 0.75 xi^2)."""
+    return ropt / y1_reference(xi)
 
 
 def signs_disagree(xi_y1, xi_y2, dead_band=XI_DEAD_BAND):
@@ -198,8 +212,10 @@ class Terminations:
     y1: complex
     y2: complex
     z3: complex
+    gopt: float
 
     def __post_init__(self):
+        _check_gopt(self.gopt)
         for name in ("y1", "y2", "z3"):
             if not np.isfinite(getattr(self, name)):
                 raise TerminationError(f"{name} at f0 = {self.f0:g} Hz is not finite")
@@ -210,20 +226,16 @@ class Terminations:
             )
 
     @property
-    def gopt(self):
-        return self.y1.real
-
-    @property
-    def ropt(self):
-        return 1 / self.gopt
-
-    @property
     def xi_y1(self):
-        return xi_from_y1(self.y1)
+        return xi_from_y1(self.y1, self.gopt)
 
     @property
     def xi_y2(self):
         return xi_from_y2(self.y2, self.gopt)
+
+    @property
+    def g1_ratio(self):
+        return self.y1.real / self.gopt
 
     @property
     def z3_ratio(self):
@@ -232,6 +244,37 @@ class Terminations:
     @property
     def disagree(self):
         return signs_disagree(self.xi_y1, self.xi_y2)
+
+
+@dataclass(frozen=True)
+class Swing:
+    """Collector swing per collector: differential f0, common-mode 2f0, DC."""
+
+    f0: float
+    v1: float
+    v2: float
+    vdc: float
+    i1: float
+    idc: float
+
+    def __post_init__(self):
+        if not self.vdc > 0:
+            raise TerminationError(f"collector DC voltage {self.vdc:.4g} V is not positive")
+        if not self.idc > 0:
+            raise TerminationError(f"collector DC current {self.idc:.4g} A is not positive "
+                                   "(device current of the wrong sign?)")
+
+    @property
+    def v2_v1(self):
+        return self.v2 / self.v1
+
+    @property
+    def v1_vdc(self):
+        return self.v1 / self.vdc
+
+    @property
+    def i1_i0(self):
+        return self.i1 / self.idc
 
 
 # extraction
@@ -249,7 +292,7 @@ def _inverse(value, what):
     return 1 / value
 
 
-def terminations_from_ac(frequency, vp_dm, vn_dm, vp_cm, vn_cm, f0):
+def terminations_from_ac(frequency, vp_dm, vn_dm, vp_cm, vn_cm, f0, gopt):
     """From 1 A differential and 1 A in-phase injections, as the AC deck writes them."""
     frequency = np.asarray(frequency, dtype=float)
     z_dm = (np.asarray(vp_dm) - np.asarray(vn_dm)) / 2
@@ -259,10 +302,11 @@ def terminations_from_ac(frequency, vp_dm, vn_dm, vp_cm, vn_cm, f0):
         _inverse(_point(frequency, z_dm, f0), f"differential Z at {f0:g} Hz"),
         _inverse(_point(frequency, z_cm, 2 * f0), f"common-mode Z at {2 * f0:g} Hz"),
         _point(frequency, z_dm, 3 * f0),
+        gopt,
     )
 
 
-def terminations_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, cycles=2):
+def terminations_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, gopt, cycles=2):
     """From collector voltages and device collector currents over the last whole cycles."""
 
     def mode(harmonic, sign):
@@ -285,7 +329,20 @@ def terminations_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, cycles=2):
         raise TerminationError(f"no common-mode voltage at {2 * f0:g} Hz")
     if not abs(i3) > current_floor:
         raise TerminationError(f"no differential current at {3 * f0:g} Hz")
-    return Terminations(f0, -i1 / v1, -i2 / v2, -v3 / i3)
+    return Terminations(f0, -i1 / v1, -i2 / v2, -v3 / i3, gopt)
+
+
+def swing_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, cycles=2):
+    """V1, V2 and I1 per collector in their modes, with the DC values, over the last whole cycles."""
+    v1 = phasor(time, vc_p, f0, 1, cycles) - phasor(time, vc_n, f0, 1, cycles)
+    v2 = phasor(time, vc_p, f0, 2, cycles) + phasor(time, vc_n, f0, 2, cycles)
+    i1 = phasor(time, ic_p, f0, 1, cycles) - phasor(time, ic_n, f0, 1, cycles)
+    vdc = cycle_average(time, vc_p, f0, cycles) + cycle_average(time, vc_n, f0, cycles)
+    idc = cycle_average(time, ic_p, f0, cycles) + cycle_average(time, ic_n, f0, cycles)
+    floor = 1e-3 * max(np.max(np.abs(vc_p)), np.max(np.abs(vc_n)))
+    if not abs(v1) > floor:
+        raise TerminationError(f"no differential voltage at {f0:g} Hz")
+    return Swing(f0, abs(v1) / 2, abs(v2) / 2, vdc / 2, abs(i1) / 2, idc / 2)
 
 
 # report
@@ -294,8 +351,8 @@ def band_label(f0):
     return f"{f0 / 1e9:g}".replace(".", "p")
 
 
-def band_figures(terminations):
-    """name = value pairs for each band, then the count of sign disagreements."""
+def band_figures(terminations, swings=()):
+    """name = value pairs for each band, then the worst G1/Gopt and the count of sign disagreements."""
     figures = []
     disagreements = 0
     for item in terminations:
@@ -303,22 +360,35 @@ def band_figures(terminations):
         figures += [
             (f"xi_y1_{label}", item.xi_y1),
             (f"xi_y2_{label}", item.xi_y2),
+            (f"g1_ratio_{label}", item.g1_ratio),
             (f"z3_ratio_{label}", item.z3_ratio),
-            (f"ropt_ohm_{label}", item.ropt),
         ]
         disagreements += item.disagree
+    for swing in swings:
+        label = band_label(swing.f0)
+        figures += [
+            (f"v2_v1_{label}", swing.v2_v1),
+            (f"v1_vdc_{label}", swing.v1_vdc),
+            (f"i1_i0_{label}", swing.i1_i0),
+        ]
+    if not terminations:
+        raise TerminationError("no band to report")
+    figures.append(("g1_ratio_min", min(item.g1_ratio for item in terminations)))
     figures.append(("xi_disagree", disagreements))
     return figures
 
 
-def read_ac(path, bands=BANDS_HZ):
+def read_ac(path, gopt, bands=BANDS_HZ):
     data = read_wrdata(path, AC_VECTORS, complex_values=True, scale="frequency", require_header=True)
-    return [terminations_from_ac(data.scale, *(data[name] for name in AC_VECTORS), f0) for f0 in bands]
+    return [terminations_from_ac(data.scale, *(data[name] for name in AC_VECTORS), f0, gopt) for f0 in bands]
 
 
-def read_tran(path, f0, cycles=2):
+def read_tran(path, f0, gopt, cycles=2):
+    """Terminations and collector swing from the large-signal record."""
     data = read_wrdata(path, TRAN_VECTORS, scale="time", require_header=True)
-    return terminations_from_waveforms(data.scale, *(data[name] for name in TRAN_VECTORS), f0, cycles)
+    vectors = [data[name] for name in TRAN_VECTORS]
+    return (terminations_from_waveforms(data.scale, *vectors, f0, gopt, cycles),
+            swing_from_waveforms(data.scale, *vectors, f0, cycles))
 
 
 def _default_path(name):
@@ -328,31 +398,43 @@ def _default_path(name):
     return os.path.join(folder, name)
 
 
+def _positive_number(text, what, unit):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TerminationError(f"{what} {text!r} is not a number in {unit}") from None
+    if not (np.isfinite(value) and value > 0):
+        raise TerminationError(f"{what} must be positive, got {text}")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m boltburst.terminations",
                                      description="Fit xi from the collector terminations.")
     routes = parser.add_subparsers(dest="route", required=True)
     ac = routes.add_parser("ac", help=f"AC run ({AC_FILE})")
     ac.add_argument("file", nargs="?")
+    ac.add_argument("--ropt", required=True, help="design load line per collector, ohm")
     tran = routes.add_parser("tran", help=f"large-signal run ({TRAN_FILE})")
     tran.add_argument("file", nargs="?")
+    tran.add_argument("--ropt", required=True, help="design load line per collector, ohm")
     tran.add_argument("--f0", help="carrier frequency in Hz (default $SIGNOFF_FC)")
     tran.add_argument("--cycles", type=int, default=2, help="whole carrier cycles analysed at the end")
     arguments = parser.parse_args(argv)
 
     try:
+        gopt = 1 / _positive_number(arguments.ropt, "Ropt", "ohm")
+        swings = []
         if arguments.route == "ac":
-            results = read_ac(arguments.file or _default_path(AC_FILE))
+            results = read_ac(arguments.file or _default_path(AC_FILE), gopt)
         else:
             text = arguments.f0 or os.environ.get("SIGNOFF_FC")
             if not text:
                 raise TerminationError("no --f0 given and SIGNOFF_FC is not set")
-            try:
-                f0 = float(text)
-            except ValueError:
-                raise TerminationError(f"f0 {text!r} is not a number in Hz") from None
-            results = [read_tran(arguments.file or _default_path(TRAN_FILE), f0, arguments.cycles)]
-        figures = band_figures(results)
+            f0 = _positive_number(text, "f0", "Hz")
+            item, swing = read_tran(arguments.file or _default_path(TRAN_FILE), f0, gopt, arguments.cycles)
+            results, swings = [item], [swing]
+        figures = band_figures(results, swings)
     except (WrdataError, TerminationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -14,8 +14,13 @@ r_1b b1 p1n 2.64
 * With the collector capacitance it sets the common-mode parallel resonance below 48 GHz,
 * so the second harmonic sees a capacitive load across the band, as the fundamental's
 * inductive side asks for.
-l_ct c1 d1 180p
-r_ct d1 ct 2.64
+l_ct c1 d1 170p
+r_ct d1 d2 2.49
+
+* return through the stage's decoupling and ground grid
+* An estimate until the drawn stage gives its own. terminations_ac scales it by name.
+l_ret d2 d3 10p
+r_ret d3 ct 0.147
 
 * secondary
 l_2 p2p a2 180p

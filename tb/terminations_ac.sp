@@ -3,8 +3,9 @@ boltburst-pa output terminations at the power stage collectors, AC
 .include reference.inc
 
 * source and load as in the RF benches, carrier off
-.param fc=28e9 vs=0
+.param fc=28e9 vs=0 lret_scale=1
 .include rf_drive.inc
+vlret lret_scale_node 0 {lret_scale}
 
 * 1 A into each collector node, differential first
 * The biased stage stays in place, so its collector capacitance and output conductance are part of
@@ -23,6 +24,15 @@ cbase_n xdut.pa_inn 0 1n
 op
 let iq_stage_ma = 1e3*(@q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic])
 echo "iq_stage_ma = $&iq_stage_ma"
+
+* return inductance of the centre-tap path, scaled from its estimate
+* The drawn stage's decoupling and ground grid set it, and the common-mode tank is small enough
+* that its error moves xi from Y2, so the row runs it at half, one and one and a half times.
+let lret_est = @l.xdut.xout.l_ret[inductance]
+let lret_run = lret_est*v(lret_scale_node)
+alter @l.xdut.xout.l_ret[inductance] = lret_run
+let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
+echo "lret_ph = $&lret_ph"
 
 * 0.5 GHz steps hold f0, 2f0 and 3f0 of 24, 28 and 30 GHz
 ac lin 161 20e9 100e9
