@@ -352,7 +352,7 @@ def band_label(f0):
 
 
 def band_figures(terminations, swings=()):
-    """name = value pairs for each band, then the worst G1/Gopt and the count of sign disagreements."""
+    """name = value pairs for each band, then the extremes of G1/Gopt and the count of sign disagreements."""
     figures = []
     disagreements = 0
     for item in terminations:
@@ -374,6 +374,7 @@ def band_figures(terminations, swings=()):
     if not terminations:
         raise TerminationError("no band to report")
     figures.append(("g1_ratio_min", min(item.g1_ratio for item in terminations)))
+    figures.append(("g1_ratio_max", max(item.g1_ratio for item in terminations)))
     figures.append(("xi_disagree", disagreements))
     return figures
 

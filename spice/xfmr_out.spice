@@ -1,52 +1,62 @@
 * xfmr_out: double-tuned output transformer, lumped, Q of 12 at 28 GHz
-* Primary 0.61 nH differential with a centre tap to vdd, secondary 0.18 nH into the
-* 100 ohm load, so about 1.8:1. The half-to-secondary coupling of 0.85 makes 0.92
-* between the whole windings, the upper end of a stacked transformer.
+* Primary 1.18 nH differential with a centre tap to vdd, secondary 600 pH series-tuned into
+* the 100 ohm load, about 1.4:1. The whole windings couple at 0.79.
 .subckt xfmr_out p1p p1n ct p2p p2n vss
 
 * primary halves
-l_1a p1p a1 180p
-r_1a a1 c1 2.64
-l_1b c1 b1 180p
-r_1b b1 p1n 2.64
+* The two halves couple tightly (a two-turn primary), so the common mode sees only the
+* leakage between them and the centre-tap path.
+l_1a p1p a1 328p
+r_1a a1 c1 4.81
+l_1b c1 b1 328p
+r_1b b1 p1n 4.81
 
 * centre-tap path
-* With the collector capacitance it sets the common-mode parallel resonance below 48 GHz,
-* so the second harmonic sees a capacitive load across the band, as the fundamental's
-* inductive side asks for.
-l_ct c1 d1 170p
-r_ct d1 d2 2.49
+* With the collector capacitance it sets the common-mode parallel resonance near 62 GHz,
+* above every 2f0, so the second harmonic sees an inductive load across the band. The
+* fundamental is capacitive across the band, so xi from Y1 and from Y2 are both negative.
+l_ct c1 d1 30p
+r_ct d1 d2 0.44
 
 * return through the stage's decoupling and ground grid
-* An estimate until the drawn stage gives its own. terminations_ac scales it by name.
+* An estimate until the drawn stage gives its own. terminations_ac scales it by name, and
+* the tank's own 127 pH a side stays above five times it.
 l_ret d2 d3 10p
 r_ret d3 ct 0.147
 
 * secondary
-l_2 p2p a2 180p
-r_2 a2 p2n 2.64
+l_2 n2a a2 600p
+r_2 a2 n2b 8.80
 
-k_1ab l_1a l_1b 0.70
-k_a2 l_1a l_2 0.85
-k_b2 l_1b l_2 0.85
+k_1ab l_1a l_1b 0.80
+k_a2 l_1a l_2 0.753
+k_b2 l_1b l_2 0.753
 
-* winding and interwinding capacitance
-c_w1p p1p s1 5f
-c_w1n p1n s1 5f
-c_w2p p2p s1 4f
-c_w2n p2n s1 4f
-c_iwp p1p p2p 3f
-c_iwn p1n p2n 3f
+* winding and interwinding capacitance, scaled from the first cut's coil by perimeter
+c_w1p p1p s1 6.9f
+c_w1n p1n s1 6.9f
+c_w2p n2a s1 7.3f
+c_w2n n2b s1 7.3f
+c_iwp p1p n2a 5.5f
+c_iwn p1n n2b 5.5f
 
 * substrate under the coil
 r_sub s1 vss 50
 c_sub s1 vss 200f
 
-* 3f0 branch across the primary, series resonant at 92 GHz
-l_d p1p e1 150p
-r_d e1 e2 2.2
-xc_d e2 p1n cap_cmim w=3.65u l=3.65u
+* series tuning of the secondary
+* The series branch is what turns the fundamental's susceptance around: against a
+* shunt-tuned secondary it cancels part of the collector capacitance's rise across the band.
+xc_2p n2a p2p cap_cmim w=11.7u l=11.7u $ about 208 fF each
+xc_2n n2b p2n cap_cmim w=11.7u l=11.7u
 
-* secondary tuning
-xc_2 p2p p2n cap_cmim w=5.7u l=5.7u
+* DC path for the floating secondary, about 9.8 kohm a side
+xr_2p n2a vss vss rppd w=0.5u l=19u
+xr_2n n2b vss vss rppd w=0.5u l=19u
+
+* 3f0 branch across the primary, series resonant at 92 GHz
+* Kept to 7.5 fF, because below resonance it adds to the collector's rise at f0.
+l_d p1p e1 400p
+r_d e1 e2 5.86
+xc_d e2 p1n cap_cmim w=2.19u l=2.19u
 .ends xfmr_out

@@ -226,10 +226,11 @@ def test_family_impedance_holds_the_conductance(xi):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_lowest_conductance_is_reported(order):
+def test_conductance_extremes_are_reported(order):
     bands = [Terminations(f0, GOPT * g, 0.5j * GOPT, 1.0, GOPT) for f0, g in ((24e9, 0.8), (28e9, 1.1), (30e9, 0.95))]
     printed = dict(term.band_figures(bands[::order]))
     assert printed["g1_ratio_min"] == pytest.approx(0.8)
+    assert printed["g1_ratio_max"] == pytest.approx(1.1)
     assert printed["g1_ratio_28"] == pytest.approx(1.1)
 
 
