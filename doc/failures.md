@@ -142,3 +142,24 @@ which brings each output to 6.8 fF; the same run then gave 14.3% and 21.3%.
   to vss.
 - The standalone KLayout Python module does not register the SG13_dev library, so the
   script imports the kit's PCell library itself when run outside `klayout`.
+
+## Continuous-mode trajectory costs the 28 GHz PAE
+
+Two more attempts went after the planned trajectory, in which xi rises through zero across
+the band with the common-mode resonance at 2 x 27 GHz. Each was an `xfmr_out` of series
+character run with `terminations_ac` and `large` at ss_hot (24, 28 and 30 GHz) on the
+first-cut gain chain. Held flat (attempt 2, coupling 0.6, centre tap 61 pH) the sign check
+passed at ss_hot and tt, but PAE read 15.3, 15.6 and 12.5%. A span of +-0.3 (attempt 3)
+reached -0.29 to +0.01 and gave 13.6, 11.7 and 9.0%. The series character came from the
+loose coupling, which costs about 0.75 dB of network efficiency at 28 GHz, close to the
+0.8 dB the plan's review estimated. Moving only the centre-tap resonance to 54 GHz on the
+first-cut network lost the 24 GHz edge instead (14.7%), because V2 then sat in the wrong
+phase against a falling xi from Y1.
+
+The network kept is tightly coupled (0.79 between whole windings) with a series-tuned
+secondary. xi from Y1 then falls only about 0.5 across the band and stays negative, so the
+centre-tap resonance sits near 62 GHz to keep Y2 inductive and both terminations on the
+negative-xi side. It meets the sign check at every corner and at 0.5 to 1.5 times the
+return inductance, and lifted the band edges at ss_hot from 18.9 and 14.4% to 19.7 and
+16.8%, for 0.45 points at 28 GHz. The two terminations still differ by up to 0.9 in xi,
+so the planned trajectory stays an open item.
