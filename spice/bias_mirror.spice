@@ -42,12 +42,12 @@ xgain_sw gain_foot en vss vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=1.9p ps
 * PMOS current line
 xline_p line line vdd vdd sg13_hv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 6u fingers of 25 uA each, short for a fast line
 xline_off line en vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdrv_p vb_drv line vdd vdd sg13_hv_pmos w=24u l=0.5u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u $ 1x iref for the driver replica
+xdrv_p vb_drv line vdd vdd sg13_hv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ 4x iref for the driver replica
 xpa_p collector line vdd vdd sg13_hv_pmos w=96u l=0.5u ng=16 as=20.04p ad=18.24p ps=114.68u pd=102.08u $ 4x iref for the stage replica
 
 * driver replica, diode connected
-xq_drv vb_drv vb_drv drv_emitter vss npn13G2 Nx=1 $ 0.1 mA, near the density of the Nx=4 driver at 0.36 mA
-xr_drv_emitter drv_emitter vss vss rppd w=4u l=0.3u $ about 37 ohm, close to the driver's emitter drop
+xq_drv vb_drv vb_drv drv_emitter vss npn13G2 Nx=1 $ 0.4 mA, the density of the Nx=4 driver at 1.6 mA
+xr_drv_emitter drv_emitter vss vss rppd w=1u l=0.33u $ about 160 ohm, four times the driver's emitter resistor at a quarter of its width
 xdrv_off vb_drv en_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xc_drv vb_drv vss cap_cmim w=30u l=30u $ 1.35 pF centre-tap decoupling
 

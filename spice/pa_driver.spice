@@ -1,15 +1,18 @@
 * pa_driver: cascode npn13G2 differential driver
 .subckt pa_driver inp inn outp outn vcas vdd vss
 
-* series base resistors
-xr_b_p inp b_p vss rppd w=2u l=4u $ about 550 ohm, sets the drive into the stage and damps the input
-xr_b_n inn b_n vss rppd w=2u l=4u
+* input load
+* The two 40 ohm arms swamp the device's own input, so the input transformer sees a resistance
+* that does not follow fT. Their centre is an RF ground for the common mode only.
+xr_sh_p inp sh vss rppd w=6u l=0.65u $ about 40 ohm
+xr_sh_n inn sh vss rppd w=6u l=0.65u
+xc_sh sh vss cap_cmim w=18u l=18u $ 0.5 pF
 
 * common-emitter devices, degenerated
-xq_ce_p mid_p b_p e_p vss npn13G2 Nx=4 $ 0.36 mA quiescent, rising under drive; the wide device keeps its gain as it does
-xq_ce_n mid_n b_n e_n vss npn13G2 Nx=4
-xr_e_p e_p vss vss rppd w=8u l=0.3u $ about 19 ohm, tames the driver's expansion at full drive
-xr_e_n e_n vss vss rppd w=8u l=0.3u
+xq_ce_p mid_p inp e_p vss npn13G2 Nx=4 $ 1.6 mA quiescent, 0.4 mA per emitter, class A
+xq_ce_n mid_n inn e_n vss npn13G2 Nx=4
+xr_e_p e_p vss vss rppd w=4u l=0.33u $ about 40 ohm, twice re, so it sets the transconductance
+xr_e_n e_n vss vss rppd w=4u l=0.33u
 
 * common-base devices
 xq_cb_p outp cb_p mid_p vss npn13G2 Nx=4

@@ -20,8 +20,8 @@ xq_cb_n outn cb_n mid_n vss npn13G2 Nx=10
 * swing, so the mid node moves with it and the two HBTs share the peak Vce.
 xr_cb_p vcas cb_p vss rppd w=1u l=4u $ about 1.1 kohm, isolates the two bases from each other
 xr_cb_n vcas cb_n vss rppd w=1u l=4u
-xc_cb_p cb_p vss cap_cmim w=7u l=7u $ about 75 fF, sized for a shared swing
-xc_cb_n cb_n vss cap_cmim w=7u l=7u
+xc_cb_p cb_p vss cap_cmim w=6.5u l=6.5u $ about 65 fF, sized for a shared swing and for the AM-PM at ff_cold
+xc_cb_n cb_n vss cap_cmim w=6.5u l=6.5u
 
 * local supply decoupling
 xc_vdd vdd vss cap_cmim w=40u l=40u

@@ -1,6 +1,6 @@
-* xfmr_in: input transformer, about 1:1.8 up to the driver bases, lumped, Q of 12 at 28 GHz
+* xfmr_in: input transformer, about 1.3:1 down to the driver's 80 ohm input load, lumped, Q of 12 at 28 GHz
 .subckt xfmr_in p1p p1n p2p p2n ct vss
-.param l1=250p l2h=250p k=0.75 kh=0.6 q=12 w0=1.759e11 ct1=60f ct2=20f
+.param l1=270p l2h=50p k=0.75 kh=0.6 q=12 w0=1.759e11 ct1=85f ct2=16f
 
 * primary
 l_1 p1p a1 {l1}

@@ -13,11 +13,11 @@ vtstep tstepnode 0 {tstep}
 
 .save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode)
 .save v(xdut.pa_outp) v(xdut.pa_outn) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_inp) v(xdut.pa_inn)
-.save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n) v(xdut.xdrv.b_p) v(xdut.xdrv.b_n)
+.save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n) v(xdut.drv_inp) v(xdut.drv_inn)
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ic] @q.xdut.xpa.xq_ce_n.qnpn13g2[ic] @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ib] @q.xdut.xpa.xq_ce_n.qnpn13g2[ib] @q.xdut.xpa.xq_cb_p.qnpn13g2[ib] @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]
 .save @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
-.save v(xdut.xpa.cb_p) v(xdut.xpa.cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.xpa.b_p) v(xdut.xpa.b_n)
+.save v(xdut.xpa.cb_p) v(xdut.xpa.cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.pa_inp) v(xdut.pa_inn)
 
 .control
 * carrier from the biased operating point
@@ -26,6 +26,8 @@ let mid_dc = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
 let iq_stage = @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
 let iq_driver = @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] + @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
 echo "mid_dc_v = $&mid_dc"
+let mid_drv_dc = (v(xdut.xdrv.mid_p) + v(xdut.xdrv.mid_n))/2
+echo "mid_drv_dc_v = $&mid_drv_dc"
 let iq_stage_ma = 1e3*iq_stage
 let iq_driver_ma = 1e3*iq_driver
 echo "iq_stage_ma = $&iq_stage_ma"
@@ -63,7 +65,7 @@ let vce3 = v(xdut.pa_outp) - v(xdut.xpa.mid_p)
 let vce4 = v(xdut.pa_outn) - v(xdut.xpa.mid_n)
 let pdiss = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]*vce1 + @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]*vce2
 let pdiss = pdiss + @q.xdut.xpa.xq_cb_p.qnpn13g2[ic]*vce3 + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]*vce4
-let pdiss = pdiss + @q.xdut.xpa.xq_ce_p.qnpn13g2[ib]*v(xdut.xpa.b_p) + @q.xdut.xpa.xq_ce_n.qnpn13g2[ib]*v(xdut.xpa.b_n)
+let pdiss = pdiss + @q.xdut.xpa.xq_ce_p.qnpn13g2[ib]*v(xdut.pa_inp) + @q.xdut.xpa.xq_ce_n.qnpn13g2[ib]*v(xdut.pa_inn)
 let pdiss = pdiss + @q.xdut.xpa.xq_cb_p.qnpn13g2[ib]*(v(xdut.xpa.cb_p) - v(xdut.xpa.mid_p))
 let pdiss = pdiss + @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]*(v(xdut.xpa.cb_n) - v(xdut.xpa.mid_n))
 meas tran pdiss_w avg pdiss from=$&t1 to=$&t2
@@ -74,9 +76,11 @@ let vce6 = v(xdut.xdrv.mid_n)
 let vce7 = v(xdut.drv_outp) - v(xdut.xdrv.mid_p)
 let vce8 = v(xdut.drv_outn) - v(xdut.xdrv.mid_n)
 
-* every HBT: highest and lowest Vce over the window
+* every HBT: highest and lowest Vce over the window, and the driver's own
 let vce_peak = 0
 let vce_low = 10
+let vce_drv_max = 0
+let vce_drv_min = 10
 foreach name vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8
   meas tran vce_hi max $name from=$&t1 to=$&t2
   meas tran vce_lo min $name from=$&t1 to=$&t2
@@ -87,6 +91,27 @@ foreach name vce1 vce2 vce3 vce4 vce5 vce6 vce7 vce8
     let vce_low = vce_lo
   end
 end
+foreach name vce5 vce6 vce7 vce8
+  meas tran vce_hi max $name from=$&t1 to=$&t2
+  meas tran vce_lo min $name from=$&t1 to=$&t2
+  if vce_hi > vce_drv_max
+    let vce_drv_max = vce_hi
+  end
+  if vce_lo < vce_drv_min
+    let vce_drv_min = vce_lo
+  end
+end
+
+* mid nodes under drive
+let mid_stage = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
+let mid_driver = (v(xdut.xdrv.mid_p) + v(xdut.xdrv.mid_n))/2
+meas tran mid_drive_v avg mid_stage from=$&t1 to=$&t2
+meas tran mid_drv_drive_v avg mid_driver from=$&t1 to=$&t2
+
+* carrier power out of the driver's collectors, into the interstage
+let prf_driver = (v(vdd) - v(xdut.drv_outp))*@q.xdut.xdrv.xq_cb_p.qnpn13g2[ic]
+let prf_driver = prf_driver + (v(vdd) - v(xdut.drv_outn))*@q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+meas tran prf_driver_w avg prf_driver from=$&t1 to=$&t2
 
 let pout_dbm = 10*log10(pout_w/1e-3)
 let pae_pct = 100*(pout_w - pavs)/pdc_w
@@ -107,6 +132,12 @@ echo "pdc_bias_mw = $&pdc_bias_mw"
 echo "eff_col_pct = $&eff_col_pct"
 echo "vce_peak_v = $&vce_peak"
 echo "vce_min_v = $&vce_low"
+echo "vce_drv_min_v = $&vce_drv_min"
+echo "vce_drv_max_v = $&vce_drv_max"
+echo "mid_drive_v = $&mid_drive_v"
+echo "mid_drv_drive_v = $&mid_drv_drive_v"
+let prf_driver_mw = 1e3*prf_driver_w
+echo "prf_driver_mw = $&prf_driver_mw"
 echo "pdc_drift_pct = $&pdc_drift_pct"
 * collector waveforms of the last 14 cycles, for the terminations post script
 let after_t1 = time ge t1
