@@ -26,17 +26,17 @@ xdut iref vb_drv vb_pa main_en main_pre vdd_block vddl 0 loop loop bias_mirror
 xcw_vb_drv vb_drv 0 cparasitic c=15f
 xcw_vb_pa vb_pa 0 cparasitic c=15f
 
-* driver CE devices, 200 ohm rppd and a few ohm of winding in each base
+* driver CE devices, a few ohm of winding in each base and the driver's 40 ohm emitter resistors
 rwind_drv_p vb_drv base_drv_p 3
 rwind_drv_n vb_drv base_drv_n 3
-xrb_drv_p base_drv_p inner_drv_p 0 rppd w=1u l=0.5u
-xrb_drv_n base_drv_n inner_drv_n 0 rppd w=1u l=0.5u
-xq_drv_p col_drv_p inner_drv_p 0 0 npn13G2 Nx=2
-xq_drv_n col_drv_n inner_drv_n 0 0 npn13G2 Nx=2
+xq_drv_p col_drv_p base_drv_p emit_drv_p 0 npn13G2 Nx=4
+xq_drv_n col_drv_n base_drv_n emit_drv_n 0 npn13G2 Nx=4
+xre_drv_p emit_drv_p 0 0 rppd w=4u l=0.33u
+xre_drv_n emit_drv_n 0 0 rppd w=4u l=0.33u
 vic_drv_p load_drv_p col_drv_p 0
 vic_drv_n load_drv_n col_drv_n 0
-xrc_drv_p vdd load_drv_p 0 rppd w=4u l=12.3u
-xrc_drv_n vdd load_drv_n 0 rppd w=4u l=12.3u
+xrc_drv_p vdd load_drv_p 0 rppd w=4u l=6u
+xrc_drv_n vdd load_drv_n 0 rppd w=4u l=6u
 
 * stage CE devices
 rwind_pa_p vb_pa base_pa_p 3
