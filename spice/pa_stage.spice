@@ -3,9 +3,10 @@
 
 * series base resistors
 * Without them the interstage secondary's reactance at the bases turns into negative
-* resistance at the collectors between 20 and 27 GHz.
-xr_b_p inp b_p vss rppd w=6u l=0.5u $ about 33 ohm
-xr_b_n inn b_n vss rppd w=6u l=0.5u
+* resistance at the collectors between 20 and 27 GHz. 25 ohm keeps mu at 1.047 at ff_cold and
+* full bias, where 18 ohm gives 0.71 at 24 GHz.
+xr_b_p inp b_p vss rppd w=8u l=0.5u $ about 25 ohm
+xr_b_n inn b_n vss rppd w=8u l=0.5u
 
 * common-emitter devices
 xq_ce_p mid_p b_p vss vss npn13G2 Nx=10 $ 4.2 mA quiescent; the model's largest Nx keeps the peak near 3 mA per emitter
