@@ -8,9 +8,9 @@ import klayout.db as db
 
 # device sizes, as in the schematic
 HBT_NX = 10
-BASE_RES_W, BASE_RES_L = 6.0, 0.5
+BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
-BYPASS_W, BYPASS_L = 7.0, 7.0
+BYPASS_W, BYPASS_L = 6.5, 6.5
 DECAP_W, DECAP_L = 40.0, 40.0
 
 # spacings and strap sizes, um
