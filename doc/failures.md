@@ -11,7 +11,9 @@ at the corner named, on the schematic, unless an entry says otherwise.
 bases with 100 ohm differential made it stable, which pointed at the interstage secondary:
 its reactance at the CE bases turns into negative resistance at the collectors through
 Cbc. Fix: a 33 ohm rppd in series with each CE base of `pa_stage`. `mu_min` is now 1.054
-(at 1 GHz) at all four corners, for 0.7 points of PAE at tt.
+(at 1 GHz) at all four corners, for 0.7 points of PAE at tt. After the gain-chain retune the
+resistor is 25 ohm, the least that holds mu at ff_cold and full bias (1.047 at 21 GHz; 18 ohm
+gave 0.71 at 24 GHz).
 
 ## Stage bias too low for AM-PM
 
@@ -163,3 +165,43 @@ negative-xi side. It meets the sign check at every corner and at 0.5 to 1.5 time
 return inductance, and lifted the band edges at ss_hot from 18.9 and 14.4% to 19.7 and
 16.8%, for 0.45 points at 28 GHz. The two terminations still differ by up to 0.9 in xi,
 so the planned trajectory stays an open item.
+
+## Gain that followed the corner
+
+The first cut's small-signal gain ran from 7.5 dB at ss_hot to 20.1 dB at ff_cold (`ampm`
+at the four corners), the chain expanded at ss_hot and AM-PM there was 12.2 deg. The
+driver ran at 0.09 mA per emitter, where re and the base current set its gain, behind a
+550 ohm rppd. The driver now runs class A at 0.4 mA per emitter with 40 ohm emitter
+resistors (twice re), and its input is a shunt load of two 40 ohm rppd arms fed by an
+input transformer that steps down about 1.3:1, so neither fT nor the rppd corner sets its
+gain. The spread is 7.3 dB, compression at 2 dBm is 4.0 dB at ss_hot and 8.2 dB at ff_cold,
+and AM-PM is 3.0 to 6.8 deg on the first-cut output network.
+
+## Stage input without series resistance
+
+Three ways of stabilising the stage without its series base resistors were tried on
+copies of the decks at the kit's corners. A shunt R-C at the bases (2 x 29 to 2 x 100 ohm)
+gave 39 to 55 deg of AM-PM at ff_cold, because a voltage-driven base lets the
+drive-dependent base capacitance set the phase, and at 2 x 70 and 2 x 100 ohm mu fell to
+0.985 and 0.82 near 24 GHz with ss_hot PAE at 17.1 and 19.2%. A 16 fF cross-coupled
+neutralisation was stable, but raised the small-signal gain to 30 dB at ff_cold with 45 deg
+of AM-PM. The series resistor stays, because current drive through it keeps the stage's
+phase flat, at the least value that is stable (25 ohm).
+
+## Cascode-base bypass against ss_hot PAE
+
+With the shunt-loaded stage, cutting each cascode-base bypass from 75 fF to 37, 24 and
+13.5 fF took AM-PM at ff_cold from 38.8 to 21, 13.2 and 7.7 deg, while ss_hot PAE fell from
+22.8% to 19.6, 15.7 and 11.1%, because a soft cascode base loses current transfer where fT
+is low. With the series-fed stage 65 fF gives 6.8 deg against 10.5 deg at 75 fF, so the
+bypass is 65 fF.
+
+## Driver overdrive
+
+Without the 550 ohm resistor and with a 2 x 200 ohm input load, the driver's current rose
+from 2.3 to 5.2 mA under drive (9.9 mW at ss_hot). Its load from `xfmr_mid` is only about
+136 + j97 ohm differential, so the driver is current-limited, not swing-limited, and a
+smaller driver cascode-base bypass (0.5 pF down to 37 fF) changed nothing. The 2 x 40 ohm
+input load with the step-down input transformer limits the driver at 1.1 to 1.2 mW of
+output at every corner, which is what holds the ff_cold overdrive in check. The driver
+still takes 7.6 mW at ss_hot for that, against 5.6 mW in the budget.
