@@ -133,6 +133,44 @@ with the kit's model cards gave five (E1 to E5).
      - Severity
      - Fix
      - Test or run
+   * - D1
+     - The chain's gain followed the corner: 7.5 dB small-signal at ss_hot against
+       20.1 dB at ff_cold, expansion at ss_hot with 12.2 deg of AM-PM, and 7.9 dB of
+       compression at ff_cold. The driver ran where re and its base current set its gain,
+       behind rppd in three places of the drive path.
+     - high
+     - The driver runs class A at 0.4 mA per emitter with 40 ohm emitter resistors, fed
+       from a shunt load of two 40 ohm arms through a step-down input transformer. The
+       stage keeps a 25 ohm series base resistor, because every shunt or neutralised
+       input tried gave 12 to 55 deg of AM-PM at ff_cold or lost stability.
+     - ``ampm`` prints ``gain_small_db`` and ``amam_db`` at the four corners; ``large``
+       prints ``pdc_driver_mw``, ``prf_driver_mw``, ``vce_drv_min_v`` and
+       ``vce_drv_max_v``; rows ``ampm`` and ``ampm_mismatch``.
+   * - D2
+     - At ss_hot the stage missed Class-F-1 operation: V2/V1 of 0.03, V1/Vdc of 0.76 and
+       40.7% collector efficiency.
+     - high
+     - Not reached. The retuned chain drives the stage to 4 dB of compression at ss_hot,
+       but the current is still clipped almost symmetrically, so V2/V1 stays under 0.1
+       there. More drive at ss_hot also grows the ff_cold overdrive.
+     - The ``large`` post script prints ``v2_v1``, ``v1_vdc`` and ``i1_i0`` per collector
+       next to xi at every corner and band; rows ``pae`` and ``pae_band``.
+   * - D3
+     - The CE devices saturated at ff_cold (lowest Vce 0.05 V).
+     - high
+     - The gain-chain fix cut the overdrive, which lifted the lowest Vce to 0.125 V.
+       The project row stays open.
+     - ``large`` at ff_cold; project row ``vce_min`` (pending, three attempts).
+   * - D4
+     - xi from Y1 fell across the band while xi from Y2 rose, so they disagreed in sign
+       at two of three bands.
+     - medium
+     - The planned upward trajectory cost 4 to 9 points of PAE at 28 GHz at ss_hot
+       (attempts 2 and 3). ``xfmr_out`` is instead tightly coupled with a series-tuned
+       secondary and a centre-tap resonance near 62 GHz, so both terminations sit at
+       negative xi in every band. The trajectory stays an open item.
+     - ``terminations_ac`` at the four corners (row ``xi_sign``); attempts recorded in
+       ``doc/failures.md``; ``xi_trajectory`` in ``signoff/pending``.
    * - D5
      - A logic supply that falls over 100 ns left 6.19 uA flowing at ff_cold, and some
        runs stalled. The vddl detector tripped 15 to 45 mV below the point where the
@@ -152,3 +190,43 @@ with the kit's model cards gave five (E1 to E5).
      - Cells are split as Markdown does, so an escaped pipe stays in its cell.
      - ``tests/test_results_table.py`` holds a row with escaped pipes and one with a bare
        pipe that must fail; ``make`` and ``make check`` are run on a fresh clone.
+   * - E1
+     - A class-A driver behind a stiff cascode-base bypass cannot deliver its output
+       inside its budget at ss_hot.
+     - high
+     - The driver is current-limited by its load from ``xfmr_mid``, not swing-limited
+       (its lowest Vce stays near 0.6 V), so a smaller driver bypass changed nothing. The
+       budget carries the driver's 7.6 mW at ss_hot.
+     - ``large`` prints the driver's DC, its output power and its lowest and highest
+       Vce at every corner; row ``pae`` at ss_hot.
+   * - E2
+     - A plain series load passes a sign check from B/G while it loses power.
+     - high
+     - xi is fitted against a fixed Gopt (135 ohm a collector) and G1/Gopt is printed
+       and bounded.
+     - ``tests/cases/series_load.cir`` must read G1/Gopt of 0.57; project row
+       ``g1_ratio`` holds G1/Gopt at 0.8 or more.
+   * - E3
+     - The cost of an xi span left out the collector's own rising susceptance.
+     - high
+     - Spans of 0 and +-0.3 were tried and cost the 28 GHz PAE row, so no span of the
+       planned trajectory is taken.
+     - ``large`` at ss_hot at 24, 28 and 30 GHz for each span, recorded in
+       ``doc/failures.md``.
+   * - E4
+     - fT moves by a factor of 1.58 or more between ss_hot and ff_cold, so degeneration
+       cannot hold the gain within 4 dB over the corners.
+     - high
+     - The aim is a spread of 8 dB or less. Each stage's input is set by a resistance
+       (the driver's shunt arms, the stage's series resistor) and ff_cold is judged by
+       its AM-PM and its lowest Vce.
+     - ``ampm`` prints ``gain_small_db`` at the four corners; ``large`` prints
+       ``vce_min_v`` at ff_cold.
+   * - E5
+     - Unextracted return inductance moves the common-mode resonance and can reverse
+       xi from Y2.
+     - medium
+     - The return inductance of the drawn stage is estimated from its straps (3.3 pH,
+       ``layout/return_inductance.py``) and carried in ``xfmr_out``'s centre-tap path.
+       The tank's own inductance is 127 pH a side.
+     - ``terminations_ac`` at 0.5, 1 and 1.5 times the estimate (row ``xi_sign``).
