@@ -10,14 +10,40 @@ sequenced by a small SystemVerilog block, take the amplifier from power-down to 
 inside a TDD gap.
 
 ```
-              xfmr_in        pa_driver        xfmr_mid         pa_stage          xfmr_out
- rfin_p/n --> 1:1.8, Q=12 --> cascode npn --> 1.65:1, Q=12 --> cascode npn x2 --> 1.8:1, Q=12 --> rfout_p/n (100 ohm)
-                 ^ ct            ^ cascode base   ^ ct          ^ cascode bases (own bypass per side)
-                 |               |                |             |
+              xfmr_in          pa_driver        xfmr_mid           pa_stage          xfmr_out
+ rfin_p/n --> 1.3:1, Q=12 --> cascode npn --> 1.65:1, Q=12 --> cascode npn x2 --> 1.4:1, Q=12 --> rfout_p/n (100 ohm)
+                 ^ ct            ^ cascode base   ^ ct            ^ cascode bases (own bypass per side)
+                 |               |                |               |
    iref --> bias_mirror (vb_drv, vb_pa)          cas_divider (vcas_drv, vcas_pa)
                  ^ main_en, main_pre                 ^ cas_en, cas_pre
                  +------------- pa_seq (clk, rst_n, tx_en), 1.2 V logic -------------+
 ```
+
+## Design
+
+The driver runs class A at 0.4 mA per emitter with 40 ohm emitter resistors, so its
+transconductance is set by the resistors rather than by re. Its input is a shunt load of
+two 40 ohm arms that the input transformer feeds at a 1.3:1 step-down, which keeps the
+input match and the drive level from following fT over the corners. The stage keeps a
+25 ohm series resistor in each base, the least that holds it stable at ff_cold, because a
+current-driven base keeps the stage's phase flat under drive. Each cascode base has its
+own 65 fF bypass, small enough that the two HBTs share the collector swing.
+
+The output transformer is tightly coupled (0.79 between whole windings) with a
+series-tuned secondary. Its centre-tap path, with the collector capacitance and the
+stage's return inductance of 3.3 pH (estimated from the drawn straps), resonates near
+62 GHz in the common mode, and a 400 pH, 7.5 fF branch holds the third harmonic near a
+short. Both the fundamental and the second-harmonic terminations sit on the negative-xi
+side of the continuous-mode Class-F-1 family at 24, 28 and 30 GHz (xi from Y1 of -0.07
+to -0.60 and from Y2 of -0.94 to -0.33 at ss_hot). The planned trajectory, with xi rising
+through zero across the band, was tried at spans of 0 and +-0.3 and cost the 28 GHz PAE
+row both times, so the span reached on that trajectory is none (see `doc/failures.md`).
+
+`pa_stage` is drawn by `layout/pa_stage.py` with the kit's PCells (116 x 43 um, 5000 um2) and every
+row of `signoff/boltburst.toml` simulates its extracted netlist (capacitance only). The
+transformers stay lumped models, because the extraction gives no inductance.
+
+![pa_stage layout](doc/pa_stage_layout.png)
 
 ## Results
 
@@ -77,7 +103,9 @@ make check    # runs the tests and signoff run on each configuration in signoff/
 ```
 
 `make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
-largest change of any figure.
+largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
+and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
+crossed corners (`signoff/crossed/crossed.toml`), outside CI.
 
 ## Layout of the repository
 
@@ -88,7 +116,8 @@ largest change of any figure.
 | `tb/` | ngspice benches, the sequencer's d_cosim wrapper and the bench reference |
 | `boltburst/` | Python: wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the klayout.db script that draws `pa_stage`, its picture and its return-inductance estimate |
+| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, and the crossed corners |
 | `scripts/` | the results table, run comparison and CPU-time report |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures |
+| `doc/` | design review table, design failures, layout picture |
