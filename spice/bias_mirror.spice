@@ -19,6 +19,12 @@ xbuf1_p out_b set vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 xbuf1_n out_b set vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuf2_p out out_b vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbuf2_n out out_b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire loads
+xcw_in_b in_b vss cparasitic c=1f
+xcw_set set vss cparasitic c=1f
+xcw_set_b set_b vss cparasitic c=1f
+xcw_out_b out_b vss cparasitic c=1f
 .ends mirror_shifter
 
 .subckt bias_mirror iref vb_drv vb_pa main_en main_pre vdd vddl vss loop_out loop_in
@@ -83,6 +89,8 @@ xc_pa vb_pa vss cap_cmim w=30u l=30u $ 1.35 pF centre-tap decoupling
 * wire loads
 xcw_line line vss cparasitic c=5f
 xcw_low low vss cparasitic c=5f $ runs to both shifters
+xcw_sense sense vss cparasitic c=2f
+xcw_good good vss cparasitic c=2f
 xcw_collector collector vss cparasitic c=2f
 xcw_loop loop_in vss cparasitic c=3f
 .ends bias_mirror

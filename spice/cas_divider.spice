@@ -19,6 +19,12 @@ xbuf1_p out_b set vdd vdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 xbuf1_n out_b set vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xbuf2_p out out_b vdd vdd sg13_hv_pmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ drives the 200u header
 xbuf2_n out out_b vss vss sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* wire loads
+xcw_in_b in_b vss cparasitic c=1f
+xcw_set set vss cparasitic c=1f
+xcw_set_b set_b vss cparasitic c=1f
+xcw_out_b out_b vss cparasitic c=1f
 .ends divider_shifter
 
 .subckt cas_divider vcas_drv vcas_pa cas_en cas_pre vdd vddl vss
@@ -75,5 +81,7 @@ xpass_pa vcas_pa pre_b copy_pa vdd sg13_hv_pmos w=20u l=0.45u ng=2 as=6.8p ad=3.
 * wire loads
 xcw_top top vss cparasitic c=3f
 xcw_low low vss cparasitic c=5f $ runs to both shifters
+xcw_sense sense vss cparasitic c=2f
+xcw_good good vss cparasitic c=2f
 xcw_diode diode_top vss cparasitic c=2f
 .ends cas_divider

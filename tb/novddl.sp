@@ -32,9 +32,10 @@ rsn rfin_n 0 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
 
-* Losing vddl with every control high stalls the trapezoidal step on a driver HBT as its
-* current and temperature collapse, so this deck integrates with gear and a finer abstol.
-.option method=gear
+* At the sharp edges of the vddl detector and the shifters, the step can collapse on a driver
+* HBT that sits at a steady operating point, so this deck integrates with gear and a tighter
+* truncation-error bound (trtol 1 in place of 7).
+.option method=gear trtol=1
 
 xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
 

@@ -84,12 +84,17 @@ Fixes: the detector's pull-down is now a weak 0.3u/8u device followed by two inv
 so it trips at 0.77 to 0.94 V of vddl (0.14 V or more above the shifters' hold, and 0.14 V
 or more below the lowest vddl of 1.08 V), and its output edge is sharp. The bench now
 drops vddl over 10 ns, 100 ns and 1 us, and measures each state over the last 100 ns of
-300 ns with vddl gone, checking that vddl is really at 0 V there. The stalls went away
-once the deck stopped loosening the project's tolerances (it had reltol 3e-4 and abstol
-1e-10 on top of gear); the driver HBT that ngspice named was at a steady operating point
-when the step collapsed, at the detector's edge. With plain gear, all twelve runs at
-85 C and 2.1 V and four at -20 C and 1.9 V complete (`signoff sim ... novddl`, working
-tree of 2026-12-20), and the worst figure is 0.014 uA at ff_cold with a 10 ns fall.
+300 ns with vddl gone, checking that vddl is really at 0 V there. The stalls were
+harder. ngspice named a driver HBT that sat at a steady operating point, and the step
+collapsed exactly where the detector's or a shifter's output began to move. Dropping the
+deck's loosened tolerances (reltol 3e-4, abstol 1e-10) cleared the sixteen runs of the first
+cut, but after the gain-chain retune the clean-clone CI run of 337093d stalled in 5 of 24
+runs. The detector's and shifters' inner nets had no wire load, so their edges were far
+sharper than drawn nets allow. Each now carries a `cparasitic` load (1 to 5 fF), which
+cleared all but one run, and the deck integrates with gear and trtol 1, a tighter bound
+on the truncation error. With both, all 24 runs at the four corners and 36 at the six
+crossed corners complete (`signoff sim ... novddl`, working tree of 2026-12-20), and the
+worst figure is 0.014 uA at ff_cold with a 10 ns fall.
 
 ## Slow corners short of PAE
 
