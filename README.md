@@ -89,6 +89,24 @@ is listed with its reason in `signoff/pending`. Nothing is drawn or extracted ye
 | Lowest Vce of any HBT over the carrier cycle at full drive, above the 0.3 V knee | at least 0.3 | 0.052804 | V | ff_cold | 0.052804 | 0.21733 | missed on the schematic |
 | Supply current with vddl absent, from each level-shifter latch state, vddl falling in 10 or 100 ns, at 85 C and 2.1 V | at most 5 |  | uA |  |  |  | not measured |
 
+## Crossed corners
+
+Each block's shortest bench was run once at six corners that the specification's ranges
+allow but the locked corners do not cross (`signoff/crossed/crossed.toml`, `make crossed`,
+outside CI): slow devices cold at 2.1 V, fast devices hot at 1.9 V, slow passives with fast
+devices and the reverse, and the two skewed MOS corners. The runs were made on commit
+337093d, and `novddl` again on 7b97e90. Every locked row held at all six.
+
+| Bench | Worst figure at the crossed corners | Where |
+|---|---|---|
+| `large` | Pout 10.74 dBm, PAE 22.5% at 28 GHz and 21.3% at the band edges, peak Vce 2.78 V | sf_cold_lv, fast_passives_slow_devices |
+| `large` | lowest Vce 0.113 V (project row `vce_min`, open at the locked corners too) | slow_passives_fast_devices |
+| `enable` | settling 66.0 ns, quiescent power 28.6 mW | sf_cold_lv, fs_hot_hv |
+| `powerdown`, `novddl` | 0.20 uA with vddl present, 0.014 uA with vddl lost | ff_hot_lv |
+| `stability` | K 534, mu 1.0006, common-mode K 9.2e4 and mu 1.008 | ff_hot_lv, ss_cold_hv |
+| `mirror_dc` | replica currents 390 to 410 uA, iref headroom 0.91 V | sf_cold_lv |
+| `divider_dc` | mid-node error -18 to +35 mV (-19 to +18 mV at the locked corners) | fs_hot_hv |
+
 ## Set-up
 
 The project needs the `signoff` command installed on the machine, with ngspice 45,
