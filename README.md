@@ -105,7 +105,7 @@ devices and the reverse, and the two skewed MOS corners. The runs were made on c
 | `powerdown`, `novddl` | 0.20 uA with vddl present, 0.014 uA with vddl lost | ff_hot_lv |
 | `stability` | K 534, mu 1.0006, common-mode K 9.2e4 and mu 1.008 | ff_hot_lv, ss_cold_hv, sf_cold_lv |
 | `mirror_dc` | replica currents 390 to 410 uA, iref headroom 0.91 V | sf_cold_lv |
-| `divider_dc` | stage mid-node error -18 to +35 mV, driver -28 to +44 mV (-19 to +18 and -29 to +24 mV at the locked corners, same commit) | sf_cold_lv, fs_hot_hv |
+| `divider_dc` | stage mid-node error -18 to +35 mV, driver -28 to +44 mV (-19 to +18 and -29 to +24 mV at the locked corners on 7b97e90) | sf_cold_lv, fs_hot_hv |
 
 ## Set-up
 
