@@ -178,8 +178,9 @@ with the kit's model cards gave five (E1 to E5).
        window that a slow fall still overlapped.
      - medium
      - The detector's weak pull-down and two inverters trip at 0.77 to 0.94 V of vddl,
-       above the shifters' hold at every process corner, supply and temperature. The
-       bench measures each latch state 200 to 300 ns after vddl has gone.
+       above the shifters' hold at every process corner, supply and temperature, and
+       their nets carry wire loads. The bench measures each latch state 200 to 300 ns
+       after vddl has gone.
      - ``novddl`` with falls of 10 ns, 100 ns and 1 us, at 85 C and 2.1 V
        (``powerdown_novddl``) and at each corner's own supply and temperature
        (``powerdown_novddl_corner``).
