@@ -47,47 +47,60 @@ transformers stay lumped models, because the extraction gives no inductance.
 
 ## Results
 
-The table is the one that `signoff run signoff/boltburst.toml` wrote
-(`build/signoff/boltburst/spec/table.md`) in the clean-clone CI run of commit f90d1bd on
-2026-12-19, on the schematic at tt, ss_cold, ss_hot and ff_cold. It ended in SIGNOFF OPEN:
-`function_typical` is met (12.9 dBm at tt), and every row that is missed or not measured
-is listed with its reason in `signoff/pending`. Nothing is drawn or extracted yet.
+The tables are the ones that `signoff run` wrote (`build/signoff/NAME/spec/table.md`) in the
+clean-clone CI run of commit 7b97e90 on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold.
+Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted from its layout
+(capacitance only) and the other blocks as schematics with estimated wire loads, which is
+why signoff's status column says "on the schematic". `signoff/boltburst.toml` ended in
+SIGNOFF OPEN, with the three missed or unmeasured rows in `signoff/pending`, and
+`signoff/pa_stage.toml` in SIGNOFF PASS (no DRC error, an LVS match, the planted layout
+fault caught). A row of the table that is met is held by CI from now on.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at the 100 ohm load, 28 GHz, 2 dBm available drive | at least 8 | 9.9613 | dBm | ss_hot | 9.9613 | 14.147 | met on the schematic |
-| Highest peak Vce of any HBT at full drive, 28 GHz | at most 3.5 | 3.2771 | V | ff_cold | 2.0232 | 3.2771 | met on the schematic |
-| Output power, stretch goal | at least 10 | 9.9613 | dBm | ss_hot | 9.9613 | 14.147 | missed on the schematic (stretch) |
-| PAE at 28 GHz, 2 dBm available drive | at least 20 | 20.991 | % | ss_hot | 20.991 | 29.639 | met on the schematic |
-| PAE at 24 and at 30 GHz, 2 dBm available drive | at least 14 | 14.429 | % | ss_hot fc=30000000000.0 | 14.429 | 26.718 | met on the schematic |
-| PAE at 28 GHz over device mismatch | at least 20 | 28.645 | % | tt sample 3 | 28.645 | 29.582 | met on the schematic |
-| AM-PM between -18 dBm and 2 dBm available drive, 28 GHz | at most 10 | 12.204 | deg | ss_hot | 3.635 | 12.204 | missed on the schematic |
-| AM-PM over device mismatch | at most 10 | 8.03 | deg | tt sample 7 | 1.129 | 8.03 | met on the schematic |
-| Enable to every HBT collector current within 2% of final, no carrier | at most 150 | 65.52 | ns | ss_cold | 63.08 | 65.52 | met on the schematic |
-| Quiescent power from vdd, no carrier | at most 50 | 20.484 | mW | tt | 20.484 | 20.484 | met on the schematic |
-| Power-down supply current at 85 C and 2.1 V | at most 5 | 0.11888 | uA | ss_cold temp=85 vdd=2.1 | 0.062795 | 0.11888 | met on the schematic |
-| Least differential Rollett K factor, 1 to 90 GHz | at least 1 | 336.22 |  | ff_cold | 336.22 | 1734.6 | met on the schematic |
-| Least differential mu factor, 1 to 90 GHz (K above 1 with \|delta\| below 1) | at least 1 | 1.0543 |  | tt | 1.0543 | 1.0543 | met on the schematic |
-| Phase margin of the bias mirror's feedback loop | at least 45 | 59.778 | deg | ff_cold | 59.778 | 63.688 | met on the schematic |
-| Output power 150 ns after enable, sequencer in the loop, typical corner | at least 8 | 12.858 | dBm | tt | 12.858 | 12.858 | met on the schematic |
-| Output power 150 ns after enable, sequencer in the loop | at least 8 | 9.9752 | dBm | ss_hot | 9.9752 | 14.173 | met on the schematic |
-| Model against transistors, gain error at three drive levels, 28 GHz | at most 0.5 | 0.54184 | dB | tt | 0.16984 | 0.54184 | missed on the schematic |
-| Model against transistors, phase error at three drive levels, 28 GHz | at most 3 | 4.0164 | deg | ff_cold | 0.34396 | 4.0164 | missed on the schematic |
+| Output power at the 100 ohm load, 28 GHz, 2 dBm available drive | at least 8 | 10.261 | dBm | ss_hot | 10.261 | 13.229 | met on the schematic |
+| Highest peak Vce of any HBT at full drive, 28 GHz | at most 3.5 | 2.8578 | V | ff_cold | 2.0451 | 2.8578 | met on the schematic |
+| Output power, stretch goal | at least 10 | 10.261 | dBm | ss_hot | 10.261 | 13.229 | met on the schematic (stretch) |
+| PAE at 28 GHz, 2 dBm available drive | at least 20 | 20.941 | % | ss_hot | 20.941 | 28.998 | met on the schematic |
+| PAE at 24 and at 30 GHz, 2 dBm available drive | at least 14 | 19.629 | % | ss_hot fc=30000000000.0 | 19.629 | 30.284 | met on the schematic |
+| PAE at 28 GHz over device mismatch | at least 20 | 24.471 | % | tt sample 4 | 24.471 | 26.144 | met on the schematic |
+| AM-PM between -18 dBm and 2 dBm available drive, 28 GHz | at most 10 | 4.3126 | deg | ff_cold | 0.4757 | 4.3126 | met on the schematic |
+| AM-PM over device mismatch | at most 10 | 2.3187 | deg | tt sample 5 | 0.1853 | 2.3187 | met on the schematic |
+| Enable to every HBT collector current within 2% of final, no carrier | at most 150 | 64.39 | ns | tt | 62.21 | 64.39 | met on the schematic |
+| Quiescent power from vdd, no carrier | at most 50 | 26.075 | mW | tt | 26.075 | 26.075 | met on the schematic |
+| Power-down supply current at 85 C and 2.1 V | at most 5 | 0.11895 | uA | ss_cold temp=85 vdd=2.1 | 0.06345 | 0.11895 | met on the schematic |
+| Least differential Rollett K factor, 1 to 90 GHz | at least 1 | 108.73 |  | ff_cold | 108.73 | 1266.7 | met on the schematic |
+| Least differential mu factor, 1 to 90 GHz (K above 1 with \|delta\| below 1) | at least 1 | 1.0006 |  | ff_cold | 1.0006 | 1.0009 | met on the schematic |
+| Phase margin of the bias mirror's feedback loop | at least 45 | 59.824 | deg | ff_cold | 59.824 | 63.755 | met on the schematic |
+| Output power 150 ns after enable, sequencer in the loop, typical corner | at least 8 | 11.942 | dBm | tt | 11.942 | 11.942 | met on the schematic |
+| Output power 150 ns after enable, sequencer in the loop | at least 8 | 10.246 | dBm | ss_hot | 10.246 | 13.229 | met on the schematic |
+| Model against transistors, gain error at three drive levels, 28 GHz | at most 0.5 | 0.73006 | dB | ff_cold | 0.14854 | 0.73006 | missed on the schematic |
+| Model against transistors, phase error at three drive levels, 28 GHz | at most 3 | 1.1349 | deg | ff_cold | 0.10615 | 1.1349 | met on the schematic |
 | Enable to gain within 0.5 dB and phase within 5 deg of final, model | at most 150 |  | ns |  |  |  | not measured |
-| Single-carrier 64-QAM EVM at 6 dB output back-off, model | at most -25 | -27.981 | dB | ss_cold | -28.417 | -27.981 | met on the schematic (stretch) |
+| Single-carrier 64-QAM EVM at 6 dB output back-off, model | at most -25 | -28.451 | dB | ff_cold | -28.484 | -28.451 | met on the schematic (stretch) |
 | Sequencer self-checking bench and reset test in Icarus, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 2.9174 | ns | tt | 2.9174 | 2.9174 | met |
 | Sequencer worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1234 | ns | tt | 0.1234 | 0.1234 | met |
 | Sequencer routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Least differential Rollett K factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 579.87 |  | ff_cold bias_scale=0.5 | 579.87 | 42075 | met on the schematic |
-| Least differential mu factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 1.0543 |  | tt bias_scale=0.1 | 1.0543 | 1.0543 | met on the schematic |
-| Least common-mode Rollett K factor, 1 to 90 GHz, at 10%, 50% and full main bias | at least 1 | 6.3752e+05 |  | ff_cold bias_scale=1 | 6.3752e+05 | 8.5002e+07 | met on the schematic |
-| Least common-mode mu factor, 1 to 90 GHz, at 10%, 50% and full main bias | at least 1 | 1 |  | tt bias_scale=0.1 | 1 | 1 | met on the schematic |
-| Common-mode ring-down at the stage collectors, late over early peak-to-peak swing | at most 1 | 1.5205e-08 |  | ss_cold bias_scale=0.5 | 1.9712e-09 | 1.5205e-08 | met on the schematic |
-| Bands of 24, 28 and 30 GHz where xi from Y1 and from Y2 disagree in sign, AC terminations | at most 0 | 2 |  | tt | 1 | 2 | missed on the schematic |
-| Every HBT collector current within 2% of final after tx_en rises again, 15 ns after a fall (cascode hold) and 30 ns after a fall during the wake-up | at most 150 | 65.64 | ns | ss_cold t_fall=5e-08 t_off=3e-08 | 42.85 | 65.64 | met on the schematic |
-| Lowest Vce of any HBT over the carrier cycle at full drive, above the 0.3 V knee | at least 0.3 | 0.052804 | V | ff_cold | 0.052804 | 0.21733 | missed on the schematic |
-| Supply current with vddl absent, from each level-shifter latch state, vddl falling in 10 or 100 ns, at 85 C and 2.1 V | at most 5 |  | uA |  |  |  | not measured |
+| Least differential Rollett K factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 455.66 |  | ff_cold bias_scale=0.5 | 455.66 | 9042.4 | met on the schematic |
+| Least differential mu factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 1.0006 |  | ff_cold bias_scale=0.1 | 1.0006 | 1.0009 | met on the schematic |
+| Least common-mode Rollett K factor, 1 to 90 GHz, at 10%, 50% and full main bias | at least 1 | 90482 |  | ss_cold bias_scale=1 | 90482 | 5.7031e+06 | met on the schematic |
+| Least common-mode mu factor, 1 to 90 GHz, at 10%, 50% and full main bias | at least 1 | 1.0082 |  | ss_hot bias_scale=0.1 | 1.0082 | 1.0099 | met on the schematic |
+| Common-mode ring-down at the stage collectors, late over early peak-to-peak swing | at most 1 | 1.7167e-08 |  | ss_cold bias_scale=1 | 5.3015e-09 | 1.7167e-08 | met on the schematic |
+| Bands of 24, 28 and 30 GHz where xi from Y1 and from Y2 disagree in sign, AC terminations, at 0.5, 1 and 1.5 times the estimated return inductance | at most 0 | 0 |  | tt lret_scale=0.5 | 0 | 0 | met on the schematic |
+| Least G1/Gopt of the fundamental termination at 24, 28 and 30 GHz, AC terminations (the xi family holds G1 at Gopt) | at least 0.8 | 0.8844 |  | ff_cold | 0.8844 | 0.99017 | met on the schematic |
+| Every HBT collector current within 2% of final after tx_en rises again, 15 ns after a fall (cascode hold) and 30 ns after a fall during the wake-up | at most 150 | 64.39 | ns | tt t_fall=2e-07 t_off=3e-08 | 42.89 | 64.39 | met on the schematic |
+| Lowest Vce of any HBT over the carrier cycle at full drive, above the 0.3 V knee | at least 0.3 | 0.12502 | V | ff_cold | 0.12502 | 0.22548 | missed on the schematic |
+| Supply current with vddl absent, from each level-shifter latch state, vddl falling in 10 ns, 100 ns or 1 us, at 85 C and 2.1 V | at most 5 | 0.014235 | uA | ff_cold t_vddl_fall=1e-08 temp=85 vdd=2.1 | 0.0028939 | 0.014235 | met on the schematic |
+| Supply current with vddl absent, from each level-shifter latch state, vddl falling in 10 ns, 100 ns or 1 us, at each corner's own supply and temperature | at most 5 | 0.01051 | uA | ss_hot t_vddl_fall=1e-08 | 0.0017712 | 0.01051 | met on the schematic |
+
+| Drawn stage alone (`signoff/pa_stage.toml`) | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Stage output power at the 100 ohm load, 28 GHz, 3 dBm available from 50 ohm halves through xfmr_mid | at least 9 | 10.654 | dBm | ss_hot | 10.654 | 13.466 | met |
+
+Still open, with their reasons in `signoff/pending`: the model's gain agreement at ff_cold,
+the model's settling bench (not in the configuration yet), the lowest Vce at ff_cold, the
+planned xi trajectory, the carrier-on wake check and the circuit fault aimed at the model.
 
 ## Crossed corners
 
