@@ -34,8 +34,10 @@ series-tuned secondary. Its centre-tap path, with the collector capacitance and 
 stage's return inductance of 3.3 pH (estimated from the drawn straps), resonates near
 62 GHz in the common mode, and a 400 pH, 7.5 fF branch holds the third harmonic near a
 short. Both the fundamental and the second-harmonic terminations sit on the negative-xi
-side of the continuous-mode Class-F-1 family at 24, 28 and 30 GHz (xi from Y1 of -0.07
-to -0.60 and from Y2 of -0.94 to -0.33 at ss_hot). The planned trajectory, with xi rising
+side of the continuous-mode Class-F-1 family at 24, 28 and 30 GHz. At ss_hot in the CI
+run of 7b97e90, xi from Y1 is -0.08, -0.45 and -0.61 and xi from Y2 is -0.93, -0.50 and
+-0.32. At 24 GHz xi from Y1 lies within 0.1 of zero at every corner, which the sign check
+counts as agreement, and the two fits differ by up to 0.85 there. The planned trajectory, with xi rising
 through zero across the band, was tried at spans of 0 and +-0.3 and cost the 28 GHz PAE
 row both times, so the span reached on that trajectory is none (see `doc/failures.md`).
 
