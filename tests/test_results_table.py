@@ -9,6 +9,14 @@ results_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(results_table)
 
 
+def copied_case(folder, bench, old="", new="", config="boltburst"):
+    """The case table of BENCH under FOLDER as CONFIG's, with OLD replaced by NEW."""
+    spec_folder = folder / f"{config}.sim.{bench}" / "spec"
+    spec_folder.mkdir(parents=True)
+    text = (CASES / f"boltburst.sim.{bench}" / "spec" / "table.md").read_text()
+    (spec_folder / "table.md").write_text(text.replace(old, new))
+
+
 def test_rows_of_every_bench_in_order():
     rows = results_table.merged(CASES)
     assert [row[0] for row in rows] == ["ampm", "large", "large", "stability"]
@@ -30,18 +38,13 @@ def test_escaped_pipe_stays_in_its_cell():
 
 
 def test_unescaped_pipe_in_a_cell_fails(tmp_path):
-    folder = tmp_path / "boltburst.sim.stability" / "spec"
-    folder.mkdir(parents=True)
-    text = (CASES / "boltburst.sim.stability" / "spec" / "table.md").read_text()
-    (folder / "table.md").write_text(text.replace("\\|delta\\|", "|delta|"))
+    copied_case(tmp_path, "stability", "\\|delta\\|", "|delta|")
     with pytest.raises(results_table.TableError):
         results_table.merged(tmp_path)
 
 
 def test_other_configuration_by_name(tmp_path, capsys):
-    folder = tmp_path / "crossed.sim.large" / "spec"
-    folder.mkdir(parents=True)
-    folder.joinpath("table.md").write_text((CASES / "boltburst.sim.large" / "spec" / "table.md").read_text())
+    copied_case(tmp_path, "large", config="crossed")
     assert results_table.main(["results_table.py", str(tmp_path), "crossed"]) == 0
     assert len(capsys.readouterr().out.splitlines()) == 4
     assert results_table.main(["results_table.py", str(tmp_path)]) == 1
@@ -52,9 +55,6 @@ def test_missing_folder_fails(tmp_path):
 
 
 def test_garbled_row_fails(tmp_path):
-    folder = tmp_path / "boltburst.sim.large" / "spec"
-    folder.mkdir(parents=True)
-    text = (CASES / "boltburst.sim.large" / "spec" / "table.md").read_text()
-    (folder / "table.md").write_text(text.replace("| 9.1 | dBm |", "| 9.1 dBm |"))
+    copied_case(tmp_path, "large", "| 9.1 | dBm |", "| 9.1 dBm |")
     with pytest.raises(results_table.TableError):
         results_table.merged(tmp_path)
