@@ -306,42 +306,51 @@ def terminations_from_ac(frequency, vp_dm, vn_dm, vp_cm, vn_cm, f0, gopt):
     )
 
 
+def _mode(time, positive, negative, f0, harmonic, sign, cycles):
+    """Phasor of one harmonic in the differential (sign -1) or common (sign +1) mode."""
+    return phasor(time, positive, f0, harmonic, cycles) + sign * phasor(time, negative, f0, harmonic, cycles)
+
+
+def _floor(positive, negative):
+    # A component under 0.1% of the peak is interpolation noise, not a
+    # termination, and usually means a wrong f0.
+    return 1e-3 * max(np.max(np.abs(positive)), np.max(np.abs(negative)))
+
+
+def _differential_voltage(time, vc_p, vc_n, f0, cycles):
+    v1 = _mode(time, vc_p, vc_n, f0, 1, -1, cycles)
+    if not abs(v1) > _floor(vc_p, vc_n):
+        raise TerminationError(f"no differential voltage at {f0:g} Hz")
+    return v1
+
+
 def terminations_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, gopt, cycles=2):
     """From collector voltages and device collector currents over the last whole cycles."""
 
     def mode(harmonic, sign):
-        voltage = phasor(time, vc_p, f0, harmonic, cycles) + sign * phasor(time, vc_n, f0, harmonic, cycles)
-        current = phasor(time, ic_p, f0, harmonic, cycles) + sign * phasor(time, ic_n, f0, harmonic, cycles)
-        return voltage, current
+        return (_mode(time, vc_p, vc_n, f0, harmonic, sign, cycles),
+                _mode(time, ic_p, ic_n, f0, harmonic, sign, cycles))
 
     # Y1 and Y2 divide by the voltage, since the family asks for no 2f0
     # current at xi = 0. Z3 divides by the current, since V3 is near zero.
-    # A component under 0.1% of the peak is interpolation noise, not a
-    # termination, and usually means a wrong f0.
-    voltage_floor = 1e-3 * max(np.max(np.abs(vc_p)), np.max(np.abs(vc_n)))
-    current_floor = 1e-3 * max(np.max(np.abs(ic_p)), np.max(np.abs(ic_n)))
-    v1, i1 = mode(1, -1)
+    v1 = _differential_voltage(time, vc_p, vc_n, f0, cycles)
+    i1 = _mode(time, ic_p, ic_n, f0, 1, -1, cycles)
     v2, i2 = mode(2, 1)
     v3, i3 = mode(3, -1)
-    if not abs(v1) > voltage_floor:
-        raise TerminationError(f"no differential voltage at {f0:g} Hz")
-    if not abs(v2) > voltage_floor:
+    if not abs(v2) > _floor(vc_p, vc_n):
         raise TerminationError(f"no common-mode voltage at {2 * f0:g} Hz")
-    if not abs(i3) > current_floor:
+    if not abs(i3) > _floor(ic_p, ic_n):
         raise TerminationError(f"no differential current at {3 * f0:g} Hz")
     return Terminations(f0, -i1 / v1, -i2 / v2, -v3 / i3, gopt)
 
 
 def swing_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, cycles=2):
     """V1, V2 and I1 per collector in their modes, with the DC values, over the last whole cycles."""
-    v1 = phasor(time, vc_p, f0, 1, cycles) - phasor(time, vc_n, f0, 1, cycles)
-    v2 = phasor(time, vc_p, f0, 2, cycles) + phasor(time, vc_n, f0, 2, cycles)
-    i1 = phasor(time, ic_p, f0, 1, cycles) - phasor(time, ic_n, f0, 1, cycles)
+    v1 = _differential_voltage(time, vc_p, vc_n, f0, cycles)
+    v2 = _mode(time, vc_p, vc_n, f0, 2, 1, cycles)
+    i1 = _mode(time, ic_p, ic_n, f0, 1, -1, cycles)
     vdc = cycle_average(time, vc_p, f0, cycles) + cycle_average(time, vc_n, f0, cycles)
     idc = cycle_average(time, ic_p, f0, cycles) + cycle_average(time, ic_n, f0, cycles)
-    floor = 1e-3 * max(np.max(np.abs(vc_p)), np.max(np.abs(vc_n)))
-    if not abs(v1) > floor:
-        raise TerminationError(f"no differential voltage at {f0:g} Hz")
     return Swing(f0, abs(v1) / 2, abs(v2) / 2, vdc / 2, abs(i1) / 2, idc / 2)
 
 
