@@ -23,14 +23,8 @@ export PLACE_DENSITY = 0.6
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# routing
-# Metal1 to Metal5 tracks on the cells' 0.48 by 0.42 grid, which the platform's own tracks
-# miss, and 0.3 of each layer held back in global routing.
-export MAKE_TRACKS = $(WORK_HOME)/make_tracks.tcl
-export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
-
 # Filler without decap cells is placed before detailed routing, so that the router
-# works on the rows as they will be drawn. run.sh writes these three scripts into
-# the work folder.
+# works on the rows as they will be drawn. run.sh writes this script into the
+# work folder.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(WORK_HOME)/place_fill.tcl

@@ -13,18 +13,7 @@ logs="$work/logs/ihp-sg13g2/pa_seq/base"
 rm -rf "$work"
 mkdir -p "$work"
 
-# platform scripts
-cat > "$work/make_tracks.tcl" <<'TCL'
-foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
-  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
-}
-make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
-make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
-TCL
-cat > "$work/fastroute.tcl" <<'TCL'
-set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
-set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
-TCL
+# fill before detailed routing
 cat > "$work/place_fill.tcl" <<'TCL'
 filler_placement $::env(FILL_CELLS)
 check_placement
