@@ -164,7 +164,7 @@ def run_ngspice(folder, deck_name, output_name):
     text = log_path.read_text(errors="replace")
     if completed.returncode != 0:
         raise BenchError(f"{deck_name}: ngspice exited with {completed.returncode} (see {log_path})")
-    trouble = re.compile(r"\berror\b|timestep too small|aborted", re.IGNORECASE)
+    trouble = re.compile(r"\berror\b|timestep too small|aborted|unable to open", re.IGNORECASE)
     errors = [line for line in text.splitlines() if trouble.search(line)]
     if errors:
         raise BenchError(f"{deck_name}: {errors[0].strip()} (see {log_path})")

@@ -16,6 +16,8 @@ from boltburst.waveforms import WrdataError, phasor, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER_VVP = ROOT / "build" / "rtl" / "pa_seq.vvp"
+SEQUENCER_ARGUMENT = "$ROOT/build/rtl/pa_seq.vvp"
+SEQUENCER_LINK = "pa_seq.vvp"
 
 # bias state
 NODES = ("vb_drv", "vb_pa", "vcas_drv", "vcas_pa")
@@ -315,18 +317,29 @@ wrdata {record} vin vout {' '.join(NODES)} {' '.join('i_' + group for group in G
 """
 
 
-def sequencer_include():
-    """tb/pa_seq.inc with $ROOT filled in, which signoff does only in its own decks."""
+def sequencer_include(folder):
+    """tb/pa_seq.inc with the compiled sequencer linked into the run folder.
+
+    ngspice lowers the case of every path in sim_args, and Icarus then finds no file in a
+    project whose path holds a capital letter: the sequencer stays dead, and the run hangs
+    or never wakes the amplifier. A link in the run folder with a lower-case name avoids it.
+    """
     if not SEQUENCER_VVP.is_file():
         raise BenchError(f"{SEQUENCER_VVP}: no compiled sequencer (make rtl builds it)")
     path = ROOT / "tb" / "pa_seq.inc"
     try:
-        return path.read_text().replace("$ROOT", str(ROOT))
+        text = path.read_text()
     except OSError as error:
         raise BenchError(f"{path}: cannot read ({error})") from None
+    if SEQUENCER_ARGUMENT not in text:
+        raise BenchError(f"{path}: no sim_args entry {SEQUENCER_ARGUMENT}")
+    link = Path(folder) / SEQUENCER_LINK
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEQUENCER_VVP.resolve())
+    return text.replace(SEQUENCER_ARGUMENT, f"./{SEQUENCER_LINK}")
 
 
-def enable_deck(header, netlist):
+def enable_deck(header, netlist, folder):
     probes = "\n".join(f"let {device} = {device_probe(device)}" for device in DEVICES)
     saves = " ".join(device_probe(device) for device in DEVICES)
     nodes = "\n".join(f"let {node} = v(xdut.{node})" for node in NODES)
@@ -335,7 +348,7 @@ def enable_deck(header, netlist):
 .include {netlist}
 .include {ROOT / 'spice' / 'pa_top.spice'}
 .include {ROOT / 'tb' / 'reference.inc'}
-{sequencer_include()}
+{sequencer_include(folder)}
 * supplies and reference
 vdd vdd 0 {{vdd}}
 vddl vddl 0 {{vddl}}
@@ -420,7 +433,7 @@ def read_enable(path):
 # bench
 
 def run_bench(folder, header, netlist):
-    (folder / ENABLE_DECK).write_text(enable_deck(header, netlist))
+    (folder / ENABLE_DECK).write_text(enable_deck(header, netlist, folder))
     record = read_enable(run_ngspice(folder, ENABLE_DECK, ENABLE_FILE))
     runs = {}
     for name in ("base", *NODES):

@@ -451,6 +451,8 @@ def test_bench_on_a_known_amplifier(bench_run, figures):
     assert "vstep_vb_pa vb_pa_load vb_pa dc -5.000000e-03" in (result.work / "wake_drive_vb_pa.sp").read_text()
     assert str(wake.ROOT) in (result.work / wake.ENABLE_DECK).read_text()
     assert "$ROOT" not in (result.work / wake.ENABLE_DECK).read_text()
+    assert 'sim_args=["./pa_seq.vvp"]' in (result.work / wake.ENABLE_DECK).read_text()
+    assert (result.work / "pa_seq.vvp").resolve() == wake.SEQUENCER_VVP.resolve()
 
 
 def test_failed_ngspice_run_fails(bench_run):
@@ -481,3 +483,9 @@ def test_missing_environment_fails(cli):
     result = cli("boltburst.wake")
     assert result.returncode == 1
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_sequencer_that_cannot_be_opened_fails(bench_run, cases):
+    result = bench_run(logs={"wake_enable": (cases / "model" / "enable_no_sequencer.log").read_text()})
+    assert result.returncode == 1
+    assert "unable to open input file" in result.stderr.lower()
