@@ -122,12 +122,22 @@ fault the `powerdown` deck stalled at ss_cold and ss_hot when every control turn
 `ipd_ua` needs only the controls held low, so `powerdown` is now that alone (200 ns), and
 the vddl-loss runs moved to their own bench, `novddl`, which carries the project row.
 
-## Wake bench not reproducible in a clean clone
+## Wake bench dead in a clean clone
 
-The `wake` command bench (the model's settling part) passed at all four corners in the
-working tree, but in the clean-clone CI run its own d_cosim enable deck hung at time 0 at
-ss_cold and at tt ended 1.86 V away from the full-drive operating point. It is out of the
-configuration, and `model_settle` is pending, until the difference is found.
+The `wake` command bench passed at all four corners in the working tree, but in an earlier
+clean-clone CI run its own d_cosim enable deck hung at time 0 at ss_cold and at tt ended
+1.86 V away from the full-drive operating point, so the sequencer never woke the amplifier.
+The cause is that ngspice lowers the case of every path in a `sim_args` entry. The clone's
+path held a capital letter, so Icarus looked for `pa_seq.vvp` in a folder that does not
+exist. The log said so in one line ("Unable to open input file"), which the bench's error
+scan did not match, and the sequencer's outputs stayed at zero. The working tree's path is
+all lower case, which is why the fault never showed there. Signoff's own decks link the
+compiled model into their run folder for the same reason.
+
+The bench now links `build/rtl/pa_seq.vvp` into its run folder and names it `./pa_seq.vvp`,
+and the error scan fails on "unable to open". A deck pointed at a path with a capital letter
+reproduced the dead sequencer before the fix. After the fix, the bench ran in a clone under
+`/work/Wake_Case` at tt and ss_cold, and it is back in the configuration.
 
 ## Drawn stage short of PAE at 30 GHz
 
@@ -210,3 +220,14 @@ smaller driver cascode-base bypass (0.5 pF down to 37 fF) changed nothing. The 2
 input load with the step-down input transformer limits the driver at 1.1 to 1.2 mW of
 output at every corner, which is what holds the ff_cold overdrive in check. The driver
 still takes 7.6 mW at ss_hot for that, against 5.6 mW in the budget.
+
+## Flow scripts replaced without need
+
+`flow/config.mk` replaced the platform's `make_tracks.tcl` (Metal1 to Metal5 on one
+0.48 by 0.42 um grid) and its global-routing script (0.3 of each layer held back, where
+the platform holds back 0.05). We ran the flow once with the platform's own scripts on the
+same RTL and constraints (flow/run.sh with the two exports removed). Detailed routing went
+from 36 violations to 0 in four iterations, with no antenna violation, and the worst slacks
+were 2.87 ns for setup and 0.12 ns for hold over the slow and fast corners with the 5%
+derate. With nothing to fix, the replacement was dropped and the flow uses the platform's
+scripts.
