@@ -37,7 +37,9 @@ DRIVE_CYCLES = 84
 WINDOW_CYCLES = 14
 
 # enable run and criteria
-ENABLE_STOP = 400e-9
+# The record runs well past the row's 150 ns, so that a slow wake-up still reaches its
+# operating point and gives a figure instead of an error.
+ENABLE_STOP = 1e-6
 GAIN_BAND_DB = 0.5
 PHASE_BAND_DEG = 5.0
 VALID_BAND = 0.2

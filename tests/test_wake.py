@@ -20,7 +20,7 @@ def sensitivities(gain=None, phase=None):
                               {node: (phase or {}).get(node, 0.0) for node in wake.NODES}, current)
 
 
-def enable_record(deviations=None, thermal=None, currents=None, stop=400e-9):
+def enable_record(deviations=None, thermal=None, currents=None, stop=wake.ENABLE_STOP):
     """An enable record whose nodes sit at final plus `deviations` (functions of time from the edge).
 
     Each CE current follows its base node through SLOPES, plus `thermal` (a function of time
@@ -188,7 +188,7 @@ def write_enable(path, write_wrdata, record):
 
 
 def test_enable_record_reads_back(tmp_path, write_wrdata):
-    record = enable_record({"vcas_pa": exponential(40e-3, 10e-9)}, stop=400e-9)
+    record = enable_record({"vcas_pa": exponential(40e-3, 10e-9)})
     read = wake.read_enable(write_enable(tmp_path / "enable.txt", write_wrdata, record))
     assert np.allclose(read.nodes["vcas_pa"], record.nodes["vcas_pa"], rtol=1e-7)
     assert np.allclose(read.group_current("stage"), 8.4e-3, rtol=1e-7)
@@ -218,7 +218,7 @@ def test_enable_record_with_a_missing_vector_fails(tmp_path, write_wrdata):
 
 
 def test_short_enable_record_fails(tmp_path, write_wrdata):
-    path = write_enable(tmp_path / "enable.txt", write_wrdata, enable_record(stop=300e-9))
+    path = write_enable(tmp_path / "enable.txt", write_wrdata, enable_record(stop=0.75 * wake.ENABLE_STOP))
     with pytest.raises(wake.WakeError):
         wake.read_enable(path)
 
