@@ -1,12 +1,4 @@
-"""Settling time of bias currents after an enable edge, from an ngspice wrdata record.
-
-The record holds time, the enable pin's voltage (first vector) and one current per
-device. The enable edge is where the pin first (or, for a re-enable, last) crosses half
-its final level going up. Each
-current's final value is its average over the last `final_ns` of the record, and its
-settling time is the last moment after the edge at which it lies outside the band
-(2% of the final value by default). The worst device sets the figure.
-"""
+"""Settling time of bias currents after an enable edge."""
 
 import argparse
 import os

@@ -1,34 +1,4 @@
-"""Mixed-mode K and mu of the amplifier from ngspice four-port S-parameters.
-
-Ports are 1 rfin_p, 2 rfin_n, 3 rfout_p, 4 rfout_n, each 50 ohm single-ended.
-scikit-rf's se2gmm pairs (1, 2) as the input and (3, 4) as the output, with
-100 ohm differential and 25 ohm common-mode references. We judge the
-differential two-port Sdd and the common-mode two-port Scc separately,
-because a symmetric netlist hides the common mode from Sdd.
-
-The deck places one port source per pin and writes all sixteen S vectors:
-
-    vp1 rfin_p 0 dc 0 ac 1 portnum 1 z0 50
-    vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
-    vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
-    vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
-    .control
-    set wr_singlescale
-    set wr_vecnames
-    sp lin 90 1e9 90e9
-    wrdata sparams.txt S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4 S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
-    .endc
-
-ngspice 45 names the results S_i_j with i the receiving port and j the driven
-one (S_3_1 is the forward gain from port 1 to port 3). wrdata writes each as
-a real and an imaginary column after the frequency column, under a header that
-repeats each name twice.
-
-    python3 -m boltburst.stability [FILE]
-
-reads FILE, or sparams.txt in $SIGNOFF_DIR, and prints k_min, mu_min,
-kcm_min and mucm_min with the frequency of each (k_min_ghz and so on).
-"""
+"""Mixed-mode K and mu of the amplifier from ngspice four-port S-parameters."""
 
 import os
 import sys

@@ -1,15 +1,4 @@
-"""ngspice wrdata files and harmonic phasors of transient records.
-
-The reader takes the files that ngspice writes with `set wr_singlescale`
-(one scale column, then the vectors) and, when `set wr_vecnames` is on, a
-header line of vector names. A real vector is one column. A complex vector
-(AC and .sp results) is two columns, real then imaginary, and its name appears
-twice in the header. Anything else (a missing file, a wrong column count, a
-word where a number belongs, NaN, an empty file) raises WrdataError.
-
-Phasors follow x(t) = Re{X_k exp(j k w0 t)} with t the simulator's own time,
-so a cosine of amplitude A gives X_1 = A.
-"""
+"""ngspice wrdata files and harmonic phasors of transient records."""
 
 from dataclasses import dataclass
 from pathlib import Path
