@@ -1,8 +1,4 @@
-"""Single-carrier 64-QAM EVM through a memoryless amplifier model.
-
-Envelopes are in sqrt(mW), so |x|^2 is the instantaneous power in mW. The error
-is taken after the best complex gain, so a constant gain and phase cost nothing.
-"""
+"""Single-carrier 64-QAM EVM through a memoryless amplifier model."""
 
 import numpy as np
 from scipy.optimize import brentq

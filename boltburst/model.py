@@ -1,26 +1,14 @@
-"""Memoryless AM-AM and AM-PM model of the amplifier at 28 GHz, with its output noise floor.
-
-Amplitudes are in sqrt(mW): r^2 is the available input power and A(r)^2 the
-power at the 100 ohm load, both in mW. The Saleh-type forms are
-
-    A(r)   = a_a r / (1 + b_a r^2)
-    Phi(r) = a_p r^2 / (1 + b_p r^2)
-
-so a_a is the small-signal voltage gain, b_a and b_p are in 1/mW and a_p in
-rad/mW. The transistors' phase is read against their small-signal insertion
-phase phase0, which the AM-PM fit estimates together with a_p and b_p from
-the fit levels alone. The phase error at a check level is therefore the whole
-error of phase0 + Phi(r), and no check level is its own reference.
-
-The noise floor comes from ngspice's `.noise` on the biased amplifier with no
-carrier. ngspice's devices are silent in transient, so this small-signal
-figure is an estimate of the floor, not a large-signal one.
-"""
+"""Memoryless AM-AM and AM-PM model of the amplifier at 28 GHz, with its output noise floor."""
 
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.optimize import least_squares
+
+# fit bounds
+SMOOTHNESS_RANGE = (0.25, 10.0)
+SATURATION_RANGE = (0.5, 1e3)
+COMPRESSION_MIN_DB = 1.0
 
 
 class ModelError(ValueError):
@@ -29,36 +17,46 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class AmplifierModel:
-    a_a: float
-    b_a: float
-    a_p: float
-    b_p: float
+    g: float
+    a_sat: float
+    s: float
+    a1: float
+    a2: float
+    b: float
     phase0: float = 0.0
     noise_dbm_hz: float | None = None
 
+    def voltage_gain(self, r):
+        """A(r) / r, finite at r = 0."""
+        r = np.asarray(r, dtype=float)
+        return self.g / (1 + (self.g * r / self.a_sat) ** (2 * self.s)) ** (1 / (2 * self.s))
+
     def amplitude(self, r):
-        return self.a_a * r / (1 + self.b_a * r**2)
+        """Rapp: A(r) = g r / (1 + (g r / A_sat)^(2s))^(1/(2s))."""
+        return np.asarray(r, dtype=float) * self.voltage_gain(r)
 
     def phase(self, r):
-        return self.a_p * r**2 / (1 + self.b_p * r**2)
+        """Phi(p) = (a1 p + a2 p^2) / (1 + b p^2) in radians, with p = r^2."""
+        p = np.asarray(r, dtype=float) ** 2
+        return (self.a1 * p + self.a2 * p**2) / (1 + self.b * p**2)
 
     def gain_db(self, r):
-        return 20 * np.log10(self.a_a / (1 + self.b_a * np.asarray(r) ** 2))
+        return 20 * np.log10(self.voltage_gain(r))
 
     def phase_deg(self, r):
         """Phase shift from small signal, Phi(r), in degrees."""
-        return np.degrees(self.phase(np.asarray(r)))
+        return np.degrees(self.phase(r))
 
     def psat_mw(self):
-        """Peak of A(r)^2, reached at r = 1/sqrt(b_a)."""
-        if not self.b_a > 0:
-            raise ModelError("b_a is not positive, so the model never saturates")
-        return self.a_a**2 / (4 * self.b_a)
+        """A_sat^2, which A(r)^2 approaches from below."""
+        if not (np.isfinite(self.a_sat) and self.a_sat > 0):
+            raise ModelError(f"A_sat must be a positive number, got {self.a_sat}")
+        return self.a_sat**2
 
     def __call__(self, envelope):
         """Output envelope of a complex input envelope, without phase0."""
-        power = np.abs(envelope) ** 2
-        return envelope * self.a_a / (1 + self.b_a * power) * np.exp(1j * self.phase(np.sqrt(power)))
+        r = np.abs(envelope)
+        return envelope * self.voltage_gain(r) * np.exp(1j * self.phase(r))
 
 
 def _levels(r, *series):
@@ -74,58 +72,79 @@ def _levels(r, *series):
 
 
 def fit_am_am(r, gain_db):
-    """a_a and b_a from the gain in dB at amplitudes r, least squares in dB."""
+    """g, A_sat and s from the gain in dB at amplitudes r, least squares in dB."""
     r, gain_db = _levels(r, gain_db)
-    if r.size < 3:
-        raise ModelError(f"{r.size} levels cannot fit two parameters with a check on the residue")
-    gain = 10 ** (gain_db / 20)
-
-    # start: g (1 + b r^2) = a is linear in a and b
-    design = np.column_stack([np.ones_like(r), -(r**2) * gain])
-    a_start, b_start = np.linalg.lstsq(design, gain, rcond=None)[0]
-    start = [np.log(max(a_start, 1e-3)), max(b_start, 0.0)]
+    if r.size < 4:
+        raise ModelError(f"{r.size} levels cannot fit three parameters with a check on the residue")
+    compression = gain_db[np.argmin(r)] - gain_db[np.argmax(r)]
+    if compression < COMPRESSION_MIN_DB:
+        raise ModelError(f"the fit levels show {compression:.2f} dB of compression, too little to place A_sat")
+    output = r * 10 ** (gain_db / 20)
+    peak = np.max(output)
 
     def residue(parameters):
-        log_a, b = parameters
-        return 20 * np.log10(np.exp(log_a) / (1 + b * r**2)) - gain_db
+        log_g, log_a_sat, s = parameters
+        g, a_sat = np.exp(log_g), np.exp(log_a_sat)
+        return 20 * np.log10(g) - 10 / s * np.log10(1 + (g * r / a_sat) ** (2 * s)) - gain_db
 
-    result = least_squares(residue, start, bounds=([-np.inf, 0.0], [np.inf, np.inf]), xtol=1e-14, ftol=1e-14)
-    if not result.success:
-        raise ModelError(f"AM-AM fit did not converge: {result.message}")
-    return float(np.exp(result.x[0])), float(result.x[1])
+    # starts
+    # s trades against A_sat, so one start can settle on the wrong knee. We start from
+    # four knees and keep the best.
+    lower = [-np.inf, np.log(SATURATION_RANGE[0] * peak), SMOOTHNESS_RANGE[0]]
+    upper = [np.inf, np.log(SATURATION_RANGE[1] * peak), SMOOTHNESS_RANGE[1]]
+    log_g_start = gain_db[np.argmin(r)] * np.log(10) / 20
+    best = None
+    for s_start in (0.5, 1.0, 2.0, 4.0):
+        result = least_squares(residue, [log_g_start, np.log(1.2 * peak), s_start], bounds=(lower, upper),
+                               xtol=1e-14, ftol=1e-14)
+        if result.success and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise ModelError("AM-AM fit did not converge from any start")
+
+    log_g, log_a_sat, s = best.x
+    return float(np.exp(log_g)), float(np.exp(log_a_sat)), float(s)
 
 
 def fit_am_pm(r, phase_deg):
-    """phase0, a_p and b_p from the phase in degrees at amplitudes r, least squares in degrees."""
+    """phase0, a1, a2 and b from the phase in degrees at amplitudes r, least squares in degrees."""
     r, phase_deg = _levels(r, phase_deg)
-    if r.size < 4:
-        raise ModelError(f"{r.size} levels cannot fit three parameters with a check on the residue")
+    if r.size < 5:
+        raise ModelError(f"{r.size} levels cannot fit four parameters with a check on the residue")
     order = np.argsort(r)
-    r = r[order]
+    p = r[order] ** 2
     phase = np.unwrap(np.radians(phase_deg[order]))
+    reference = phase[0]
+    phase = phase - reference
 
-    # start: p (1 + b r^2) = p0 (1 + b r^2) + a r^2 is linear in p0, (p0 b + a) and b
-    design = np.column_stack([np.ones_like(r), r**2, -(r**2) * phase])
-    phase0_start, slope, b_start = np.linalg.lstsq(design, phase, rcond=None)[0]
-    b_start = max(b_start, 0.0)
-    start = [phase0_start, slope - phase0_start * b_start, b_start]
+    def curve(parameters):
+        offset, a1, a2, b = parameters
+        return offset + (a1 * p + a2 * p**2) / (1 + b * p**2)
 
-    def residue(parameters):
-        phase0, a, b = parameters
-        return np.degrees(phase0 + a * r**2 / (1 + b * r**2) - phase)
+    # start: scan b
+    # For a fixed b the form is linear in the offset, a1 and a2, so we solve those
+    # on a grid of b and refine all four from the best point.
+    best_cost, start = np.inf, None
+    for b in np.concatenate([[0.0], np.logspace(-3, 3, 61) / np.max(p) ** 2]):
+        denominator = 1 + b * p**2
+        design = np.column_stack([np.ones_like(p), p / denominator, p**2 / denominator])
+        coefficients = np.linalg.lstsq(design, phase, rcond=None)[0]
+        cost = np.sum((design @ coefficients - phase) ** 2)
+        if cost < best_cost:
+            best_cost, start = cost, [*coefficients, b]
 
-    result = least_squares(residue, start, bounds=([-np.inf, -np.inf, 0.0], [np.inf, np.inf, np.inf]),
-                           xtol=1e-14, ftol=1e-14)
+    result = least_squares(lambda parameters: np.degrees(curve(parameters) - phase), start,
+                           bounds=([-np.inf, -np.inf, -np.inf, 0.0], np.inf), xtol=1e-14, ftol=1e-14)
     if not result.success:
         raise ModelError(f"AM-PM fit did not converge: {result.message}")
-    phase0, a_p, b_p = result.x
-    return float(np.angle(np.exp(1j * phase0))), float(a_p), float(b_p)
+    offset, a1, a2, b = result.x
+    return float(np.angle(np.exp(1j * (reference + offset)))), float(a1), float(a2), float(b)
 
 
 def fit(r, gain_db, phase_deg, noise_dbm_hz=None):
-    a_a, b_a = fit_am_am(r, gain_db)
-    phase0, a_p, b_p = fit_am_pm(r, phase_deg)
-    return AmplifierModel(a_a, b_a, a_p, b_p, phase0, noise_dbm_hz)
+    g, a_sat, s = fit_am_am(r, gain_db)
+    phase0, a1, a2, b = fit_am_pm(r, phase_deg)
+    return AmplifierModel(g, a_sat, s, a1, a2, b, phase0, noise_dbm_hz)
 
 
 def wrap_deg(angle):

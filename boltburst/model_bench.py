@@ -33,11 +33,35 @@ STEPPED_DECK = "stepped.sp"
 STEPPED_FILE = "stepped.txt"
 NOISE_DECK = "noise.sp"
 NOISE_FILE = "noise.txt"
+RPPD_DECK = "rppd.sp"
+RPPD_NOISE_FILE = "rppd_noise.txt"
+RPPD_AC_FILE = "rppd_ac.txt"
 NGSPICE_TIMEOUT_S = 2400
+
+# rppd noise check
+BOLTZMANN = 1.380649e-23
+RPPD_RATIO_RANGE = (0.5, 2.0)
 
 
 class BenchError(RuntimeError):
     """A simulation or its output that the bench cannot use."""
+
+
+def signoff_paths():
+    """Run folder, corner header and cell netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff starts this bench")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    if not folder.is_dir():
+        raise BenchError(f"{folder}: no such folder")
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    return folder, header, netlist
 
 
 def step_time():
@@ -147,12 +171,36 @@ wrdata {NOISE_FILE} onoise_spectrum
 """
 
 
-def run_ngspice(folder, deck_name, output_name):
+def rppd_deck(header):
+    # The current source is noiseless and open, so the node sees the resistor alone.
+    return f"""boltburst-pa model bench, thermal noise of one rppd
+.include {header}
+
+iprobe 0 nr dc 0 ac 1
+xr nr 0 0 rppd w=1u l=10u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(nr) iprobe lin 3 {F0 - 1e9:.6e} {F0 + 1e9:.6e}
+setplot noise1
+wrdata {RPPD_NOISE_FILE} onoise_spectrum
+ac lin 3 {F0 - 1e9:.6e} {F0 + 1e9:.6e}
+let z_real = real(v(nr))
+wrdata {RPPD_AC_FILE} z_real
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, deck_name, output_name, *other_outputs):
     """Run one deck in batch mode and fail on an exit code, an error line or a missing output."""
     folder = Path(folder)
     log_path = folder / (Path(deck_name).stem + ".log")
     output = folder / output_name
-    output.unlink(missing_ok=True)
+    for name in (output_name, *other_outputs):
+        (folder / name).unlink(missing_ok=True)
     try:
         with open(log_path, "w") as log:
             completed = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
@@ -168,8 +216,9 @@ def run_ngspice(folder, deck_name, output_name):
     errors = [line for line in text.splitlines() if trouble.search(line)]
     if errors:
         raise BenchError(f"{deck_name}: {errors[0].strip()} (see {log_path})")
-    if not output.is_file():
-        raise BenchError(f"{deck_name}: ngspice wrote no {output_name} (see {log_path})")
+    for name in (output_name, *other_outputs):
+        if not (folder / name).is_file():
+            raise BenchError(f"{deck_name}: ngspice wrote no {name} (see {log_path})")
     return output
 
 
@@ -224,14 +273,55 @@ def read_stepped(path):
 
 def read_noise(path):
     """Output noise voltage density at F0, interpolated from the `.noise` sweep."""
+    return at_f0(path, "onoise_spectrum")
+
+
+def at_f0(path, name):
+    """One vector of a frequency sweep, interpolated at F0."""
     try:
-        data = read_wrdata(path, ["onoise_spectrum"], scale="frequency", require_header=True)
+        data = read_wrdata(path, [name], scale="frequency", require_header=True)
     except WrdataError as error:
         raise BenchError(str(error)) from None
     frequency = data.scale
     if not frequency[0] <= F0 <= frequency[-1]:
-        raise BenchError(f"{path}: the noise sweep does not reach {F0:.4g} Hz")
-    return float(np.interp(F0, frequency, data["onoise_spectrum"]))
+        raise BenchError(f"{path}: the sweep does not reach {F0:.4g} Hz")
+    return float(np.interp(F0, frequency, data[name]))
+
+
+def log_temperature(log_path):
+    """Temperature in degrees C of every analysis in an ngspice log, which must agree."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise BenchError(f"{log_path}: cannot read ({error})") from None
+    try:
+        values = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)}
+    except ValueError:
+        raise BenchError(f"{log_path}: an analysis temperature is not a number") from None
+    if len(values) != 1:
+        raise BenchError(f"{log_path}: {len(values)} analysis temperatures where one was expected")
+    return values.pop()
+
+
+def rppd_noise_ratio(onoise_v, resistance_ohm, temperature_c):
+    """Simulated over expected noise power, with the expected one 4kT Re(Z)."""
+    if not (np.isfinite(onoise_v) and onoise_v >= 0):
+        raise BenchError(f"rppd noise density must be a number of at least 0, got {onoise_v}")
+    if not (np.isfinite(resistance_ohm) and resistance_ohm > 0):
+        raise BenchError(f"rppd resistance must be a positive number, got {resistance_ohm}")
+    kelvin = temperature_c + 273.15
+    if not (np.isfinite(kelvin) and kelvin > 0):
+        raise BenchError(f"temperature must lie above absolute zero, got {temperature_c} C")
+    return float(onoise_v**2 / (4 * BOLTZMANN * kelvin * resistance_ohm))
+
+
+def check_rppd(folder):
+    """rppd's resistance at F0 and its noise ratio, from the rppd deck's records and log."""
+    folder = Path(folder)
+    resistance = at_f0(folder / RPPD_AC_FILE, "z_real")
+    onoise = at_f0(folder / RPPD_NOISE_FILE, "onoise_spectrum")
+    temperature = log_temperature(folder / (Path(RPPD_DECK).stem + ".log"))
+    return resistance, rppd_noise_ratio(onoise, resistance, temperature)
 
 
 def level_name(level):
@@ -258,10 +348,12 @@ def figures(available_mw, gain_db, phase_deg, onoise_v):
         "phase_err_deg": phase_err_deg,
         "evm_db": evm.evm_db(fitted, psat_mw),
         "noise_dbm_hz": fitted.noise_dbm_hz,
-        "a_a": fitted.a_a,
-        "b_a": fitted.b_a,
-        "a_p": fitted.a_p,
-        "b_p": fitted.b_p,
+        "g": fitted.g,
+        "a_sat": fitted.a_sat,
+        "s": fitted.s,
+        "a1": fitted.a1,
+        "a2": fitted.a2,
+        "b": fitted.b,
         "phase0_deg": float(np.degrees(fitted.phase0)),
         "psat_dbm": float(10 * np.log10(psat_mw)),
         "fit_gain_residue_db": fit_gain_residue,
@@ -282,21 +374,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m boltburst.model_bench",
         description="Fit the AM-AM and AM-PM model at signoff's corner, check it at "
-                    f"{', '.join(f'{level:+d}' for level in CHECK_LEVELS_DBM)} dBm and print its figures. "
+                    f"{', '.join(f'{level:+d}' for level in CHECK_LEVELS_DBM)} dBm and print its figures, "
+                    "after checking that the kit's rppd resistor makes thermal noise in .noise. "
                     "Needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
     parser.parse_args(argv)
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; signoff starts this bench")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        if not folder.is_dir():
-            raise BenchError(f"{folder}: no such folder")
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
+        folder, header, netlist = signoff_paths()
+
+        # kit noise check
+        (folder / RPPD_DECK).write_text(rppd_deck(header))
+        run_ngspice(folder, RPPD_DECK, RPPD_NOISE_FILE, RPPD_AC_FILE)
+        rppd_ohm, rppd_ratio = check_rppd(folder)
 
         # transistor runs
         (folder / STEPPED_DECK).write_text(stepped_deck(header, netlist))
@@ -312,11 +400,20 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    result["rppd_ohm"] = rppd_ohm
+    result["rppd_noise_ratio"] = rppd_ratio
     result["step_drift_db"] = drift_db
     result["step_drift_deg"] = drift_deg
     result["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+    # The figures are printed first so that a failed check still shows its ratio.
+    low, high = RPPD_RATIO_RANGE
+    if not low <= rppd_ratio <= high:
+        print(f"error: rppd noise is {rppd_ratio:.3g} times 4kTR, outside {low} to {high}, "
+              "so the kit's resistors do not make their thermal noise in .noise", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,7 +1,6 @@
 """Bias settling of the behavioural model after enable, and its command bench."""
 
 import argparse
-import os
 import resource
 import sys
 from dataclasses import dataclass
@@ -11,7 +10,7 @@ import numpy as np
 
 from boltburst import settle
 from boltburst.model_bench import (F0, LOAD_OHM, SOURCE_OHM, TIME_STEP, BenchError, cut, deck_head,
-                                   run_ngspice, source_amplitude)
+                                   run_ngspice, signoff_paths, source_amplitude)
 from boltburst.waveforms import WrdataError, phasor, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -472,17 +471,7 @@ def main(argv=None):
                     "Needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.")
     parser.parse_args(argv)
     try:
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-        if missing:
-            raise BenchError(f"{', '.join(missing)} not set; signoff starts this bench")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-        if not folder.is_dir():
-            raise BenchError(f"{folder}: no such folder")
-        for path in (header, netlist):
-            if not path.is_file():
-                raise BenchError(f"{path}: no such file")
+        folder, header, netlist = signoff_paths()
 
         runs, record = run_bench(folder, header, netlist)
         usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from boltburst import evm
+from boltburst import evm, model
 
 
 def linear(gain=3.0):
@@ -101,3 +101,15 @@ def test_amplifier_below_the_backoff_power_fails():
 def test_amplifier_returning_nan_fails():
     with pytest.raises(evm.EvmError):
         evm.evm_db(lambda envelope: np.where(np.abs(envelope) > 0.3, np.nan, 1.0) * envelope, psat_mw=10.0)
+
+
+def test_rapp_backoff_depends_on_the_knee_alone():
+    # Backed off from A_sat^2, a Rapp curve's EVM does not depend on its gain or its A_sat.
+    soft = model.AmplifierModel(g=6.0, a_sat=4.4, s=1.2, a1=0.0, a2=0.0, b=0.0)
+    scaled = model.AmplifierModel(g=3.0, a_sat=2.0, s=1.2, a1=0.0, a2=0.0, b=0.0)
+    hard = model.AmplifierModel(g=6.0, a_sat=4.4, s=2.0, a1=0.0, a2=0.0, b=0.0)
+    reference = evm.evm_db(soft, soft.psat_mw())
+    assert evm.evm_db(scaled, scaled.psat_mw()) == pytest.approx(reference, abs=1e-6)
+    assert evm.evm_db(hard, hard.psat_mw()) < reference - 5
+    # 3 dB less back-off is seen
+    assert evm.evm_db(soft, 2 * soft.psat_mw()) > reference + 3
