@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check setup tests signoff table timestep crossed clean gds png
+.PHONY: all check setup tests signoff table timestep crossed clean gds png sweep plots
 
 all: setup rtl gds table
 
@@ -44,6 +44,22 @@ gds:
 # layout picture for the documentation
 png: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/pa_stage.gds doc/pa_stage_layout.png
+
+# large-signal bench across the band at the four corners, in its own folder
+SWEEP_OUT := build/signoff/boltburst.sweep
+SWEEP_CORNERS := tt,ss_cold,ss_hot,ff_cold
+SWEEP_FREQUENCIES := 24e9,25e9,26e9,27e9,28e9,29e9,30e9
+
+# A missed row (exit 1) still leaves every run's figures; anything worse stops make.
+sweep: setup gds
+	signoff sim signoff/boltburst.toml large --corner $(SWEEP_CORNERS) --samples 0 \
+	    --at fc=$(SWEEP_FREQUENCIES) -j 2 --out $(SWEEP_OUT); \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+
+# datasheet plots from a sign-off run, with the sweep's band when it is there
+PLOT_RUN ?= build/signoff/boltburst/spec
+plots: setup
+	python3 scripts/plots.py $(PLOT_RUN) doc $(if $(wildcard $(SWEEP_OUT)/spec/large),--sweep $(SWEEP_OUT)/spec)
 
 signoff: setup rtl gds
 	@for config in $(CONFIGS); do \
