@@ -412,13 +412,13 @@ def draw_collector(data, path, folder):
     for corner in COLLECTOR_CORNERS:
         voltage_axes.plot(data.time_ps[corner], data.voltage_v[corner], color=COLOURS[corner], label=corner)
         current_axes.plot(data.time_ps[corner], data.current_ma[corner], color=COLOURS[corner], label=corner)
-    voltage_axes.set_ylabel("Collector to ground (V)")
-    current_axes.set_ylabel("CB collector current (mA)")
+    voltage_axes.set_ylabel("Voltage (V)")
+    current_axes.set_ylabel("Current in (mA)")
     current_axes.set_xlabel(f"Time over the last {COLLECTOR_CYCLES} cycles (ps)")
     voltage_axes.legend(fontsize=7)
     for axes in (voltage_axes, current_axes):
         axes.grid(True, alpha=0.3)
-    title(voltage_axes, f"Stage collector of the p side at {CENTRE_GHZ:g} GHz, 2 dBm available", data.source, folder)
+    title(voltage_axes, f"Stage collector, p side (cascode), {CENTRE_GHZ:g} GHz, 2 dBm available", data.source, folder)
     save(figure, path)
 
 
