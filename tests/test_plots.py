@@ -144,7 +144,7 @@ def test_cells_without_the_stage_fail(run):
 # records of the other plots
 
 def test_phase_is_read_from_the_small_signal_phase():
-    fitted = model.AmplifierModel(a_a=6.0, b_a=0.5, a_p=0.02, b_p=0.0, phase0=np.radians(-170.0))
+    fitted = model.AmplifierModel(g=6.0, a_sat=4.0, s=1.2, a1=0.02, a2=0.0, b=0.0, phase0=np.radians(-170.0))
     # 20 deg beyond -170 wraps to +170, and must still read +20 and -20 either side
     assert plots.relative_phase(fitted, [170.0, -150.0]) == pytest.approx([-20.0, 20.0])
 
