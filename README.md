@@ -50,13 +50,18 @@ transformers stay lumped models, because the extraction gives no inductance.
 ## Results
 
 The tables are the ones that `signoff run` wrote (`build/signoff/NAME/spec/table.md`) in the
-clean-clone CI run of commit 7b97e90 on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold.
+clean-clone CI run of commit a554f6f on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold.
 Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted from its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads, which is
-why signoff's status column says "on the schematic". `signoff/boltburst.toml` ended in
-SIGNOFF OPEN, with the three missed or unmeasured rows in `signoff/pending`, and
+why signoff's status column says "on the schematic". The model rows come from the Python
+model fitted at each corner from transistor runs of the same netlist. `signoff/boltburst.toml`
+ended in SIGNOFF OPEN, with the one missed binding row in `signoff/pending`, and
 `signoff/pa_stage.toml` in SIGNOFF PASS (no DRC error, an LVS match, the planted layout
-fault caught). A row of the table that is met is held by CI from now on.
+fault caught). All four planted faults were caught: the logic fault by the sequencer's
+bench, the reference switch left closed by the power-down row, the oversized driver
+decoupling by the model's settling row, and the missing Via1 row by LVS. A row of the
+table that is met is held by CI from now on. `doc/datasheet.md` has the same figures with
+the curves, ports, bias and timing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,13 +81,13 @@ fault caught). A row of the table that is met is held by CI from now on.
 | Phase margin of the bias mirror's feedback loop | at least 45 | 59.824 | deg | ff_cold | 59.824 | 63.755 | met on the schematic |
 | Output power 150 ns after enable, sequencer in the loop, typical corner | at least 8 | 11.942 | dBm | tt | 11.942 | 11.942 | met on the schematic |
 | Output power 150 ns after enable, sequencer in the loop | at least 8 | 10.246 | dBm | ss_hot | 10.246 | 13.229 | met on the schematic |
-| Model against transistors, gain error at three drive levels, 28 GHz | at most 0.5 | 0.73006 | dB | ff_cold | 0.14854 | 0.73006 | missed on the schematic |
-| Model against transistors, phase error at three drive levels, 28 GHz | at most 3 | 1.1349 | deg | ff_cold | 0.10615 | 1.1349 | met on the schematic |
-| Enable to gain within 0.5 dB and phase within 5 deg of final, model | at most 150 |  | ns |  |  |  | not measured |
-| Single-carrier 64-QAM EVM at 6 dB output back-off, model | at most -25 | -28.451 | dB | ff_cold | -28.484 | -28.451 | met on the schematic (stretch) |
+| Model against transistors, gain error at three drive levels, 28 GHz | at most 0.5 | 0.29098 | dB | ff_cold | 0.040687 | 0.29098 | met on the schematic |
+| Model against transistors, phase error at three drive levels, 28 GHz | at most 3 | 0.24728 | deg | ff_cold | 0.048241 | 0.24728 | met on the schematic |
+| Enable to gain within 0.5 dB and phase within 5 deg of final, model | at most 150 | 61.068 | ns | ss_hot | 45.156 | 61.068 | met on the schematic |
+| Single-carrier 64-QAM EVM at 6 dB output back-off, model | at most -25 | -24.323 | dB | ff_cold | -26.339 | -24.323 | missed on the schematic (stretch) |
 | Sequencer self-checking bench and reset test in Icarus, failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Sequencer worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 2.9174 | ns | tt | 2.9174 | 2.9174 | met |
-| Sequencer worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1234 | ns | tt | 0.1234 | 0.1234 | met |
+| Sequencer worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 2.8718 | ns | tt | 2.8718 | 2.8718 | met |
+| Sequencer worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1231 | ns | tt | 0.1231 | 0.1231 | met |
 | Sequencer routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Least differential Rollett K factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 455.66 |  | ff_cold bias_scale=0.5 | 455.66 | 9042.4 | met on the schematic |
 | Least differential mu factor, 1 to 90 GHz, at 10% and 50% main bias | at least 1 | 1.0006 |  | ff_cold bias_scale=0.1 | 1.0006 | 1.0009 | met on the schematic |
@@ -100,9 +105,8 @@ fault caught). A row of the table that is met is held by CI from now on.
 |---|---|---|---|---|---|---|---|
 | Stage output power at the 100 ohm load, 28 GHz, 3 dBm available from 50 ohm halves through xfmr_mid | at least 9 | 10.654 | dBm | ss_hot | 10.654 | 13.466 | met |
 
-Still open, with their reasons in `signoff/pending`: the model's gain agreement at ff_cold,
-the model's settling bench (not in the configuration yet), the lowest Vce at ff_cold, the
-planned xi trajectory, the carrier-on wake check and the circuit fault aimed at the model.
+Still open, with their reasons in `signoff/pending`: the lowest Vce at ff_cold (a project
+row, after three attempts), the EVM stretch row at ff_cold, and the planned xi trajectory.
 
 ## Crossed corners
 
@@ -138,7 +142,10 @@ make check    # runs the tests and signoff run on each configuration in signoff/
 `make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
 largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
 and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
-crossed corners (`signoff/crossed/crossed.toml`), outside CI.
+crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make sweep` runs the
+large-signal bench from 24 to 30 GHz in 1 GHz steps at the four corners, and `make plots`
+draws the datasheet's curves into `doc/` from the last `signoff run` (and the sweep, when
+there is one).
 
 ## Layout of the repository
 
@@ -147,10 +154,10 @@ crossed corners (`signoff/crossed/crossed.toml`), outside CI.
 | `spice/` | one hand-written subcircuit per block; `pa_top` only wires them |
 | `rtl/` | the sequencer `pa_seq`, its Icarus bench and make rules |
 | `tb/` | ngspice benches, the sequencer's d_cosim wrapper and the bench reference |
-| `boltburst/` | Python: wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
+| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
 | `layout/` | the klayout.db script that draws `pa_stage`, its picture and its return-inductance estimate |
 | `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, and the crossed corners |
-| `scripts/` | the results table, run comparison and CPU-time report |
+| `scripts/` | the results table, run comparison, CPU-time report and datasheet plots |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review table, design failures, layout picture |
+| `doc/` | datasheet and its plots, the model, the measurements, design review table, design failures |
