@@ -125,8 +125,9 @@ figures and then fails if the ratio lies outside 0.5 to 2.
 
 ## Results
 
-These figures come from `signoff sim signoff/boltburst.toml model --corner
-tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` at commit 05e3367, on the schematic netlist.
+These figures come from the clean-clone CI run of commit a554f6f (`signoff run`), with
+`pa_stage` extracted from its layout and the other blocks as schematics. A `signoff sim` of
+the model bench at 05e3367 gave the same figures to the digits shown.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
@@ -142,5 +143,5 @@ tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2` at commit 05e3367, on the schematic 
 | ngspice_cpu_s (s) | 62.1 | 57.6 | 42.3 | 66.2 | |
 
 The gain and phase rows are met at all four corners. The EVM stretch row is missed at ff_cold,
-where the knee is softest, and met with 0.03 dB to spare at tt. The bench was not run on the
-extracted stage or with mismatch samples.
+where the knee is softest, and met with 0.03 dB to spare at tt. The bench is not run with mismatch
+samples.
