@@ -92,7 +92,8 @@ Typical figures at 28 GHz and 2 dBm available drive, from the same run:
 ## Curves
 
 Output power and PAE across the band at 2 dBm available drive, at the four corners
-(`make sweep`, 24 to 30 GHz in 1 GHz steps, extracted stage):
+(`make sweep` at commit 295f28b, whose circuits and benches are those of a554f6f, 24 to 30 GHz
+in 1 GHz steps, extracted stage):
 
 ![Output power and PAE against frequency](pout_pae.png)
 
@@ -116,8 +117,9 @@ The drawn power stage (116 x 43 um), with its cascodes, bypass and decoupling:
 
 ![pa_stage layout](pa_stage_layout.png)
 
-The plots are drawn by `scripts/plots.py` (`make plots`) from the run's records, and the
-layout picture by `layout/plot.py` (`make png`).
+The plots are generated files. `scripts/plots.py` (`make plots`) drew them from the records
+of the CI run of a554f6f and of the sweep above, and `layout/plot.py` (`make png`) drew the
+layout picture.
 
 ## Ports
 
