@@ -231,3 +231,23 @@ from 36 violations to 0 in four iterations, with no antenna violation, and the w
 were 2.87 ns for setup and 0.12 ns for hold over the slow and fast corners with the 5%
 derate. With nothing to fix, the replacement was dropped and the flow uses the platform's
 scripts.
+
+## Model gain off by 0.73 dB at ff_cold
+
+The first model used Saleh's two-parameter forms. On the retuned chain the gain at ff_cold
+starts to compress near -10 dBm and then falls with a sharp knee, which a / (1 + b r^2)
+cannot follow, so the check at -6 dBm missed by 0.73 dB. The phase dips and then rises
+with drive, which the monotone Saleh AM-PM cannot follow either. The model now uses Rapp's
+AM-AM with a fitted knee and a rational AM-PM, (a1 p + a2 p^2) / (1 + b p^2). In the CI run
+of a554f6f the worst errors at the check levels are 0.29 dB and 0.25 deg, both at ff_cold.
+`doc/model.md` has the forms that were compared.
+
+## EVM stretch row missed at ff_cold
+
+With the Rapp AM-AM the 64-QAM EVM at 6 dB back-off from A_sat^2 is -24.3 dB at ff_cold
+(CI run of a554f6f), against the stretch goal of -25 dB. Backed off from its own saturated
+power, a Rapp curve's EVM depends only on the knee's smoothness s, and the fitted knee is
+softest at ff_cold (s = 1.08), where the overdriven stage compresses gradually. The AM-PM
+alone would give -43 to -52 dB. The earlier figure of -28.5 dB at every corner came from
+the shape of the Saleh curve, not from the amplifier. No fix is made yet. A harder knee
+at ff_cold needs less drive there, which is the same overdrive that sets the lowest Vce.
