@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check setup tests signoff table timestep crossed clean gds png
+.PHONY: all check setup tests signoff table timestep crossed wake-check clean gds png
 
 all: setup rtl gds table
 
@@ -71,6 +71,19 @@ crossed: setup rtl gds
 	    status=$$?; [ $$status -le 1 ] || exit $$status; \
 	done
 	python3 scripts/results_table.py build/signoff crossed
+
+# carrier-on wake-up on the transistors beside the model's figure, outside CI
+# The carrier runs take about half an hour of CPU per corner.
+WAKE_CHECK_CORNERS := tt,ss_cold
+
+wake-check: setup rtl gds
+	rm -rf build/signoff/wake_check.sim.wake_carrier build/signoff/wake_check.sim.wake
+	@failed=0; \
+	for bench in wake_carrier wake; do \
+	    signoff sim signoff/wake_check/wake_check.toml $$bench --corner $(WAKE_CHECK_CORNERS) --samples 0 -j 2 || failed=1; \
+	done; \
+	python3 scripts/wake_check_table.py build/signoff $(WAKE_CHECK_CORNERS) || failed=1; \
+	exit $$failed
 
 clean:
 	rm -rf build
