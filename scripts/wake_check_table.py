@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Settling after enable, model against transistors, per corner, from the wake-check run folders."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+CONFIG = "wake_check"
+FIGURES = ("settle_ns", "gain_settle_ns", "phase_settle_ns", "gain_final_db", "phase_final_deg")
+
+# bench and the log in each run folder that holds its figures
+SOURCES = {"model": ("wake", "run.log"), "transistors": ("wake_carrier", "post.log")}
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class TableError(ValueError):
+    """A run folder without the figures the table needs."""
+
+
+def read_figures(path):
+    """Every `name = value` line of a log; a name printed twice or a value that is not a number fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise TableError(f"{path}: cannot read ({error})") from None
+    figures = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise TableError(f"{path}: line {number}: {value!r} is not a number") from None
+        if not math.isfinite(number_value):
+            raise TableError(f"{path}: line {number}: {name} is {value}")
+        if name in figures:
+            raise TableError(f"{path}: {name} is printed twice")
+        figures[name] = number_value
+    return figures
+
+
+def corner_figures(folder, corner):
+    """{figure: {source: value}} for one corner, every figure from both benches."""
+    table = {name: {} for name in FIGURES}
+    for source, (bench, log) in SOURCES.items():
+        path = Path(folder) / f"{CONFIG}.sim.{bench}" / "spec" / bench / corner / log
+        figures = read_figures(path)
+        missing = [name for name in FIGURES if name not in figures]
+        if missing:
+            raise TableError(f"{path}: no {', '.join(missing)}")
+        for name in FIGURES:
+            table[name][source] = figures[name]
+    return table
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: wake_check_table.py BUILD_SIGNOFF_FOLDER CORNER[,CORNER...]", file=sys.stderr)
+        return 2
+    folder, corners = argv[1], [corner for corner in argv[2].split(",") if corner]
+    if not corners:
+        print("error: no corner given", file=sys.stderr)
+        return 2
+    rows = []
+    failed = False
+    for corner in corners:
+        try:
+            table = corner_figures(folder, corner)
+        except TableError as error:
+            print(f"error: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for name in FIGURES:
+            model, transistors = table[name]["model"], table[name]["transistors"]
+            difference = transistors - model
+            if name.endswith("_deg"):
+                difference = (difference + 180) % 360 - 180
+            rows.append((corner, name, model, transistors, difference))
+
+    print("| Corner | Figure | Model | Transistors | Difference |")
+    print("|---|---|---|---|---|")
+    for corner, name, model, transistors, difference in rows:
+        print(f"| {corner} | {name} | {model:.4g} | {transistors:.4g} | {difference:+.3g} |")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
