@@ -73,7 +73,7 @@ crossed: setup rtl gds
 	python3 scripts/results_table.py build/signoff crossed
 
 # carrier-on wake-up on the transistors beside the model's figure, outside CI
-# The carrier runs take about half an hour of CPU per corner.
+# Each carrier run takes about an hour of CPU, so the two corners run side by side.
 WAKE_CHECK_CORNERS := tt,ss_cold
 
 wake-check: setup rtl gds

@@ -9,8 +9,12 @@ from pathlib import Path
 CONFIG = "wake_check"
 FIGURES = ("settle_ns", "gain_settle_ns", "phase_settle_ns", "gain_final_db", "phase_final_deg")
 
+# The model holds only once every collector current is within 20% of final, and counts
+# nothing as settled before that, so its validity start is printed beside the figures.
+MODEL_ONLY = ("valid_ns",)
+
 # bench and the log in each run folder that holds its figures
-SOURCES = {"model": ("wake", "run.log"), "transistors": ("wake_carrier", "post.log")}
+SOURCES = {"model": ("wake", "command.log"), "transistors": ("wake_carrier", "post.log")}
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -44,15 +48,16 @@ def read_figures(path):
 
 
 def corner_figures(folder, corner):
-    """{figure: {source: value}} for one corner, every figure from both benches."""
-    table = {name: {} for name in FIGURES}
+    """{figure: {source: value}} for one corner, every figure from both benches and the model's own."""
+    table = {name: {} for name in FIGURES + MODEL_ONLY}
     for source, (bench, log) in SOURCES.items():
         path = Path(folder) / f"{CONFIG}.sim.{bench}" / "spec" / bench / corner / log
         figures = read_figures(path)
-        missing = [name for name in FIGURES if name not in figures]
+        names = FIGURES + (MODEL_ONLY if source == "model" else ())
+        missing = [name for name in names if name not in figures]
         if missing:
             raise TableError(f"{path}: no {', '.join(missing)}")
-        for name in FIGURES:
+        for name in names:
             table[name][source] = figures[name]
     return table
 
@@ -79,12 +84,14 @@ def main(argv):
             difference = transistors - model
             if name.endswith("_deg"):
                 difference = (difference + 180) % 360 - 180
-            rows.append((corner, name, model, transistors, difference))
+            rows.append((corner, name, f"{model:.4g}", f"{transistors:.4g}", f"{difference:+.3g}"))
+        for name in MODEL_ONLY:
+            rows.append((corner, name, f"{table[name]['model']:.4g}", "", ""))
 
     print("| Corner | Figure | Model | Transistors | Difference |")
     print("|---|---|---|---|---|")
-    for corner, name, model, transistors, difference in rows:
-        print(f"| {corner} | {name} | {model:.4g} | {transistors:.4g} | {difference:+.3g} |")
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
     return 1 if failed else 0
 
 
