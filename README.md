@@ -102,7 +102,7 @@ fault caught). A row of the table that is met is held by CI from now on.
 
 Still open, with their reasons in `signoff/pending`: the model's gain agreement at ff_cold,
 the model's settling bench (not in the configuration yet), the lowest Vce at ff_cold, the
-planned xi trajectory, the carrier-on wake check and the circuit fault aimed at the model.
+planned xi trajectory and the circuit fault aimed at the model.
 
 ## Crossed corners
 
@@ -122,6 +122,50 @@ devices and the reverse, and the two skewed MOS corners. The runs were made on c
 | `mirror_dc` | replica currents 390 to 410 uA, iref headroom 0.91 V | sf_cold_lv |
 | `divider_dc` | stage mid-node error -18 to +35 mV, driver -28 to +44 mV (-19 to +18 and -29 to +24 mV at the locked corners on 7b97e90) | sf_cold_lv, fs_hot_hv |
 
+## Wake-up with the carrier on
+
+The model's settling figure (`wake.settle_ns`) is checked against a transistor run in
+which the carrier (+2 dBm at 28 GHz) is on from t = 0 while the sequencer wakes the
+amplifier through d_cosim (`tb/wake_carrier.sp`). `boltburst/wake_check.py` takes the
+phasors of vout over the source EMF in consecutive whole carrier cycles, averages the final
+gain and phase over the last 20 ns, and gives the time after the tx_en edge from which gain
+stays within 0.5 dB and phase within 5 deg of final. The run stops at 300 ns, so a settling
+time at the 150 ns limit would still end 110 ns before the final window. `make wake-check`
+runs it and the model's `wake` bench at tt and ss_cold (`signoff/wake_check/wake_check.toml`,
+outside CI) and prints the two side by side. Each carrier run takes about an hour of CPU
+(3596 s at tt and 3406 s at ss_cold).
+
+The figures below are from `make wake-check` on commit aca6fee, with the drawn stage
+extracted. The model holds only once every collector current of the no-carrier enable run
+is within 20% of final, and the validity start is that moment.
+
+| Corner | Model settling | Transistor settling | Model validity start | Final gain, model and transistors | Final phase, model and transistors |
+|---|---|---|---|---|---|
+| tt | 46.2 ns | 45.9 ns | 46.2 ns | 9.94 and 9.93 dB | -65.5 and -64.9 deg |
+| ss_cold | 60.5 ns | 47.1 ns | 60.5 ns | 9.11 and 9.10 dB | -83.5 and -82.9 deg |
+
+On the transistors, gain and phase come into their bands together (0.15 ns apart at tt and
+0.04 ns at ss_cold), just after the sequencer's main step turns the main devices on. At tt
+the model's figure is set by the same step, and the two differ by 0.3 ns.
+
+At ss_cold the model reads 13.4 ns later. Its figure equals its validity start, so it
+comes from the rule that nothing counts as settled before the currents are within 20%, and
+not from its gain and phase excursions, which stay at 0.13 dB and 0.37 deg after that
+point (`gain_excursion_db`, `phase_excursion_deg`). In the no-carrier enable run the stage's
+base node jumps when the sequencer ends the main precharge, close to 60 ns after the edge.
+At ss_cold the jump lifts the stage current more than 20% above final for about a
+nanosecond, and the validity start falls just after it. At tt the lift stays inside 20%.
+Under full drive the gain follows the stage base only weakly (`dgain_vb_pa_db_per_mv`
+0.012), so on the transistors the same event is a small gain bump well inside the band.
+The model is therefore conservative at ss_cold, and the gap comes from its validity rule
+rather than from its gain or phase.
+
+The final values agree within 0.007 dB and 0.6 deg. The phase offset is the same at both
+corners and has not been traced. Note that the carrier-on run takes about three time
+points per ps, because ngspice cuts trtol to 1 when XSPICE devices are present, while the
+model's drive runs take at most one. The carrier-on run has not been made at ss_hot and
+ff_cold, nor with a finer step.
+
 ## Set-up
 
 The project needs the `signoff` command installed on the machine, with ngspice 45,
@@ -138,7 +182,8 @@ make check    # runs the tests and signoff run on each configuration in signoff/
 `make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
 largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
 and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
-crossed corners (`signoff/crossed/crossed.toml`), outside CI.
+crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make wake-check` runs the
+carrier-on wake-up and the model's settling bench at tt and ss_cold, outside CI.
 
 ## Layout of the repository
 
@@ -150,7 +195,7 @@ crossed corners (`signoff/crossed/crossed.toml`), outside CI.
 | `boltburst/` | Python: wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
 | `layout/` | the klayout.db script that draws `pa_stage`, its picture and its return-inductance estimate |
-| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, and the crossed corners |
+| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners and the wake check |
 | `scripts/` | the results table, run comparison and CPU-time report |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review table, design failures, layout picture |
