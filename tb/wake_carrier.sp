@@ -32,7 +32,7 @@ xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl
 .control
 * The post script takes the final gain and phase over the last 20 ns. Stopping at 300 ns
 * keeps that window 110 ns clear of a settling time at the 150 ns limit. A 1 ps step, as
-* in the large-signal bench, keeps 35 points in every carrier cycle.
+* in the large-signal bench, keeps at least 35 points in every carrier cycle.
 tran 1p 300n 0 1p
 let t_last = time[length(time)-1]
 if t_last < 299.99e-9
