@@ -126,6 +126,28 @@ devices and the reverse, and the two skewed MOS corners. The runs were made on c
 | `mirror_dc` | replica currents 390 to 410 uA, iref headroom 0.91 V | sf_cold_lv |
 | `divider_dc` | stage mid-node error -18 to +35 mV, driver -28 to +44 mV (-19 to +18 and -29 to +24 mV at the locked corners on 7b97e90) | sf_cold_lv, fs_hot_hv |
 
+## Wake-up with the carrier on
+
+The model's settling figure (`wake.settle_ns`) is checked against a transistor run in
+which the carrier (+2 dBm at 28 GHz) is on while the sequencer wakes the amplifier
+(`tb/wake_carrier.sp`, measured by `boltburst/wake_check.py`). `make wake-check` runs it and
+the model's `wake` bench at tt and ss_cold, outside CI, because each carrier run takes about
+an hour of CPU. The figures are from `make wake-check` on commit aca6fee, with the drawn
+stage extracted.
+
+| Corner | Model settling | Transistor settling | Final gain, model and transistors | Final phase, model and transistors |
+|---|---|---|---|---|
+| tt | 46.2 ns | 45.9 ns | 9.94 and 9.93 dB | -65.5 and -64.9 deg |
+| ss_cold | 60.5 ns | 47.1 ns | 9.11 and 9.10 dB | -83.5 and -82.9 deg |
+
+On the transistors, gain and phase come into their bands together, just after the main step
+turns the main devices on. At tt the model agrees within 0.3 ns. At ss_cold it reads 13.4 ns
+late, and conservative, because it counts nothing as settled before every collector current
+of the no-carrier run is within 20% of final. There the stage base jumps by 12.8 mV when the
+main precharge ends, which lifts the stage current more than 20% for about a nanosecond,
+while under drive the gain follows that node by only 0.012 dB/mV. The final phases differ by
+0.6 deg at both corners, which has not been traced. ss_hot and ff_cold were not run.
+
 ## Set-up
 
 The project needs the `signoff` command installed on the machine, with ngspice 45,
@@ -145,7 +167,8 @@ and `make png` redraws its picture. `make crossed` runs each block's shortest be
 crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make sweep` runs the
 large-signal bench from 24 to 30 GHz in 1 GHz steps at the four corners, and `make plots`
 draws the datasheet's curves into `doc/` from the last `signoff run` (and the sweep, when
-there is one).
+there is one). `make wake-check` runs the carrier-on wake-up and the model's settling bench
+at tt and ss_cold, outside CI.
 
 ## Layout of the repository
 
@@ -157,7 +180,7 @@ there is one).
 | `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
 | `layout/` | the klayout.db script that draws `pa_stage`, its picture and its return-inductance estimate |
-| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, and the crossed corners |
-| `scripts/` | the results table, run comparison, CPU-time report and datasheet plots |
+| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners and the wake check |
+| `scripts/` | the results table, run comparison, CPU-time report, datasheet plots and the wake-check table |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, the model, the measurements, design review table, design failures |
