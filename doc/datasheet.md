@@ -199,8 +199,11 @@ form and the AM-PM curve a rational function of the input power p (in mW):
 | b (1/mW^2) | 1.237 | 1.105 | 0.520 | 6.138 |
 
 The settling part (`boltburst/wake.py`) carries the bias nodes of a no-carrier wake-up
-through the full-drive sensitivities of gain and phase to each node. `doc/model.md`
-describes the fits, the checks and the EVM record in full.
+through the full-drive sensitivities of gain and phase to each node. A transistor run with
+the carrier on during the wake-up (`make wake-check`, commit aca6fee) settles in 45.9 ns at
+tt and 47.1 ns at ss_cold, against the model's 46.2 and 60.5 ns, so the model is close at tt
+and conservative at ss_cold. `doc/model.md` describes the fits, the checks and the EVM
+record in full.
 
 The noise floor is what ngspice's `.noise` gives for the biased amplifier with no carrier,
 at the 100 ohm load, with the 50 ohm source halves included. ngspice has no periodic noise
