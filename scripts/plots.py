@@ -11,7 +11,7 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
-from boltburst import model, model_bench, settle, wake
+from boltburst import model, model_bench, runlog, settle, wake
 from boltburst.waveforms import WrdataError, read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -41,38 +41,10 @@ def failed(path, error):
 # figures and records
 
 def read_figures(path):
-    """Every `name = value` line of a run's log, by name.
-
-    Lines with more after the value (ngspice's measure reports) are not figures.
-    A name printed twice, a value that is not a finite number, or an error line
-    in the log stops the read.
-    """
-    path = Path(path)
     try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise PlotError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{path}: cannot read ({error})") from None
-
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        tokens = line.split()
-        if tokens and tokens[0].lower().rstrip(":") == "error":
-            raise PlotError(f"{path}: line {number} reports an error: {line.strip()}")
-        if len(tokens) != 3 or tokens[1] != "=" or not re.fullmatch(r"[A-Za-z_]\w*", tokens[0]):
-            continue
-        name, value = tokens[0], tokens[2]
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise PlotError(f"{path}: line {number}: {name} = {value} is not a number") from None
-        if not np.isfinite(number_value):
-            raise PlotError(f"{path}: line {number}: {name} = {value} is not finite")
-        if name in figures:
-            raise PlotError(f"{path}: line {number}: {name} is printed twice")
-        figures[name] = number_value
-    return figures
+        return runlog.read_figures(path)
+    except runlog.RunLogError as error:
+        raise PlotError(str(error)) from None
 
 
 def figure_value(figures, name, path):

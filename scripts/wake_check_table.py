@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Settling after enable, model against transistors, per corner, from the wake-check run folders."""
 
-import math
-import re
 import sys
 from pathlib import Path
+
+from boltburst import runlog
 
 CONFIG = "wake_check"
 FIGURES = ("settle_ns", "gain_settle_ns", "phase_settle_ns", "gain_final_db", "phase_final_deg")
@@ -15,7 +15,6 @@ MODEL_ONLY = ("valid_ns",)
 
 # bench and the log in each run folder that holds its figures
 SOURCES = {"model": ("wake", "command.log"), "transistors": ("wake_carrier", "post.log")}
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class TableError(ValueError):
@@ -23,28 +22,10 @@ class TableError(ValueError):
 
 
 def read_figures(path):
-    """Every `name = value` line of a log; a name printed twice or a value that is not a number fails."""
-    path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise TableError(f"{path}: cannot read ({error})") from None
-    figures = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise TableError(f"{path}: line {number}: {value!r} is not a number") from None
-        if not math.isfinite(number_value):
-            raise TableError(f"{path}: line {number}: {name} is {value}")
-        if name in figures:
-            raise TableError(f"{path}: {name} is printed twice")
-        figures[name] = number_value
-    return figures
+        return runlog.read_figures(path)
+    except runlog.RunLogError as error:
+        raise TableError(str(error)) from None
 
 
 def corner_figures(folder, corner):

@@ -72,5 +72,5 @@ def test_garbled_and_repeated_figures_fail(tmp_path):
     with pytest.raises(wake_check_table.TableError, match="twice"):
         wake_check_table.corner_figures(tmp_path, "tt")
     write_run(tmp_path, "tt", extra="gain_final_db = nan\n")
-    with pytest.raises(wake_check_table.TableError, match="is nan"):
+    with pytest.raises(wake_check_table.TableError, match="nan is not finite"):
         wake_check_table.corner_figures(tmp_path, "tt")
