@@ -1,13 +1,12 @@
 """Settling time of bias currents after an enable edge."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from boltburst.waveforms import WrdataError, read_wrdata
+from boltburst.waveforms import WrdataError, read_wrdata, record_path
 
 RECORD_FILE = "enable_currents.txt"
 
@@ -75,13 +74,7 @@ def main(argv=None):
                         help="settle from the first or the last rising edge of the pin")
     arguments = parser.parse_args(argv)
     try:
-        path = arguments.file
-        if not path:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise SettleError(f"no FILE given and SIGNOFF_DIR is not set (expected {RECORD_FILE})")
-            path = os.path.join(folder, RECORD_FILE)
-        time, pin, currents = read_record(path)
+        time, pin, currents = read_record(record_path(arguments.file, RECORD_FILE))
         times, worst = settle_figures(time, pin, currents, arguments.band, arguments.edge)
     except (WrdataError, SettleError) as error:
         print(f"error: {error}", file=sys.stderr)

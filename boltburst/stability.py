@@ -1,12 +1,11 @@
 """Mixed-mode K and mu of the amplifier from ngspice four-port S-parameters."""
 
-import os
 import sys
 
 import numpy as np
 import skrf
 
-from boltburst.waveforms import WrdataError, read_wrdata
+from boltburst.waveforms import WrdataError, read_wrdata, record_path
 
 SPARAM_FILE = "sparams.txt"
 SPARAM_NAMES = tuple(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
@@ -83,12 +82,7 @@ def main(argv=None):
         print("usage: python3 -m boltburst.stability [FILE]", file=sys.stderr)
         return 2
     try:
-        if argv:
-            path = argv[0]
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = os.path.join(os.environ["SIGNOFF_DIR"], SPARAM_FILE)
-        else:
-            raise StabilityError(f"no FILE given and SIGNOFF_DIR is not set (expected {SPARAM_FILE})")
+        path = record_path(argv[0] if argv else None, SPARAM_FILE)
         figures = stability_figures(read_sparams(path))
     except (WrdataError, StabilityError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from boltburst.waveforms import WrdataError, cycle_average, phasor, read_wrdata
+from boltburst.waveforms import WrdataError, cycle_average, phasor, read_wrdata, record_path
 
 BANDS_HZ = (24e9, 28e9, 30e9)
 
@@ -312,13 +312,6 @@ def read_tran(path, f0, gopt, cycles=2):
             swing_from_waveforms(data.scale, *vectors, f0, cycles))
 
 
-def _default_path(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise TerminationError(f"no FILE given and SIGNOFF_DIR is not set (expected {name})")
-    return os.path.join(folder, name)
-
-
 def _positive_number(text, what, unit):
     try:
         value = float(text)
@@ -347,13 +340,13 @@ def main(argv=None):
         gopt = 1 / _positive_number(arguments.ropt, "Ropt", "ohm")
         swings = []
         if arguments.route == "ac":
-            results = read_ac(arguments.file or _default_path(AC_FILE), gopt)
+            results = read_ac(record_path(arguments.file, AC_FILE), gopt)
         else:
             text = arguments.f0 or os.environ.get("SIGNOFF_FC")
             if not text:
                 raise TerminationError("no --f0 given and SIGNOFF_FC is not set")
             f0 = _positive_number(text, "f0", "Hz")
-            item, swing = read_tran(arguments.file or _default_path(TRAN_FILE), f0, gopt, arguments.cycles)
+            item, swing = read_tran(record_path(arguments.file, TRAN_FILE), f0, gopt, arguments.cycles)
             results, swings = [item], [swing]
         figures = band_figures(results, swings)
     except (WrdataError, TerminationError) as error:

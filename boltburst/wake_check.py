@@ -1,15 +1,13 @@
 """Settling of gain and phase after enable, measured on a transistor run with the carrier on."""
 
 import argparse
-import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from boltburst import settle
-from boltburst.waveforms import WrdataError, phasor, read_wrdata
+from boltburst.waveforms import WrdataError, phasor, read_wrdata, record_path
 
 F0 = 28e9
 SOURCE_OHM = 100.0
@@ -168,14 +166,8 @@ def main(argv=None):
     parser.add_argument("file", nargs="?")
     arguments = parser.parse_args(argv)
     try:
-        path = arguments.file
-        if not path:
-            folder = os.environ.get("SIGNOFF_DIR")
-            if not folder:
-                raise WakeCheckError(f"no FILE given and SIGNOFF_DIR is not set (expected {RECORD_FILE})")
-            path = Path(folder) / RECORD_FILE
-        result = figures(read_record(path))
-    except WakeCheckError as error:
+        result = figures(read_record(record_path(arguments.file, RECORD_FILE)))
+    except (WrdataError, WakeCheckError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,6 @@
 """ngspice wrdata files and harmonic phasors of transient records."""
 
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,6 +9,16 @@ import numpy as np
 
 class WrdataError(ValueError):
     """A wrdata file or record that cannot be used as it stands."""
+
+
+def record_path(file, default_name):
+    """FILE when given, else `default_name` in $SIGNOFF_DIR, where signoff runs a bench's script."""
+    if file:
+        return Path(file)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise WrdataError(f"no FILE given and SIGNOFF_DIR is not set (expected {default_name})")
+    return Path(folder) / default_name
 
 
 @dataclass(frozen=True)
