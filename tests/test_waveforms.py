@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from boltburst.waveforms import WrdataError, cycle_average, phasor, read_wrdata
+from boltburst.waveforms import WrdataError, cycle_average, phasor, read_wrdata, record_path
 
 F0 = 28e9
 PERIOD = 1 / F0
@@ -170,3 +170,15 @@ def test_exactly_the_cycles_asked():
 def test_bad_records_fail(time, values, f0, cycles):
     with pytest.raises(WrdataError):
         phasor(time, values, f0, 1, cycles)
+
+
+def test_record_path_prefers_the_given_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert record_path(tmp_path / "given.txt", "default.txt") == tmp_path / "given.txt"
+    assert record_path(None, "default.txt") == tmp_path / "run" / "default.txt"
+
+
+def test_record_path_without_file_or_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(WrdataError, match="default.txt"):
+        record_path(None, "default.txt")
