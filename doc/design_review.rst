@@ -74,9 +74,11 @@ that covers it. A run marked pending is listed in ``signoff/pending``.
    * - R7
      - The model's settling part could not see the cascode-base voltage.
      - medium
-     - The settling state will hold the bias-node voltages as well as the currents;
-       ``cas_pre`` charges from a low-impedance copy of the target.
-     - ``wake`` bench and the carrier-on ``enable`` run, pending with the model.
+     - The settling model carries all four bias-node voltages (both cascode bases
+       included) as well as the currents; ``cas_pre`` charges from a low-impedance copy
+       of the target.
+     - ``wake`` bench (row ``model_settle``, every corner) and the carrier-on run
+       ``make wake-check`` at tt and ss_cold, recorded in the README.
    * - R8
      - A 100 uA reference with one-finger replicas sets only 27% of the stage current.
      - medium
