@@ -5,6 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
+from boltburst.waveforms import read_text
+
 NAME = re.compile(r"[A-Za-z_]\w*")
 
 
@@ -19,12 +21,7 @@ def read_figures(path):
     printed twice, a value that is not a finite number, or an error line stops the read.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise RunLogError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise RunLogError(f"{path}: cannot read ({error})") from None
+    text = read_text(path, RunLogError)
 
     figures = {}
     for number, line in enumerate(text.splitlines(), start=1):

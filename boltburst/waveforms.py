@@ -11,6 +11,17 @@ class WrdataError(ValueError):
     """A wrdata file or record that cannot be used as it stands."""
 
 
+def read_text(path, error=WrdataError):
+    """A file's text; a missing or unreadable file raises `error` naming it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: cannot read ({problem})") from None
+
+
 def record_path(file, default_name):
     """FILE when given, else `default_name` in $SIGNOFF_DIR, where signoff runs a bench's script."""
     if file:
@@ -40,13 +51,7 @@ def read_wrdata(path, names, complex_values=False, scale=None, require_header=Fa
     width = 2 if complex_values else 1
     columns = 1 + width * len(names)
 
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WrdataError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise WrdataError(f"{path}: cannot read ({error})") from None
-    lines = text.splitlines()
+    lines = read_text(path).splitlines()
     while lines and not lines[-1].strip():
         lines.pop()
     if not lines:

@@ -12,7 +12,7 @@ from matplotlib.figure import Figure
 from matplotlib.lines import Line2D
 
 from boltburst import model, model_bench, runlog, settle, wake
-from boltburst.waveforms import WrdataError, read_wrdata
+from boltburst.waveforms import WrdataError, read_text, read_wrdata
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:purple"}
@@ -60,12 +60,7 @@ def carrier_ghz(folder):
     assignment is the one ngspice used. A folder named for its fc must agree with it.
     """
     deck = Path(folder) / "run.sp"
-    try:
-        lines = deck.read_text().splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{deck}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{deck}: cannot read ({error})") from None
+    lines = read_text(deck, PlotError).splitlines()
     values = [value for line in lines if line.lower().startswith(".param")
               for value in FC_PARAM.findall(line)]
     if not values:
@@ -83,12 +78,7 @@ def carrier_ghz(folder):
 def netlist_source(folder):
     """'extracted stage' or 'schematic', from the cell list that signoff wrote for the run."""
     cells = Path(folder) / "cells.spice"
-    try:
-        lines = cells.read_text().splitlines()
-    except FileNotFoundError:
-        raise PlotError(f"{cells}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise PlotError(f"{cells}: cannot read ({error})") from None
+    lines = read_text(cells, PlotError).splitlines()
     for line in lines:
         words = line.lstrip("*").strip().split(",", 1)
         if line.startswith("*") and words[0].strip() == "pa_stage":
