@@ -51,7 +51,7 @@ transformers stay lumped models, because the extraction gives no inductance.
 
 The tables are the ones that `signoff run` wrote (`build/signoff/NAME/spec/table.md`) in the
 clean-clone CI run of commit a554f6f on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold. The
-last clean-clone CI run, of bbfedc9 (documentation and test helpers changed since), wrote
+last clean-clone CI run, of 7e02b10 (documentation and file-reading helpers changed since), wrote
 the same two tables.
 Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted from its layout
 (capacitance only) and the other blocks as schematics with estimated wire loads, which is

@@ -23,7 +23,7 @@ supply, bring the amplifier up in a fixed order.
 ## Performance
 
 Every figure below comes from the clean-clone CI run of commit a554f6f on 2026-12-20
-(`signoff run signoff/boltburst.toml`), and the last clean-clone CI run, of bbfedc9, wrote
+(`signoff run signoff/boltburst.toml`), and the last clean-clone CI run, of 7e02b10, wrote
 the same table. The figures are at the four sign-off corners: tt (27 C, 2.0 V),
 ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and ff_cold (-20 C, 2.1 V). The source column
 says where the figure comes from:
