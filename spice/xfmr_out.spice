@@ -19,11 +19,10 @@ l_ct c1 d1 30p
 r_ct d1 d2 0.44
 
 * return through the stage's decoupling and ground grid
-* 3.3 pH, estimated from the drawn straps (layout/return_inductance.py), which the extraction
-* cannot see. terminations_ac scales it by name, and the tank's own 127 pH a side stays far
-* above five times it.
-l_ret d2 d3 3.3p
-r_ret d3 ct 0.048
+* Extraction cannot see it. 17 pH stands until the estimate from the redrawn stage, with partial
+* self and mutual inductances, replaces it; decks scale it by name.
+l_ret d2 d3 17p
+r_ret d3 ct 0.25
 
 * secondary
 l_2 n2a a2 600p
