@@ -9,6 +9,9 @@ import numpy as np
 from boltburst.waveforms import WrdataError, read_wrdata, record_path
 
 RECORD_FILE = "enable_currents.txt"
+PIN = "v(tx_en)"
+DEVICES = ("stage_ce_p", "stage_ce_n", "stage_cb_p", "stage_cb_n",
+           "driver_ce_p", "driver_ce_n", "driver_cb_p", "driver_cb_n")
 
 
 class SettleError(ValueError):
@@ -45,17 +48,23 @@ def settling_time(time, current, start, band=0.02, final_ns=20.0):
     return time[last + 1] - start
 
 
-def read_record(path):
+def read_record(path, devices=DEVICES):
+    """The enable pin and each device's current, found by name in the record's header."""
     path = Path(path)
     try:
         header = path.read_text().split("\n", 1)[0].split()
     except (FileNotFoundError, OSError, UnicodeDecodeError) as error:
         raise SettleError(f"{path}: cannot read ({error})") from None
-    if len(header) < 3:
-        raise SettleError(f"{path}: the header names no enable pin and current")
-    names = header[1:]
+    names = [name.lower() for name in header[1:]]
+    wanted = [PIN, *devices]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise SettleError(f"{path}: no {', '.join(missing)} in the header {header[1:]}")
+    unknown = [name for name in names if name not in wanted]
+    if unknown or len(names) != len(set(names)):
+        raise SettleError(f"{path}: unexpected or repeated vectors {unknown or names} in the header")
     data = read_wrdata(path, names, scale="time", require_header=True)
-    return data.scale, data[names[0]], {name: data[name] for name in names[1:]}
+    return data.scale, data[PIN], {name: data[name] for name in devices}
 
 
 def settle_figures(time, pin, currents, band=0.02, which="first"):

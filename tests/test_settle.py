@@ -12,13 +12,23 @@ def record(tau_ns=10.0, delay_ns=0.0, start_ns=20.0, stop_ns=400.0, final=1e-3):
     return time, pin, current
 
 
-def write(path, time, pin, currents):
-    names = ["v(tx_en)"] + list(currents)
+def write(path, time, pin, currents, pin_column=0):
+    columns = dict(currents)
+    names = list(columns)
+    names.insert(pin_column, "v(tx_en)")
+    columns["v(tx_en)"] = pin
     lines = ["time " + " ".join(names)]
     for index, t in enumerate(time):
-        values = [pin[index]] + [currents[name][index] for name in currents]
+        values = [columns[name][index] for name in names]
         lines.append(" ".join(f"{value:.12e}" for value in [t] + values))
     path.write_text("\n".join(lines) + "\n")
+
+
+def every_device(time, pin, slow_device=None, slow_tau_ns=30.0):
+    """Every device at a 5 ns settle, one of them slower."""
+    _, _, fast = record(tau_ns=5.0)
+    _, _, slow = record(tau_ns=slow_tau_ns, final=2e-3)
+    return {name: slow if name == slow_device else fast for name in settle.DEVICES}
 
 
 def test_exponential_known_answer():
@@ -45,16 +55,41 @@ def test_falling_current_settles_too():
 
 
 def test_worst_device_in_both_orders(tmp_path):
-    time, pin, fast = record(tau_ns=5.0)
-    _, _, slow = record(tau_ns=15.0, final=2e-3)
-    for order in (("fast", "slow"), ("slow", "fast")):
-        currents = {name: {"fast": fast, "slow": slow}[name] for name in order}
-        path = tmp_path / f"{order[0]}.txt"
-        write(path, time, pin, currents)
+    time, pin, _ = record()
+    for slow_device in (settle.DEVICES[0], settle.DEVICES[-1]):
+        path = tmp_path / f"{slow_device}.txt"
+        write(path, time, pin, every_device(time, pin, slow_device, slow_tau_ns=15.0))
         read_time, read_pin, read_currents = settle.read_record(path)
         times, worst = settle.settle_figures(read_time, read_pin, read_currents)
-        assert worst == "slow"
-        assert times["slow"] == pytest.approx(15e-9 * np.log(50), rel=0.01)
+        assert worst == slow_device
+        assert times[slow_device] == pytest.approx(15e-9 * np.log(50), rel=0.01)
+
+
+def test_moved_pin_column_is_read_by_name(tmp_path, capsys):
+    time, pin, _ = record()
+    path = tmp_path / "enable_currents.txt"
+    write(path, time, pin, every_device(time, pin, "stage_cb_n"), pin_column=5)
+    assert settle.main([str(path)]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("\nsettle_ns = ")[1].split()[0]) == pytest.approx(30 * np.log(50), rel=0.01)
+
+
+def test_missing_slow_device_fails(tmp_path):
+    time, pin, _ = record()
+    currents = every_device(time, pin, "driver_cb_p")
+    del currents["driver_cb_p"]
+    path = tmp_path / "enable_currents.txt"
+    write(path, time, pin, currents)
+    assert settle.main([str(path)]) == 1
+
+
+def test_unknown_vector_fails(tmp_path):
+    time, pin, _ = record()
+    currents = every_device(time, pin)
+    currents["ic_q1"] = currents["stage_ce_p"]
+    path = tmp_path / "enable_currents.txt"
+    write(path, time, pin, currents)
+    assert settle.main([str(path)]) == 1
 
 
 def test_late_edge_counts_from_the_edge():
@@ -66,10 +101,10 @@ def test_late_edge_counts_from_the_edge():
 def test_command_prints_figures(tmp_path, capsys):
     time, pin, current = record(tau_ns=10.0)
     path = tmp_path / "enable_currents.txt"
-    write(path, time, pin, {"ic_q1": current})
+    write(path, time, pin, {name: current for name in settle.DEVICES})
     assert settle.main([str(path)]) == 0
     out = capsys.readouterr().out
-    value = float(out.split("settle_ns = ")[1].split()[0])
+    value = float(out.split("\nsettle_ns = ")[1].split()[0])
     assert value == pytest.approx(10 * np.log(50), rel=0.01)
 
 
@@ -79,7 +114,8 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "bad.txt"
-    path.write_text("time v(tx_en) ic_q1\n0 0 0\n1e-9 zero 1e-3\n")
+    header = "time v(tx_en) " + " ".join(settle.DEVICES)
+    path.write_text(f"{header}\n" + " ".join(["0"] * 10) + "\n1e-9 zero" + " 1e-3" * 8 + "\n")
     assert settle.main([str(path)]) == 1
 
 
