@@ -80,6 +80,8 @@ echo "vcas_drv_v = $&vcas_drv_q"
 echo "vcas_drv_target_v = $&target_drv"
 echo "vcas_drv_err_mv = $&error_drv"
 echo "mid_drv_err_mv = $&mid_drv"
+let mid_err_max = max(abs(mid_pa), abs(mid_drv))
+echo "mid_err_max_mv = $&mid_err_max"
 echo "sag_vcas_pa_mv = $&sag_pa"
 echo "sag_vcas_drv_mv = $&sag_drv"
 echo "p_div_mw = $&p_div_mw"
