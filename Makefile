@@ -57,9 +57,13 @@ sweep: setup gds
 	    status=$$?; [ $$status -le 1 ] || exit $$status
 
 # datasheet plots from a sign-off run, with the sweep's band when it is there
+# The titles name the runs, so PLOT_NAME (and SWEEP_NAME with a sweep) must be given,
+# for example PLOT_NAME="clean-clone CI run of 1234abc".
 PLOT_RUN ?= build/signoff/boltburst/spec
 plots: setup
-	python3 scripts/plots.py $(PLOT_RUN) doc $(if $(wildcard $(SWEEP_OUT)/spec/large),--sweep $(SWEEP_OUT)/spec)
+	@test -n "$(PLOT_NAME)" || { echo "set PLOT_NAME to the run's name" >&2; exit 2; }
+	python3 scripts/plots.py $(PLOT_RUN) doc --name "$(PLOT_NAME)" \
+	    $(if $(wildcard $(SWEEP_OUT)/spec/large),--sweep $(SWEEP_OUT)/spec --sweep-name "$(SWEEP_NAME)")
 
 signoff: setup rtl gds
 	@for config in $(CONFIGS); do \

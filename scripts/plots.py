@@ -139,7 +139,6 @@ def large_runs(spec):
 @dataclass
 class Band:
     source: str
-    folder: Path
     ghz: dict
     pout_dbm: dict
     pae_pct: dict
@@ -178,8 +177,7 @@ class Collector:
 
 def band_data(spec):
     runs = large_runs(spec)
-    band = Band(common_source([folder for corner in runs.values() for folder in corner.values()]),
-                Path(spec), {}, {}, {})
+    band = Band(common_source([folder for corner in runs.values() for folder in corner.values()]), {}, {}, {})
     for corner in CORNERS:
         carriers = sorted(runs[corner])
         pout, pae = [], []
@@ -276,8 +274,8 @@ def collector_data(spec):
 
 # drawing
 
-def title(axes, text, source, folder):
-    axes.set_title(f"{text}, {source}\n{folder}", fontsize=8)
+def title(axes, text, source, run_name):
+    axes.set_title(f"{text}, {source}\n{run_name}", fontsize=8)
 
 
 def new_figure():
@@ -291,7 +289,7 @@ def save(figure, path):
     figure.savefig(path, dpi=DPI)
 
 
-def draw_band(band, path, label):
+def draw_band(band, path, label, run_name):
     figure, (power_axes, pae_axes) = new_figure()
     for corner in CORNERS:
         power_axes.plot(band.ghz[corner], band.pout_dbm[corner], "o-", color=COLOURS[corner], label=corner)
@@ -302,11 +300,11 @@ def draw_band(band, path, label):
     power_axes.legend(fontsize=7, ncol=4)
     for axes in (power_axes, pae_axes):
         axes.grid(True, alpha=0.3)
-    title(power_axes, f"Output power and PAE at 2 dBm available, {label}", band.source, band.folder)
+    title(power_axes, f"Output power and PAE at 2 dBm available, {label}", band.source, run_name)
     save(figure, path)
 
 
-def draw_compression(data, path, folder):
+def draw_compression(data, path, run_name):
     figure, (gain_axes, phase_axes) = new_figure()
     fit = ~data.checked
     for corner in CORNERS:
@@ -328,11 +326,11 @@ def draw_compression(data, path, folder):
                        markersize=7, label="check level"),
                 Line2D([], [], color="grey", label="model")]
     gain_axes.legend(handles=handles, fontsize=6, ncol=4, loc="lower left")
-    title(gain_axes, f"AM-AM and AM-PM at {CENTRE_GHZ:g} GHz, transistors and fitted model", data.source, folder)
+    title(gain_axes, f"AM-AM and AM-PM at {CENTRE_GHZ:g} GHz, transistors and fitted model", data.source, run_name)
     save(figure, path)
 
 
-def draw_wake(data, path, folder):
+def draw_wake(data, path, run_name):
     figure, (current_axes, gain_axes) = new_figure()
     styles = {"p": "-", "n": "--"}
     colours = {"stage_ce": "tab:blue", "stage_cb": "tab:orange", "driver_ce": "tab:green", "driver_cb": "tab:red"}
@@ -365,11 +363,11 @@ def draw_wake(data, path, folder):
         axes.grid(True, alpha=0.3)
     gain_axes.set_xlim(data.time_ns[0], min(data.time_ns[-1], 2.5 * data.settle_ns + 20))
     title(current_axes, f"Wake-up at {WAKE_CORNER}, transistors (top) and model from {data.valid_ns:.0f} ns (bottom)",
-          data.source, folder)
+          data.source, run_name)
     save(figure, path)
 
 
-def draw_collector(data, path, folder):
+def draw_collector(data, path, run_name):
     figure, (voltage_axes, current_axes) = new_figure()
     for corner in COLLECTOR_CORNERS:
         voltage_axes.plot(data.time_ps[corner], data.voltage_v[corner], color=COLOURS[corner], label=corner)
@@ -380,7 +378,7 @@ def draw_collector(data, path, folder):
     voltage_axes.legend(fontsize=7)
     for axes in (voltage_axes, current_axes):
         axes.grid(True, alpha=0.3)
-    title(voltage_axes, f"Stage collector, p side (cascode), {CENTRE_GHZ:g} GHz, 2 dBm available", data.source, folder)
+    title(voltage_axes, f"Stage collector, p side (cascode), {CENTRE_GHZ:g} GHz, 2 dBm available", data.source, run_name)
     save(figure, path)
 
 
@@ -388,8 +386,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet plots from a sign-off run's spec folder.")
     parser.add_argument("run", help="spec folder of the run (build/signoff/boltburst/spec)")
     parser.add_argument("out", help="folder for the PNG files")
+    parser.add_argument("--name", required=True,
+                        help="the run's name for the titles, for example 'clean-clone CI run of 1234abc'")
     parser.add_argument("--sweep", help="spec folder of `make sweep`, for output power and PAE across the band")
+    parser.add_argument("--sweep-name", help="the sweep's name for the band plot's title")
     arguments = parser.parse_args(argv)
+    if arguments.sweep and not arguments.sweep_name:
+        parser.error("--sweep needs --sweep-name")
     run = Path(arguments.run)
     out = Path(arguments.out)
 
@@ -400,9 +403,9 @@ def main(argv=None):
         if not out.is_dir():
             raise PlotError(f"{out}: no such folder")
         if arguments.sweep:
-            band, band_label = band_data(arguments.sweep), "band sweep"
+            band, band_label, band_name = band_data(arguments.sweep), "band sweep", arguments.sweep_name
         else:
-            band, band_label = band_data(run), "sign-off carriers"
+            band, band_label, band_name = band_data(run), "sign-off carriers", arguments.name
         compression = compression_data(run)
         wake_record = wake_data(run)
         collector = collector_data(run)
@@ -410,10 +413,10 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    draw_band(band, out / "pout_pae.png", band_label)
-    draw_compression(compression, out / "am_am_pm.png", run)
-    draw_wake(wake_record, out / "wake.png", run)
-    draw_collector(collector, out / "collector.png", run)
+    draw_band(band, out / "pout_pae.png", band_label, band_name)
+    draw_compression(compression, out / "am_am_pm.png", arguments.name)
+    draw_wake(wake_record, out / "wake.png", arguments.name)
+    draw_collector(collector, out / "collector.png", arguments.name)
     for name in ("pout_pae.png", "am_am_pm.png", "wake.png", "collector.png"):
         print(f"{out / name}: {(out / name).stat().st_size // 1024} kB")
     return 0

@@ -174,14 +174,14 @@ def test_collector_record_missing_fails(run):
 def test_no_plot_is_written_when_a_record_is_missing(tmp_path, capsys):
     out = tmp_path / "out"
     out.mkdir()
-    assert plots.main([str(SPEC), str(out)]) == 1
+    assert plots.main([str(SPEC), str(out), "--name", "test run"]) == 1
     assert "model" in capsys.readouterr().err
     assert list(out.iterdir()) == []
 
 
 def test_band_plot_is_small(tmp_path):
     path = tmp_path / "pout_pae.png"
-    plots.draw_band(plots.band_data(SPEC), path, "sign-off carriers")
+    plots.draw_band(plots.band_data(SPEC), path, "sign-off carriers", "test run")
     assert 5_000 < path.stat().st_size < 120_000
 
 

@@ -167,7 +167,7 @@ make check    # runs the tests and signoff run on each configuration in signoff/
 largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
 and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
 crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make sweep` runs the
-large-signal bench from 24 to 30 GHz in 1 GHz steps at the four corners, and `make plots`
+large-signal bench from 24 to 30 GHz in 1 GHz steps at the four corners, and `make plots PLOT_NAME=...`
 draws the datasheet's curves into `doc/` from the last `signoff run` (and the sweep, when
 there is one). `make wake-check` runs the carrier-on wake-up and the model's settling bench
 at tt and ss_cold, outside CI.
