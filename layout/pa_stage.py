@@ -11,19 +11,22 @@ HBT_NX = 10
 BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
 BYPASS_W, BYPASS_L = 6.5, 6.5
-DECAP_W, DECAP_L = 40.0, 40.0
+DECAP_W, DECAP_L = 12.8, 62.5
 
 # spacings and strap sizes, um
 CLEAR = 0.5
 FEED_CLEAR = 1.0
 BASE_BUS = 1.0
 CB_PAD = 2.0
-COLLECTOR_GAP = 0.1
-COLLECTOR_PAD = 2.0
-COLLECTOR_PAD_W = 6.0
+COLLECTOR_SHEET = 3.0
+COLLECTOR_STACK_W, COLLECTOR_STACK_H = 6.0, 3.0
+DECAP_GAP = 1.6
 TIE_OVERLAP = 1.5
-PORT_STUB = 2.0
-VDD_PAD = 6.0
+TIE_GAP = 0.3
+PORT_STUB = 0.5
+INPUT_STUB = 2.0
+VDD_PAD_W, VDD_PAD_H = 16.0, 3.5
+VSS_PAD = 2.0
 GRID = 0.005
 
 LAYERS = {
@@ -36,6 +39,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 # Via1 to Via4 take the array space (V1.b1), since most of them sit in arrays of more than three by three.
 VIAS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
         ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5)]
+# A single row may take the plain space (V1.b), which fits more cuts on a collector strip.
+VIA1_ROW = ("Via1", 0.19, 0.22, 0.05, 0.05)
 CONTACT = ("Cont", 0.16, 0.18, 0.07, 0.07)
 
 
@@ -135,25 +140,37 @@ def plan(layout):
     g.ce_y, g.cb_y = 0.0, outer.height() - g.ring_width
     g.base_bus = (g.ce_y + g.base_strip.top - BASE_BUS, g.ce_y + g.base_strip.top)
     g.cb_bus = (g.cb_y + g.base_strip.top - BASE_BUS, g.cb_y + g.base_strip.top)
-    g.collector = (g.cb_y + g.collector_strip.top + COLLECTOR_GAP, g.cb_y + g.collector_strip.top + COLLECTOR_GAP + COLLECTOR_PAD)
     g.ground = (g.ce_y + outer.bottom, g.ce_y + g.emitter_strip.top + 0.13)
     g.res_y = g.ce_y + implant.bottom - CLEAR - base_res.dbbox().top
     g.feed_y = g.cb_bus[1] - g.feed_ends[-1].top
-    g.top = g.collector[1] + PORT_STUB
-    g.decap_y = g.collector[1] - g.decap_box.top
+
+    # collector: one via row at the strip's upper edge, away from the CB emitter's Metal2, then a
+    # Metal2 sheet over the strip that carries the ends' current to a stack in its middle
+    via_top = g.cb_y + g.collector_strip.top - VIA1_ROW[3]
+    g.landing = (via_top - VIA1_ROW[1] - VIA1_ROW[4], via_top + VIA1_ROW[4])
+    g.sheet = (g.landing[0], g.landing[0] + COLLECTOR_SHEET)
+    g.stack_y = (g.landing[0], g.landing[0] + COLLECTOR_STACK_H)
+    g.top = g.stack_y[1] + PORT_STUB
+
+    # supply decoupling: one capacitor each side of the axis, its bottom-plate edge on the top edge
+    g.decap_x = DECAP_GAP / 2
+    g.decap_y = g.top - g.decap_box.top
     g.plate_top = g.decap_y + g.decap_plate.top
+    g.bottom = g.decap_y + g.decap_box.bottom
+    g.decap_edge = g.decap_x + g.decap_box.right
 
     # horizontal plan for the right half; the left half is its mirror image
-    g.feed_x = g.decap_box.width() / 2 + FEED_CLEAR - feed_res.dbbox().left
+    g.feed_x = g.decap_edge + FEED_CLEAR - feed_res.dbbox().left
     g.hbt_x = g.feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
     g.centre = (g.strip[0] + g.strip[1]) / 2
+    g.stack_x = (g.centre - COLLECTOR_STACK_W / 2, g.centre + COLLECTOR_STACK_W / 2)
     g.cb_pad = (g.ring_out + CLEAR, g.ring_out + CLEAR + CB_PAD)
     g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
     g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
     g.res_x = g.centre - BASE_RES_W / 2
-    g.tie_x = g.decap_box.width() / 2 - TIE_OVERLAP
+    g.tie_x = g.decap_edge - TIE_OVERLAP
     return g
 
 
@@ -188,6 +205,7 @@ def draw(output):
         d.pcell("rppd", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": 0},
                 x(g.feed_x), g.feed_y, mirror)
         d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(g.bypass_x), g.bypass_y, mirror)
+        d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, x(g.decap_x), g.decap_y, mirror)
 
         # CE base bus down to the series resistor
         box("Metal1", g.strip[0], g.base_bus[0], g.strip[1], g.base_bus[1])
@@ -196,20 +214,22 @@ def draw(output):
 
         # input port
         end = g.base_ends[0]
-        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - PORT_STUB, g.res_x + end.right, g.res_y + end.top)
+        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - INPUT_STUB, g.res_x + end.right, g.res_y + end.top)
         left, right = span(g.res_x + end.left, g.res_x + end.right)
-        bottom = g.res_y + end.bottom - PORT_STUB
+        bottom = g.res_y + end.bottom - INPUT_STUB
         d.label("in" + side, "Metal1", (left + right) / 2, bottom + 0.3, left, bottom, right, bottom + 0.6)
 
         # mid node: CE collector up to the CB emitter on Metal2
         via_row = (g.ce_y + g.collector_strip.bottom, g.ce_y + g.collector_strip.top)
-        vias(VIAS[0], g.strip[0], via_row[0], g.strip[1], via_row[1])
+        vias(VIA1_ROW, g.strip[0], via_row[0], g.strip[1], via_row[1])
         box("Metal2", g.strip[0], via_row[0] + 0.045, g.strip[1], g.cb_y + g.emitter_strip.bottom + 0.1)
 
-        # CE emitters to the ground planes
+        # CE emitters to the ground band
         stack("Metal2", "Metal4", g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
-        box("Metal3", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
-        box("Metal4", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
+        # Via3 comes from the emitter stack; a second array over it would break the via spacing.
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, g.ring_in, g.ground[0], g.ring_out, g.ground[1])
+        vias(VIAS[3], g.ring_in + TIE_GAP, g.ground[0], g.ring_out, g.ground[1])
 
         # substrate ring ties on the sides, below and above the CB base crossing
         for edge in (g.ring_in, g.ring_out - g.ring_width):
@@ -226,12 +246,13 @@ def draw(output):
         stack("Metal1", "TopMetal1", g.cb_pad[0], pad_y[0], g.cb_pad[1], pad_y[1])
         box("TopMetal1", g.cb_pad[0], pad_y[0], g.bypass_x + g.bypass_plate.left + 1.0, pad_y[1])
 
-        # bypass ground: its plate down to the CE ground planes beside the CB
+        # bypass ground: its plate down to the CE ground band beside the CB
         plate_bottom = g.bypass_y + g.bypass_box.bottom
         box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.bypass_x + g.bypass_box.right, plate_bottom + 0.1)
         stack("Metal3", "Metal5", g.cb_pad[0], g.ground[0], g.bypass_x + g.bypass_box.right, pad_y[0] - CLEAR)
         box("Metal3", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
         box("Metal4", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
+        box("Metal5", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
 
         # feed to the vcas bus on Metal2
         end = g.feed_ends[0]
@@ -239,32 +260,38 @@ def draw(output):
         vias(VIAS[0], g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
         box("Metal2", 0, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
 
-        # CE ground in to the decoupling plate
-        stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
+        # ground band on to the decoupling's bottom plate, and on across the axis
+        stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in, g.ground[1])
+        box("Metal3", 0, g.ground[0], g.tie_x + 0.5, g.ground[1])
+        box("Metal4", 0, g.ground[0], g.tie_x + 0.5, g.ground[1])
 
-        # collector up to TopMetal2 and the output port
-        # The stack covers only the middle of the strip: a full-width one doubled the
-        # collector's wiring capacitance, and the strip's own resistance costs far less.
-        pad = (g.centre - COLLECTOR_PAD_W / 2, g.centre + COLLECTOR_PAD_W / 2)
-        box("Metal1", pad[0], g.cb_y + g.collector_strip.bottom, pad[1], g.collector[1])
-        stack("Metal1", "TopMetal2", pad[0], g.collector[0], pad[1], g.collector[1])
-        box("TopMetal2", pad[0], g.collector[1], pad[1], g.top)
-        left, right = span(*pad)
+        # collector: Via1 along the whole strip, so no current runs along the narrow Metal1 strip
+        # A stack over the whole strip doubled the collector's wiring capacitance, so the sheet
+        # carries the ends' current to a stack in the middle instead.
+        vias(VIA1_ROW, g.strip[0], g.landing[0], g.strip[1], g.landing[1])
+        box("Metal2", g.strip[0], g.sheet[0], g.strip[1], g.sheet[1])
+        stack("Metal2", "TopMetal2", g.stack_x[0], g.stack_y[0], g.stack_x[1], g.stack_y[1])
+        box("TopMetal2", g.stack_x[0], g.stack_y[1], g.stack_x[1], g.top)
+        left, right = span(*g.stack_x)
         d.label("out" + side, "TopMetal2", (left + right) / 2, g.top - 1.0, left, g.top - 2.0, right, g.top)
 
-    # supply decoupling on the axis, fed from the top
-    d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -g.decap_box.width() / 2 - g.decap_box.left, g.decap_y)
-    d.box("TopMetal1", -VDD_PAD / 2, g.plate_top - 1.0, VDD_PAD / 2, g.top)
-    d.stack("TopMetal1", "TopMetal2", -VDD_PAD / 2, g.plate_top + 1.0, VDD_PAD / 2, g.top)
-    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_PAD / 2, g.top - 2.0, VDD_PAD / 2, g.top)
+        # supply pad onto the decoupling's top plate
+        plate = (g.decap_x + g.decap_plate.left, g.decap_x + g.decap_plate.right)
+        vias(VIAS[5], plate[0], g.top - VDD_PAD_H, min(plate[1], VDD_PAD_W / 2), g.plate_top)
+
+    # the two bottom plates joined across the axis
+    d.box("Metal5", -g.decap_x - 0.1, g.bottom, g.decap_x + 0.1, g.top)
+
+    # vdd pad at the top edge, over both top plates
+    d.box("TopMetal2", -VDD_PAD_W / 2, g.top - VDD_PAD_H, VDD_PAD_W / 2, g.top)
+    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_PAD_W / 2, g.top - 2.0, VDD_PAD_W / 2, g.top)
 
     # vcas and vss ports at the bottom edge
-    bottom = min(g.res_y + g.base_ends[0].bottom - PORT_STUB, g.decap_y + g.decap_box.bottom)
     vcas_y = g.feed_y + g.feed_ends[0].bottom
-    d.box("Metal2", -0.5, bottom, 0.5, vcas_y - 0.1)
-    d.label("vcas", "Metal2", 0, bottom + 0.3, -0.5, bottom, 0.5, bottom + 0.6)
-    d.box("Metal5", VDD_PAD / 2, bottom, 1.5 * VDD_PAD, g.decap_y + g.decap_box.bottom + 0.1)
-    d.label("vss", "Metal5", VDD_PAD, bottom + 0.3, VDD_PAD / 2, bottom, 1.5 * VDD_PAD, bottom + 0.6)
+    d.box("Metal2", -0.5, g.bottom, 0.5, vcas_y - 0.1)
+    d.label("vcas", "Metal2", 0, g.bottom + 0.3, -0.5, g.bottom, 0.5, g.bottom + 0.6)
+    edge = g.decap_edge
+    d.label("vss", "Metal5", 0, g.bottom + VSS_PAD / 2, -edge, g.bottom, edge, g.bottom + VSS_PAD)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     d.layout.write(output)
