@@ -58,6 +58,18 @@ def load_library():
     import sg13g2_pycell_lib  # noqa: F401
 
 
+def via_grid(via, x0, y0, x1, y1):
+    """Columns and rows of a via array that fills a box with the via's enclosures."""
+    name, size, space, below, above = via
+    inset = max(below, above)
+    pitch = size + space
+    for lo, hi in ((x0, x1), (y0, y1)):
+        if hi - lo < size + 2 * inset - 1e-9:
+            raise ValueError(f"{name} does not fit in ({x0:g},{y0:g};{x1:g},{y1:g})")
+    return (int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1,
+            int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1)
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -74,13 +86,8 @@ class Drawing:
 
     def vias(self, via, x0, y0, x1, y1):
         name, size, space, below, above = via
-        inset = max(below, above)
         pitch = size + space
-        for lo, hi in ((x0, x1), (y0, y1)):
-            if hi - lo < size + 2 * inset - 1e-9:
-                raise ValueError(f"{name} does not fit in ({x0:g},{y0:g};{x1:g},{y1:g})")
-        nx = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
-        ny = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+        nx, ny = via_grid(via, x0, y0, x1, y1)
         left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
         bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
         for i in range(nx):

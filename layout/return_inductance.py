@@ -1,25 +1,233 @@
-# Return inductance of the stage's supply decoupling and ground grid, from the drawn geometry
+# Lead and return-loop inductance of the drawn stage, from partial self and mutual inductances
 # Run: $PYTHON_EXE layout/return_inductance.py
 import math
 import os
 import sys
+from dataclasses import dataclass
+
+import numpy as np
 
 MU0 = 4e-7 * math.pi
+AXES = "xyz"
 
-# thicknesses and heights of the SG13G2 back end, um (the kit's 2.5D stack)
-THICKNESS = {"Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49, "TopMetal1": 2.0, "TopMetal2": 3.0}
-CENTRE = {"Metal5": 5.335, "TopMetal1": 7.43}
+# bottom and thickness of each conductor, um (the kit's 2.5D stack)
+STACK = {
+    "Metal1": (1.04, 0.42), "Metal2": (2.0, 0.49), "Metal3": (3.03, 0.49), "Metal4": (4.06, 0.49),
+    "Metal5": (5.09, 0.49), "TopMetal1": (6.43, 2.0), "TopMetal2": (11.23, 3.0),
+}
+# sheet resistance, ohm/sq, and resistance of one via, ohm (the kit's typical extraction corner)
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+VIA_OHM = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+# the device stack between the emitter strip and the collector strip, as one conductor
+DEVICE_Z, DEVICE_T = 0.4, 1.6
+
+# collection along the 18.5 um strips, in this many parallel paths a side
+PICKUPS = 6
+
+# filaments across each side of a cross-section, at most; geometric mean distance of a rectangle over w + t
+FILAMENTS = 16
+GMD_RECTANGLE = 0.2235
 
 
-def bar(length, width, thickness):
-    """Partial self-inductance of a straight rectangular bar, H, sizes in um."""
+def centre(layer):
+    bottom, thickness = STACK[layer]
+    return bottom + thickness / 2
+
+
+def span(lower, upper):
+    """Centre and height of the metals from lower to upper, taken as one conductor."""
+    bottom = STACK[lower][0]
+    top = STACK[upper][0] + STACK[upper][1]
+    return (bottom + top) / 2, top - bottom
+
+
+def positive(name, value):
+    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be a positive number, got {value!r}")
+
+
+def bar_self(length, width, thickness):
+    """Partial self-inductance of a straight rectangular bar (Ruehli; Grover's GMD form), H, sizes in um.
+
+    Good to about 1% where the bar is several times longer than its width plus thickness.
+    """
+    for name, value in (("length", length), ("width", width), ("thickness", thickness)):
+        positive(name, value)
     length, size = length * 1e-6, (width + thickness) * 1e-6
-    return MU0 * length / (2 * math.pi) * (math.log(2 * length / size) + 0.5 + 0.2235 * size / length)
+    return MU0 * length / (2 * math.pi) * (math.log(2 * length / size) + 0.5 + GMD_RECTANGLE * size / length)
 
 
-def plates(length, width, separation):
-    """Two plates that carry the current out and back, H."""
-    return MU0 * separation * 1e-6 * length / width
+def _primitive(u, d):
+    return u * np.arcsinh(u / d) - np.sqrt(u * u + d * d)
+
+
+def filament_mutual(start1, end1, start2, end2, distance):
+    """Mutual inductance of two parallel filaments along one axis (Neumann's integral in closed form), H.
+
+    Filament 1 runs from start1 to end1 and filament 2 from start2 to end2, both in um and in the
+    same sense when end > start; they lie `distance` um apart. Arrays broadcast.
+    """
+    start1, end1, start2, end2, distance = (np.asarray(value, dtype=float) for value in (start1, end1, start2, end2, distance))
+    if np.any(distance <= 0) or not np.all(np.isfinite(distance)):
+        raise ValueError("filament distance must be positive")
+    value = (_primitive(end1 - start2, distance) - _primitive(end1 - end2, distance)
+             - _primitive(start1 - start2, distance) + _primitive(start1 - end2, distance))
+    return MU0 / (4 * math.pi) * value * 1e-6
+
+
+@dataclass(frozen=True)
+class Bar:
+    """A straight conductor carrying `current` (a fraction of the loop's) from start to end along `axis`.
+
+    `across` is the centre of its cross-section in the two other axes (in xyz order) and `size` the
+    cross-section's extent in those axes, all in um.
+    """
+    name: str
+    axis: str
+    start: float
+    end: float
+    across: tuple
+    size: tuple
+    current: float = 1.0
+
+    def __post_init__(self):
+        if self.axis not in AXES:
+            raise ValueError(f"{self.name}: axis must be one of x, y, z, got {self.axis!r}")
+        positive(f"{self.name}: length", abs(self.end - self.start))
+        for value in self.size:
+            positive(f"{self.name}: cross-section", value)
+
+    @property
+    def length(self):
+        return abs(self.end - self.start)
+
+    def filaments(self):
+        """Cross-section split into nearly square parts: their centres and the size of one part."""
+        base = min(self.size)
+        counts = [max(1, min(FILAMENTS, round(2 * extent / base))) for extent in self.size]
+        offsets = [(np.arange(count) + 0.5) / count - 0.5 for count in counts]
+        first, second = np.meshgrid(self.across[0] + offsets[0] * self.size[0],
+                                    self.across[1] + offsets[1] * self.size[1], indexing="ij")
+        return first.ravel(), second.ravel(), (self.size[0] / counts[0], self.size[1] / counts[1])
+
+
+def partial(bar1, bar2):
+    """Partial mutual inductance of two bars for unit currents in their own senses, H (self when equal).
+
+    Each cross-section is split into filaments carrying equal current. A filament's own term, and
+    a pair of filaments on one line (bars that continue or overlap each other), take the part's
+    geometric mean distance instead of zero.
+    """
+    if bar1.axis != bar2.axis:
+        return 0.0
+    direction = math.copysign(1, bar1.end - bar1.start) * math.copysign(1, bar2.end - bar2.start)
+    a1, b1 = sorted((bar1.start, bar1.end))
+    a2, b2 = sorted((bar2.start, bar2.end))
+    first1, second1, part1 = bar1.filaments()
+    first2, second2, part2 = bar2.filaments()
+    distance = np.hypot(first1[:, None] - first2[None, :], second1[:, None] - second2[None, :])
+    floor = GMD_RECTANGLE * (max(part1) + min(part1) + max(part2) + min(part2)) / 2
+    mutual = filament_mutual(a1, b1, a2, b2, np.maximum(distance, floor))
+    if bar1 is bar2:
+        np.fill_diagonal(mutual, bar_self(bar1.length, *part1))
+    return direction * float(mutual.mean())
+
+
+def inductance(bars, others=None):
+    """Sum of the partial inductances of bars weighted by their currents, H.
+
+    With `others`, the mutual inductance between the two sets, each bar still weighted by its current.
+    """
+    if others is None:
+        return sum(first.current * second.current * partial(first, second) for first in bars for second in bars)
+    return sum(first.current * second.current * partial(first, second) for first in bars for second in others)
+
+
+def rectangle_loop(width, height, side):
+    """Four bars of square cross-section `side` around a width x height rectangle (centre lines), um."""
+    across = lambda first, second: (first, second)  # noqa: E731
+    return [
+        Bar("bottom", "x", 0, width, across(0, 0), (side, side)),
+        Bar("right", "y", 0, height, across(width, 0), (side, side)),
+        Bar("top", "x", width, 0, across(height, 0), (side, side)),
+        Bar("left", "y", height, 0, across(0, 0), (side, side)),
+    ]
+
+
+def mirrored(bars):
+    """The same path in the left half: x turned about the axis."""
+    result = []
+    for bar in bars:
+        if bar.axis == "x":
+            result.append(Bar(bar.name, "x", -bar.start, -bar.end, bar.across, bar.size, bar.current))
+        else:
+            result.append(Bar(bar.name, bar.axis, bar.start, bar.end, (-bar.across[0], bar.across[1]), bar.size, bar.current))
+    return result
+
+
+def stage_paths(g, stack_w, stack_h, vdd_pad_h):
+    """Lead and return paths of the right half of the stage for a unit common-mode current a side.
+
+    The loop runs from the primary's terminal down into the collector, through the devices to the
+    emitters, along the ground band into the decoupling and up to the centre-tap landing.
+    """
+    strip = g.strip[1] - g.strip[0]
+    part = strip / PICKUPS
+    pickups = [g.strip[0] + (index + 0.5) * part for index in range(PICKUPS)]
+    stack_y = (g.stack_y[0] + g.stack_y[1]) / 2
+    sheet_y = (g.sheet[0] + g.sheet[1]) / 2
+    row_y = (g.landing[0] + g.landing[1]) / 2
+    tm2_z, tm2_t = centre("TopMetal2"), STACK["TopMetal2"][1]
+    m2_z, m2_t = centre("Metal2"), STACK["Metal2"][1]
+    m1_z = centre("Metal1")
+
+    # lead: port at the top edge, down the stack, out along the Metal2 sheet to the via row
+    lead = [
+        Bar("lead TopMetal2", "y", g.top, stack_y, (g.centre, tm2_z), (stack_w, tm2_t)),
+        Bar("lead stack", "z", tm2_z, m2_z, (g.centre, stack_y), (stack_w, stack_h)),
+    ]
+    for index, x in enumerate(pickups):
+        if abs(x - g.centre) > 1e-6:
+            lead.append(Bar(f"lead sheet {index}", "x", g.centre, x, (sheet_y, m2_z),
+                            (g.sheet[1] - g.sheet[0], m2_t), 1 / PICKUPS))
+        lead.append(Bar(f"lead Via1 {index}", "z", m2_z, m1_z, (x, row_y), (part, g.landing[1] - g.landing[0]), 1 / PICKUPS))
+
+    # devices: collector strip down through the CB, the mid strap and the CE to the emitter strip
+    collector_y = g.cb_y + (g.collector_strip.bottom + g.collector_strip.top) / 2
+    emitter_y = g.ce_y + (g.emitter_strip.bottom + g.emitter_strip.top) / 2
+    device = [Bar(f"device {index}", "y", collector_y, emitter_y, (x, DEVICE_Z), (part, DEVICE_T), 1 / PICKUPS)
+              for index, x in enumerate(pickups)]
+
+    # emitters up into the ground band, along it to the decoupling
+    band_z, band_t = span("Metal3", "Metal5")
+    band_y, band_w = (g.ground[0] + g.ground[1]) / 2, g.ground[1] - g.ground[0]
+    plate_x = g.decap_x + (g.decap_plate.left + g.decap_plate.right) / 2
+    plate_w = g.decap_plate.width()
+    ground = []
+    for index, x in enumerate(pickups):
+        ground.append(Bar(f"emitter stack {index}", "z", m2_z, band_z, (x, emitter_y), (part, g.emitter_strip.height()), 1 / PICKUPS))
+        ground.append(Bar(f"ground band {index}", "x", x, plate_x, (band_y, band_z), (band_w, band_t), 1 / PICKUPS))
+
+    # decoupling: both plates carry the current up to the pad's TopVia2, which lands on TopMetal2
+    plates_z, plates_t = span("Metal5", "TopMetal1")
+    via_x0 = g.decap_x + g.decap_plate.left
+    via_x1 = min(g.decap_x + g.decap_plate.right, g.vdd_pad_w / 2)
+    via_x, via_y = (via_x0 + via_x1) / 2, (g.top - vdd_pad_h + g.plate_top) / 2
+    tm1_z, tm1_t = centre("TopMetal1"), STACK["TopMetal1"][1]
+    decoupling = [
+        Bar("decoupling plates", "y", band_y, via_y, (plate_x, plates_z), (plate_w, plates_t)),
+        Bar("top plate to the pad vias", "x", plate_x, via_x, (via_y, tm1_z), (g.plate_top - (g.top - vdd_pad_h), tm1_t)),
+        Bar("pad TopVia2", "z", tm1_z, tm2_z, (via_x, via_y), (via_x1 - via_x0, g.plate_top - (g.top - vdd_pad_h))),
+        Bar("pad to the centre tap", "x", via_x, 0.0 + 1e-3, (g.top - vdd_pad_h / 2, tm2_z), (vdd_pad_h, tm2_t)),
+    ]
+    return lead, device + ground + decoupling
+
+
+def via_y_of(g):
+    """Height of the middle of the vdd pad's TopVia2 rows."""
+    return (g.top - g.vdd_pad_h + g.plate_top) / 2
 
 
 def estimate():
@@ -33,33 +241,62 @@ def estimate():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     g = pa_stage.plan(layout)
-    ground_width = g.ground[1] - g.ground[0]
-    strip_length = g.strip[1] - g.strip[0]
-    plate = g.decap_plate.width()
+    g.vdd_pad_w, g.vdd_pad_h = pa_stage.VDD_PAD_W, pa_stage.VDD_PAD_H
+    lead_n, rest_n = stage_paths(g, pa_stage.COLLECTOR_STACK_W, pa_stage.COLLECTOR_STACK_H, pa_stage.VDD_PAD_H)
+    lead_p, rest_p = mirrored(lead_n), mirrored(rest_n)
 
-    # The common-mode (2f0) current of both sides comes back from the output transformer's
-    # centre tap into the vdd pad, crosses the decoupling capacitor and returns through the
-    # ground ties and planes to the CE emitters. Each strap is a straight bar (Ruehli,
-    # "Inductance Calculations in a Complex Integrated Circuit Environment"), and the two
-    # sides' ground arms are in parallel. Mutual inductance is left out, so the figure is
-    # on the high side.
-    shared = {
-        # vdd pad from the top edge into the plate, TopMetal2 over TopMetal1
-        "vdd pad": bar(g.top - g.plate_top, pa_stage.VDD_PAD, THICKNESS["TopMetal1"] + THICKNESS["TopMetal2"]),
-        # top centre of the plate to the ties at the ground level, TopMetal1 over Metal5
-        "decoupling plates": plates(g.plate_top - g.ground[1], plate, CENTRE["TopMetal1"] - CENTRE["Metal5"]),
-    }
-    side = {
-        # Metal3 to Metal5 stack from the plate's edge to the CE's ring
-        "ground tie": bar(g.ring_in + g.ring_width - g.tie_x, ground_width, 3 * THICKNESS["Metal3"]),
-        # Metal3 and Metal4 planes to the emitters; current collected evenly along the strip
-        "ground plane": bar(g.strip[0] - g.ring_in + strip_length / 3, ground_width, 2 * THICKNESS["Metal3"]),
-    }
-    total = sum(shared.values()) + sum(side.values()) / 2
-    for name, value in [*shared.items(), *((f"{name}, each side", value) for name, value in side.items())]:
-        print(f"{name:28s} {value * 1e12:6.2f} pH")
-    print(f"return_inductance_ph = {total * 1e12:.2f}")
-    return total
+    l_lead = inductance(lead_n)
+    m_lead = inductance(lead_n, lead_p)
+    k_lead = m_lead / l_lead
+
+    # Common mode: half the loop current in each side. The leads are in the netlist with their
+    # coupling, so their share comes off the loop and the rest is the centre-tap path's l_ret.
+    half = [Bar(bar.name, bar.axis, bar.start, bar.end, bar.across, bar.size, bar.current / 2)
+            for bar in lead_n + rest_n + lead_p + rest_p]
+    l_loop = inductance(half)
+    l_ret = l_loop - (l_lead + m_lead) / 2
+
+    # differential current between the two emitters through the ground band alone
+    band_n = [bar for bar in rest_n if bar.name.startswith(("ground band", "emitter stack"))]
+    band_p = [Bar(bar.name, bar.axis, bar.end, bar.start, bar.across, bar.size, bar.current) for bar in mirrored(band_n)]
+    reference = band_n[-1]
+    across_axis = Bar("ground band across the axis", "x", reference.end, -reference.end, reference.across, reference.size)
+    l_band = inductance(band_n + [across_axis] + band_p)
+
+    # DC resistances of the same paths, from sheet resistances and via counts
+    def array(via, x0, y0, x1, y1):
+        columns, rows = pa_stage.via_grid(via, x0, y0, x1, y1)
+        return VIA_OHM[via[0]] / (columns * rows)
+
+    stack_box = (g.stack_x[0], g.stack_y[0], g.stack_x[1], g.stack_y[1])
+    arm = (g.strip[1] - g.strip[0] - pa_stage.COLLECTOR_STACK_W) / 2
+    r_lead = (SHEET["TopMetal2"] * (g.top - (g.stack_y[0] + g.stack_y[1]) / 2) / pa_stage.COLLECTOR_STACK_W
+              + sum(array(via, *stack_box) for via in pa_stage.VIAS[1:])
+              # an arm that collects evenly along its length has a third of its end-to-end resistance
+              + SHEET["Metal2"] * arm / (3 * (g.sheet[1] - g.sheet[0])) / 2
+              + array(pa_stage.VIA1_ROW, g.strip[0], g.landing[0], g.strip[1], g.landing[1]))
+    plate = g.decap_x + g.decap_plate.left, min(g.decap_x + g.decap_plate.right, pa_stage.VDD_PAD_W / 2)
+    parallel = 1 / (1 / SHEET["TopMetal1"] + 1 / SHEET["Metal5"])
+    band = SHEET["Metal3"] / 3
+    r_side = (array(pa_stage.VIAS[5], plate[0], g.top - pa_stage.VDD_PAD_H, plate[1], g.plate_top)
+              + parallel * (via_y_of(g) - (g.ground[0] + g.ground[1]) / 2) / g.decap_plate.width()
+              + array(pa_stage.VIAS[3], g.tie_x, g.ground[0], g.ring_in, g.ground[1])
+              + band * ((g.strip[0] + g.strip[1]) / 2 - g.tie_x) / (g.ground[1] - g.ground[0])
+              + sum(array(via, g.strip[0], g.emitter_strip.bottom, g.strip[1], g.emitter_strip.top)
+                    for via in pa_stage.VIAS[1:3]))
+    r_ret = r_side / 2
+
+    print(f"collector at x = +-{g.centre:.2f} um, top edge at y = {g.top:.2f} um, centre-tap landing at (0, {g.top:.2f}) um")
+    print(f"l_lead_ph = {l_lead * 1e12:.2f}")
+    print(f"m_lead_ph = {m_lead * 1e12:.3f}")
+    print(f"k_lead = {k_lead:.4f}")
+    print(f"l_loop_cm_ph = {l_loop * 1e12:.2f}")
+    print(f"l_ret_ph = {l_ret * 1e12:.2f}")
+    print(f"l_emitter_band_dm_ph = {l_band * 1e12:.2f}")
+    print(f"r_lead_ohm = {r_lead:.3f}")
+    print(f"r_ret_ohm = {r_ret:.3f}")
+    return {"l_lead": l_lead, "m_lead": m_lead, "k_lead": k_lead, "l_loop": l_loop, "l_ret": l_ret, "l_band": l_band,
+            "r_lead": r_lead, "r_ret": r_ret}
 
 
 if __name__ == "__main__":
