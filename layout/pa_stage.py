@@ -1,5 +1,6 @@
 # pa_stage: cascode npn13G2 differential power stage, drawn with the SG13_dev PCells
 # Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]
+import json
 import os
 import sys
 import types
@@ -181,6 +182,86 @@ def plan(layout):
     return g
 
 
+def current_paths(g):
+    """Where the current-density check reads each strap, via array and pin, with the current it carries.
+
+    A "vias" item counts the cuts of one via layer inside a box; a "cut" item measures the drawn
+    width of its metals along a line across the current. "current" names the average device
+    currents (mA) that flow there and "share" the part of their sum that does.
+    """
+    items = []
+    strip = g.strip[1] - g.strip[0]
+    for side, sign in (("p", -1), ("n", 1)):
+        def box(x0, y0, x1, y1):
+            return [min(sign * x0, sign * x1), y0, max(sign * x0, sign * x1), y1]
+
+        def line(x0, y0, x1, y1):
+            return [sign * x0, y0, sign * x1, y1] if sign > 0 else [sign * x1, y0, sign * x0, y1]
+
+        def vias(name, layer, area, current, share=1.0):
+            items.append({"name": name, "kind": "vias", "layer": layer, "box": area, "current": current, "share": share})
+
+        def cut(name, layers, across, current, share=1.0):
+            items.append({"name": name, "kind": "cut", "layers": layers, "line": across, "current": current, "share": share})
+
+        collector, mid, emitter = [f"ic_cb_{side}"], [f"ic_ce_{side}"], [f"ie_ce_{side}"]
+
+        # collector feed, from the CB collector strip to the output port
+        vias(f"out{side} Via1 row on the CB collector strip", "Via1",
+             box(g.strip[0], g.landing[0], g.strip[1], g.landing[1]), collector)
+        for end, edge in (("inner", g.stack_x[0] - 0.05), ("outer", g.stack_x[1] + 0.05)):
+            arm = (edge - g.strip[0]) if end == "inner" else (g.strip[1] - edge)
+            cut(f"out{side} Metal2 sheet at the stack's {end} side", ["Metal2"],
+                line(edge, g.sheet[0] - 0.1, edge, g.sheet[1] + 0.1), collector, arm / strip)
+        for via in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+            vias(f"out{side} {via} in the collector stack", via, box(g.stack_x[0], g.stack_y[0], g.stack_x[1], g.stack_y[1]),
+                 collector)
+        cut(f"out{side} port on TopMetal2", ["TopMetal2"], line(g.stack_x[0] - 1, g.top - 0.1, g.stack_x[1] + 1, g.top - 0.1),
+            collector)
+
+        # mid node, CE collector strip up to the CB emitter
+        vias(f"mid{side} Via1 row on the CE collector strip", "Via1",
+             box(g.strip[0], g.ce_y + g.collector_strip.bottom, g.strip[1], g.ce_y + g.collector_strip.top), mid)
+        halfway = (g.ce_y + g.collector_strip.top + g.cb_y + g.emitter_strip.bottom) / 2
+        cut(f"mid{side} Metal2 strap", ["Metal2"], line(g.strip[0] - 0.1, halfway, g.strip[1] + 0.1, halfway), mid)
+
+        # CE emitters to the ground band and into the decoupling's bottom plate
+        emitter_box = box(g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
+        vias(f"gnd{side} Via2 on the CE emitter strip", "Via2", emitter_box, emitter)
+        vias(f"gnd{side} Via3 on the CE emitter strip", "Via3", emitter_box, emitter)
+        edge = g.ring_in + TIE_GAP / 2
+        cut(f"gnd{side} ground band at the CE ring", ["Metal3", "Metal4", "Metal5"],
+            line(edge, g.ground[0] - 0.1, edge, g.ground[1] + 0.1), emitter)
+        vias(f"gnd{side} Via4 from the band to Metal5", "Via4", box(g.tie_x, g.ground[0], g.ring_out, g.ground[1]), emitter)
+
+        # bias feeds
+        end = g.base_ends[0]
+        below = g.res_y + end.bottom - INPUT_STUB / 2
+        cut(f"in{side} port", ["Metal1"], line(g.res_x + end.left - 0.1, below, g.res_x + end.right + 0.1, below),
+            [f"ib_ce_{side}"])
+
+    # supply and ground pins of the whole stage
+    # The centre tap lands on the vdd pad, and the chip's supply is taken to arrive there too, so
+    # the pad and its vias into each plate are checked for the whole collector current.
+    supply = ["ic_cb_p", "ic_cb_n"]
+    ground = ["ie_ce_p", "ie_ce_n"]
+    cut("vdd pin on TopMetal2", ["TopMetal2"], [-VDD_PAD_W / 2 - 1, g.top - 0.1, VDD_PAD_W / 2 + 1, g.top - 0.1], supply)
+    for side, sign in (("p", -1), ("n", 1)):
+        plate = (g.decap_x + g.decap_plate.left, min(g.decap_x + g.decap_plate.right, VDD_PAD_W / 2))
+        area = [min(sign * plate[0], sign * plate[1]), g.top - VDD_PAD_H, max(sign * plate[0], sign * plate[1]), g.plate_top]
+        items.append({"name": f"vdd TopVia2 onto the {side} plate", "kind": "vias", "layer": "TopVia2", "box": area,
+                      "current": supply, "share": 0.5})
+    below = g.ground[0] - 1.0
+    items.append({"name": "vss down the decoupling's bottom plates", "kind": "cut", "layers": ["Metal5"],
+                  "line": [-g.decap_edge - 1, below, g.decap_edge + 1, below], "current": ground, "share": 1.0})
+    pin = g.bottom + VSS_PAD / 2
+    items.append({"name": "vss pin on Metal5", "kind": "cut", "layers": ["Metal5"],
+                  "line": [-g.decap_edge - 1, pin, g.decap_edge + 1, pin], "current": ground, "share": 1.0})
+    items.append({"name": "vcas pin on Metal2", "kind": "cut", "layers": ["Metal2"],
+                  "line": [-2.0, g.bottom + 1.0, 2.0, g.bottom + 1.0], "current": ["ib_cb_p", "ib_cb_n"], "share": 1.0})
+    return items
+
+
 def draw(output):
     load_library()
     d = Drawing()
@@ -302,6 +383,8 @@ def draw(output):
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     d.layout.write(output)
+    with open(os.path.splitext(output)[0] + ".paths.json", "w") as paths:
+        json.dump({"cell": "pa_stage", "items": current_paths(g)}, paths, indent=1)
     print(f"pa_stage: {d.top.dbbox().width():.2f} x {d.top.dbbox().height():.2f} um -> {output}")
 
 
