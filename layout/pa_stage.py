@@ -12,7 +12,7 @@ HBT_NX = 10
 BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
 BYPASS_W, BYPASS_L = 6.5, 6.5
-DECAP_W, DECAP_L = 12.8, 62.5
+DECAP_W, DECAP_L = 32.0, 25.0
 
 # spacings and strap sizes, um
 CLEAR = 0.5
@@ -21,12 +21,15 @@ BASE_BUS = 1.0
 CB_PAD = 2.0
 COLLECTOR_SHEET = 3.0
 COLLECTOR_STACK_W, COLLECTOR_STACK_H = 6.0, 3.0
+AXIS_GAP = 2.0
 DECAP_GAP = 1.6
-TIE_OVERLAP = 1.5
+DECAP_CLEAR = 0.6
 TIE_GAP = 0.3
 PORT_STUB = 0.5
 INPUT_STUB = 2.0
+VDD_STRAP = 12.0
 VDD_PAD_W, VDD_PAD_H = 16.0, 3.5
+VCAS_BUS = 1.0
 VSS_PAD = 2.0
 GRID = 0.005
 
@@ -160,25 +163,29 @@ def plan(layout):
     g.stack_y = (g.landing[0], g.landing[0] + COLLECTOR_STACK_H)
     g.top = g.stack_y[1] + PORT_STUB
 
-    # supply decoupling: one capacitor each side of the axis, its bottom-plate edge on the top edge
-    g.decap_x = DECAP_GAP / 2
-    g.decap_y = g.top - g.decap_box.top
-    g.plate_top = g.decap_y + g.decap_plate.top
-    g.bottom = g.decap_y + g.decap_box.bottom
-    g.decap_edge = g.decap_x + g.decap_box.right
-
-    # horizontal plan for the right half; the left half is its mirror image
-    g.feed_x = g.decap_edge + FEED_CLEAR - feed_res.dbbox().left
-    g.hbt_x = g.feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
+    # horizontal plan for the right half, the left half its mirror image: the devices at the axis,
+    # then the cascode-base feed, its pad and bypass outside them
+    g.hbt_x = AXIS_GAP / 2 - outer.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
     g.centre = (g.strip[0] + g.strip[1]) / 2
     g.stack_x = (g.centre - COLLECTOR_STACK_W / 2, g.centre + COLLECTOR_STACK_W / 2)
-    g.cb_pad = (g.ring_out + CLEAR, g.ring_out + CLEAR + CB_PAD)
+    g.feed_x = g.ring_out + FEED_CLEAR - feed_res.dbbox().left
+    g.cb_pad = (g.feed_x + feed_res.dbbox().right + CLEAR, g.feed_x + feed_res.dbbox().right + CLEAR + CB_PAD)
     g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
     g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
     g.res_x = g.centre - BASE_RES_W / 2
-    g.tie_x = g.decap_edge - TIE_OVERLAP
+
+    # supply decoupling below the devices, one capacitor each side of the axis, fed from the
+    # centre-tap landing by a strap down the axis; ground necks beside the base resistors
+    g.port_bottom = g.res_y + g.base_ends[0].bottom - INPUT_STUB
+    g.decap_x = DECAP_GAP / 2
+    g.decap_y = g.port_bottom - DECAP_CLEAR - g.decap_box.top
+    g.decap_top = g.decap_y + g.decap_box.top
+    g.plate_top = g.decap_y + g.decap_plate.top
+    g.bottom = g.decap_y + g.decap_box.bottom
+    g.decap_edge = g.decap_x + g.decap_box.right
+    g.necks = ((0.0, g.res_x - CLEAR), (g.res_x + BASE_RES_W + CLEAR, g.ring_out))
     return g
 
 
@@ -229,10 +236,7 @@ def current_paths(g):
         emitter_box = box(g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
         vias(f"gnd{side} Via2 on the CE emitter strip", "Via2", emitter_box, emitter)
         vias(f"gnd{side} Via3 on the CE emitter strip", "Via3", emitter_box, emitter)
-        edge = g.ring_in + TIE_GAP / 2
-        cut(f"gnd{side} ground band at the CE ring", ["Metal3", "Metal4", "Metal5"],
-            line(edge, g.ground[0] - 0.1, edge, g.ground[1] + 0.1), emitter)
-        vias(f"gnd{side} Via4 from the band to Metal5", "Via4", box(g.tie_x, g.ground[0], g.ring_out, g.ground[1]), emitter)
+        vias(f"gnd{side} Via4 from the band to Metal5", "Via4", box(g.ring_in, g.ground[0], g.ring_out, g.ground[1]), emitter)
 
         # bias feeds
         end = g.base_ends[0]
@@ -242,23 +246,31 @@ def current_paths(g):
 
     # supply and ground pins of the whole stage
     # The centre tap lands on the vdd pad, and the chip's supply is taken to arrive there too, so
-    # the pad and its vias into each plate are checked for the whole collector current.
+    # the pad, its strap and its vias into each plate are checked for the whole collector current.
     supply = ["ic_cb_p", "ic_cb_n"]
     ground = ["ie_ce_p", "ie_ce_n"]
-    cut("vdd pin on TopMetal2", ["TopMetal2"], [-VDD_PAD_W / 2 - 1, g.top - 0.1, VDD_PAD_W / 2 + 1, g.top - 0.1], supply)
+    items.append({"name": "vdd pin and strap on TopMetal2", "kind": "cut", "layers": ["TopMetal2"],
+                  "line": [-VDD_STRAP / 2 - 1, g.top - 0.1, VDD_STRAP / 2 + 1, g.top - 0.1], "current": supply, "share": 1.0})
     for side, sign in (("p", -1), ("n", 1)):
         plate = (g.decap_x + g.decap_plate.left, min(g.decap_x + g.decap_plate.right, VDD_PAD_W / 2))
-        area = [min(sign * plate[0], sign * plate[1]), g.top - VDD_PAD_H, max(sign * plate[0], sign * plate[1]), g.plate_top]
+        area = [min(sign * plate[0], sign * plate[1]), g.plate_top - VDD_PAD_H, max(sign * plate[0], sign * plate[1]),
+                g.plate_top]
         items.append({"name": f"vdd TopVia2 onto the {side} plate", "kind": "vias", "layer": "TopVia2", "box": area,
                       "current": supply, "share": 0.5})
-    below = g.ground[0] - 1.0
+    necks = g.ground[0] - 0.5
+    items.append({"name": "vss necks from the ground band down to the decoupling", "kind": "cut",
+                  "layers": ["Metal3", "Metal4", "Metal5"], "line": [-g.ring_out - 1, necks, g.ring_out + 1, necks],
+                  "current": ground, "share": 1.0})
+    items.append({"name": "vss Via4 in the necks", "kind": "vias", "layer": "Via4",
+                  "box": [-g.ring_out, g.decap_top - DECAP_CLEAR, g.ring_out, g.ground[0]], "current": ground, "share": 1.0})
+    below = g.decap_top - 3.0
     items.append({"name": "vss down the decoupling's bottom plates", "kind": "cut", "layers": ["Metal5"],
                   "line": [-g.decap_edge - 1, below, g.decap_edge + 1, below], "current": ground, "share": 1.0})
     pin = g.bottom + VSS_PAD / 2
     items.append({"name": "vss pin on Metal5", "kind": "cut", "layers": ["Metal5"],
                   "line": [-g.decap_edge - 1, pin, g.decap_edge + 1, pin], "current": ground, "share": 1.0})
     items.append({"name": "vcas pin on Metal2", "kind": "cut", "layers": ["Metal2"],
-                  "line": [-2.0, g.bottom + 1.0, 2.0, g.bottom + 1.0], "current": ["ib_cb_p", "ib_cb_n"], "share": 1.0})
+                  "line": [0.0, g.bottom, 0.0, g.bottom + 2 * VCAS_BUS], "current": ["ib_cb_p", "ib_cb_n"], "share": 1.0})
     return items
 
 
@@ -328,8 +340,8 @@ def draw(output):
             box("Metal2", edge, g.ce_y + g.inner.bottom, edge + g.ring_width, g.cb_y + g.inner.top)
             vias(VIAS[1], edge, g.ground[0] + 0.6, edge + g.ring_width, g.ground[1])
 
-        # CB base bus: in to the feed, out to the bypass capacitor
-        box("Metal1", g.feed_x + g.feed_ends[-1].left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
+        # CB base bus out to the feed and the bypass capacitor
+        box("Metal1", g.hbt_x + g.base_strip.left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
         pad_y = ((g.cb_bus[0] + g.cb_bus[1]) / 2 - CB_PAD / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2 + CB_PAD / 2)
         stack("Metal1", "TopMetal1", g.cb_pad[0], pad_y[0], g.cb_pad[1], pad_y[1])
         box("TopMetal1", g.cb_pad[0], pad_y[0], g.bypass_x + g.bypass_plate.left + 1.0, pad_y[1])
@@ -342,16 +354,19 @@ def draw(output):
         box("Metal4", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
         box("Metal5", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
 
-        # feed to the vcas bus on Metal2
+        # feed down to the vcas bus on Metal2
         end = g.feed_ends[0]
         box("Metal1", g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.top)
         vias(VIAS[0], g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
-        box("Metal2", 0, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
+        box("Metal2", g.feed_x + end.left, g.bottom + VCAS_BUS / 2, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
+        box("Metal2", 0, g.bottom + VCAS_BUS / 2, g.feed_x + end.right, g.bottom + 1.5 * VCAS_BUS)
 
-        # ground band on to the decoupling's bottom plate, and on across the axis
-        stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in, g.ground[1])
-        box("Metal3", 0, g.ground[0], g.tie_x + 0.5, g.ground[1])
-        box("Metal4", 0, g.ground[0], g.tie_x + 0.5, g.ground[1])
+        # ground band across the axis, and the outer neck down into the decoupling's bottom plate
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, 0, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
+            box(metal, g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] + 0.1)
+        vias(VIAS[2], g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] - TIE_GAP)
+        vias(VIAS[3], g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] - TIE_GAP)
 
         # collector: Via1 along the whole strip, so no current runs along the narrow Metal1 strip
         # A stack over the whole strip doubled the collector's wiring capacitance, so the sheet
@@ -365,19 +380,23 @@ def draw(output):
 
         # supply pad onto the decoupling's top plate
         plate = (g.decap_x + g.decap_plate.left, g.decap_x + g.decap_plate.right)
-        vias(VIAS[5], plate[0], g.top - VDD_PAD_H, min(plate[1], VDD_PAD_W / 2), g.plate_top)
+        vias(VIAS[5], plate[0], g.plate_top - VDD_PAD_H, min(plate[1], VDD_PAD_W / 2), g.plate_top)
 
-    # the two bottom plates joined across the axis
-    d.box("Metal5", -g.decap_x - 0.1, g.bottom, g.decap_x + 0.1, g.top)
+    # the two bottom plates joined across the axis, and the inner neck from the ground band
+    d.box("Metal5", -g.decap_x - 0.1, g.bottom, g.decap_x + 0.1, g.decap_top)
+    neck = g.necks[0][1]
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        d.box(metal, -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] + 0.1)
+    d.vias(VIAS[2], -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] - TIE_GAP)
+    d.vias(VIAS[3], -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] - TIE_GAP)
 
-    # vdd pad at the top edge, over both top plates
-    d.box("TopMetal2", -VDD_PAD_W / 2, g.top - VDD_PAD_H, VDD_PAD_W / 2, g.top)
-    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_PAD_W / 2, g.top - 2.0, VDD_PAD_W / 2, g.top)
+    # vdd pad at the top edge, the centre-tap landing, and its strap down the axis to both top plates
+    d.box("TopMetal2", -VDD_STRAP / 2, g.plate_top - VDD_PAD_H, VDD_STRAP / 2, g.top)
+    d.box("TopMetal2", -VDD_PAD_W / 2, g.plate_top - VDD_PAD_H, VDD_PAD_W / 2, g.plate_top)
+    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_STRAP / 2, g.top - 2.0, VDD_STRAP / 2, g.top)
 
     # vcas and vss ports at the bottom edge
-    vcas_y = g.feed_y + g.feed_ends[0].bottom
-    d.box("Metal2", -0.5, g.bottom, 0.5, vcas_y - 0.1)
-    d.label("vcas", "Metal2", 0, g.bottom + 0.3, -0.5, g.bottom, 0.5, g.bottom + 0.6)
+    d.label("vcas", "Metal2", 0, g.bottom + VCAS_BUS, -0.5, g.bottom + VCAS_BUS / 2, 0.5, g.bottom + 1.5 * VCAS_BUS)
     edge = g.decap_edge
     d.label("vss", "Metal5", 0, g.bottom + VSS_PAD / 2, -edge, g.bottom, edge, g.bottom + VSS_PAD)
 

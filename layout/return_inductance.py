@@ -167,7 +167,7 @@ def mirrored(bars):
     return result
 
 
-def stage_paths(g, stack_w, stack_h, vdd_pad_h):
+def stage_paths(g, stack_w, stack_h):
     """Lead and return paths of the right half of the stage for a unit common-mode current a side.
 
     The loop runs from the primary's terminal down into the collector, through the devices to the
@@ -200,34 +200,39 @@ def stage_paths(g, stack_w, stack_h, vdd_pad_h):
     device = [Bar(f"device {index}", "y", collector_y, emitter_y, (x, DEVICE_Z), (part, DEVICE_T), 1 / PICKUPS)
               for index, x in enumerate(pickups)]
 
-    # emitters up into the ground band, along it to the decoupling
+    # emitters up into the ground band, along it to the nearer neck and down into the bottom plate
     band_z, band_t = span("Metal3", "Metal5")
     band_y, band_w = (g.ground[0] + g.ground[1]) / 2, g.ground[1] - g.ground[0]
-    plate_x = g.decap_x + (g.decap_plate.left + g.decap_plate.right) / 2
-    plate_w = g.decap_plate.width()
-    ground = []
-    for index, x in enumerate(pickups):
-        ground.append(Bar(f"emitter stack {index}", "z", m2_z, band_z, (x, emitter_y), (part, g.emitter_strip.height()), 1 / PICKUPS))
-        ground.append(Bar(f"ground band {index}", "x", x, plate_x, (band_y, band_z), (band_w, band_t), 1 / PICKUPS))
-
-    # decoupling: both plates carry the current up to the pad's TopVia2, which lands on TopMetal2
     plates_z, plates_t = span("Metal5", "TopMetal1")
+    tm1_z = centre("TopMetal1")
     via_x0 = g.decap_x + g.decap_plate.left
     via_x1 = min(g.decap_x + g.decap_plate.right, g.vdd_pad_w / 2)
-    via_x, via_y = (via_x0 + via_x1) / 2, (g.top - vdd_pad_h + g.plate_top) / 2
-    tm1_z, tm1_t = centre("TopMetal1"), STACK["TopMetal1"][1]
+    via_x, via_y = (via_x0 + via_x1) / 2, g.plate_top - g.vdd_pad_h / 2
+    neck_y = g.decap_top - g.decap_clear
+    ground = []
+    for index, x in enumerate(pickups):
+        neck = g.necks[0] if x < g.centre else g.necks[1]
+        neck_x, neck_w = (neck[0] + neck[1]) / 2, neck[1] - neck[0]
+        share = 1 / PICKUPS
+        ground += [
+            Bar(f"emitter stack {index}", "z", m2_z, band_z, (x, emitter_y), (part, g.emitter_strip.height()), share),
+            Bar(f"ground band {index}", "x", x, neck_x, (band_y, band_z), (band_w, band_t), share),
+            Bar(f"ground neck {index}", "y", band_y, neck_y, (neck_x, band_z), (neck_w, band_t), share),
+            Bar(f"decoupling plates {index}", "y", neck_y, via_y, (neck_x, plates_z), (neck_w, plates_t), share),
+        ]
+        if abs(neck_x - via_x) > 1.0:
+            ground.append(Bar(f"plates to the pad vias {index}", "x", neck_x, via_x, (via_y, plates_z),
+                              (g.vdd_pad_h, plates_t), share))
+
+    # pad vias onto TopMetal2, and the strap up the axis to the centre-tap landing; the strap is
+    # shared by both halves, so each half's copy carries its own half of the current
+    strap_z, strap_t = centre("TopMetal2"), STACK["TopMetal2"][1]
     decoupling = [
-        Bar("decoupling plates", "y", band_y, via_y, (plate_x, plates_z), (plate_w, plates_t)),
-        Bar("top plate to the pad vias", "x", plate_x, via_x, (via_y, tm1_z), (g.plate_top - (g.top - vdd_pad_h), tm1_t)),
-        Bar("pad TopVia2", "z", tm1_z, tm2_z, (via_x, via_y), (via_x1 - via_x0, g.plate_top - (g.top - vdd_pad_h))),
-        Bar("pad to the centre tap", "x", via_x, 0.0 + 1e-3, (g.top - vdd_pad_h / 2, tm2_z), (vdd_pad_h, tm2_t)),
+        Bar("pad TopVia2", "z", tm1_z, strap_z, (via_x, via_y), (via_x1 - via_x0, g.vdd_pad_h)),
+        Bar("pad to the strap", "x", via_x, g.vdd_strap / 4, (via_y, strap_z), (g.vdd_pad_h, strap_t)),
+        Bar("strap to the centre tap", "y", via_y, g.top, (0.0, strap_z), (g.vdd_strap, strap_t)),
     ]
     return lead, device + ground + decoupling
-
-
-def via_y_of(g):
-    """Height of the middle of the vdd pad's TopVia2 rows."""
-    return (g.top - g.vdd_pad_h + g.plate_top) / 2
 
 
 def estimate():
@@ -241,8 +246,9 @@ def estimate():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     g = pa_stage.plan(layout)
-    g.vdd_pad_w, g.vdd_pad_h = pa_stage.VDD_PAD_W, pa_stage.VDD_PAD_H
-    lead_n, rest_n = stage_paths(g, pa_stage.COLLECTOR_STACK_W, pa_stage.COLLECTOR_STACK_H, pa_stage.VDD_PAD_H)
+    g.vdd_pad_w, g.vdd_pad_h, g.vdd_strap = pa_stage.VDD_PAD_W, pa_stage.VDD_PAD_H, pa_stage.VDD_STRAP
+    g.decap_clear = pa_stage.DECAP_CLEAR
+    lead_n, rest_n = stage_paths(g, pa_stage.COLLECTOR_STACK_W, pa_stage.COLLECTOR_STACK_H)
     lead_p, rest_p = mirrored(lead_n), mirrored(rest_n)
 
     l_lead = inductance(lead_n)
@@ -256,12 +262,14 @@ def estimate():
     l_loop = inductance(half)
     l_ret = l_loop - (l_lead + m_lead) / 2
 
-    # differential current between the two emitters through the ground band alone
-    band_n = [bar for bar in rest_n if bar.name.startswith(("ground band", "emitter stack"))]
-    band_p = [Bar(bar.name, bar.axis, bar.end, bar.start, bar.across, bar.size, bar.current) for bar in mirrored(band_n)]
-    reference = band_n[-1]
-    across_axis = Bar("ground band across the axis", "x", reference.end, -reference.end, reference.across, reference.size)
-    l_band = inductance(band_n + [across_axis] + band_p)
+    # differential current from one emitter strip to the other through the ground band alone
+    band_z, band_t = span("Metal3", "Metal5")
+    band_y, band_w = (g.ground[0] + g.ground[1]) / 2, g.ground[1] - g.ground[0]
+    strip = g.strip[1] - g.strip[0]
+    band_n = [Bar(f"band {index}", "x", g.strip[0] + (index + 0.5) * strip / PICKUPS, 0.0, (band_y, band_z),
+                  (band_w, band_t), 1 / PICKUPS) for index in range(PICKUPS)]
+    band_p = [Bar(bar.name, "x", -bar.end, -bar.start, bar.across, bar.size, bar.current) for bar in band_n]
+    l_band = inductance(band_n + band_p)
 
     # DC resistances of the same paths, from sheet resistances and via counts
     def array(via, x0, y0, x1, y1):
@@ -276,15 +284,16 @@ def estimate():
               + SHEET["Metal2"] * arm / (3 * (g.sheet[1] - g.sheet[0])) / 2
               + array(pa_stage.VIA1_ROW, g.strip[0], g.landing[0], g.strip[1], g.landing[1]))
     plate = g.decap_x + g.decap_plate.left, min(g.decap_x + g.decap_plate.right, pa_stage.VDD_PAD_W / 2)
-    parallel = 1 / (1 / SHEET["TopMetal1"] + 1 / SHEET["Metal5"])
     band = SHEET["Metal3"] / 3
-    r_side = (array(pa_stage.VIAS[5], plate[0], g.top - pa_stage.VDD_PAD_H, plate[1], g.plate_top)
-              + parallel * (via_y_of(g) - (g.ground[0] + g.ground[1]) / 2) / g.decap_plate.width()
-              + array(pa_stage.VIAS[3], g.tie_x, g.ground[0], g.ring_in, g.ground[1])
-              + band * ((g.strip[0] + g.strip[1]) / 2 - g.tie_x) / (g.ground[1] - g.ground[0])
+    necks = sum(neck[1] - neck[0] for neck in g.necks)
+    via_y = g.plate_top - pa_stage.VDD_PAD_H / 2
+    r_strap = SHEET["TopMetal2"] * (g.top - via_y) / pa_stage.VDD_STRAP
+    r_side = (array(pa_stage.VIAS[5], plate[0], g.plate_top - pa_stage.VDD_PAD_H, plate[1], g.plate_top)
+              + band * ((g.ground[0] + g.ground[1]) / 2 - (g.decap_top - pa_stage.DECAP_CLEAR)) / necks
+              + array(pa_stage.VIAS[3], g.ring_in, g.ground[0], g.ring_out, g.ground[1])
               + sum(array(via, g.strip[0], g.emitter_strip.bottom, g.strip[1], g.emitter_strip.top)
                     for via in pa_stage.VIAS[1:3]))
-    r_ret = r_side / 2
+    r_ret = r_strap + r_side / 2
 
     print(f"collector at x = +-{g.centre:.2f} um, top edge at y = {g.top:.2f} um, centre-tap landing at (0, {g.top:.2f}) um")
     print(f"l_lead_ph = {l_lead * 1e12:.2f}")

@@ -24,8 +24,8 @@ xr_cb_n vcas cb_n vss rppd w=1u l=4u
 xc_cb_p cb_p vss cap_cmim w=6.5u l=6.5u $ about 65 fF, sized for a shared swing and for the AM-PM at ff_cold
 xc_cb_n cb_n vss cap_cmim w=6.5u l=6.5u
 
-* local supply decoupling, one capacitor each side of the centre-tap landing
-* Split so that the collectors can sit closer to the axis; together they keep the 1600 um2 of one 40 um square.
-xc_vdd_p vdd vss cap_cmim w=12.8u l=62.5u
-xc_vdd_n vdd vss cap_cmim w=12.8u l=62.5u
+* local supply decoupling, one capacitor each side of the axis below the devices
+* Together they keep the 1600 um2 of one 40 um square.
+xc_vdd_p vdd vss cap_cmim w=32u l=25u
+xc_vdd_n vdd vss cap_cmim w=32u l=25u
 .ends pa_stage
