@@ -40,7 +40,7 @@ xout lead_p lead_n vdd rfout_p rfout_n 0 xfmr_out
 * Estimated from the drawn straps (layout/return_inductance.py), since extraction gives no inductance.
 l_lead_p pa_outp lead_p 4.2p
 l_lead_n pa_outn lead_n 4.2p
-k_lead l_lead_p l_lead_n 0.055
+k_lead l_lead_p l_lead_n 0.13
 rlp rfout_p 0 50
 rln rfout_n 0 50
 

@@ -41,9 +41,14 @@ counts as agreement, and the two fits differ by up to 0.85 there. The planned tr
 through zero across the band, was tried at spans of 0 and +-0.3 and cost the 28 GHz PAE
 row both times, so the span reached on that trajectory is none (see `doc/failures.md`).
 
-`pa_stage` is drawn by `layout/pa_stage.py` with the kit's PCells (116 x 43 um, 5000 um2) and every
+`pa_stage` is drawn by `layout/pa_stage.py` with the kit's PCells (74 x 45 um, 3340 um2) and every
 row of `signoff/boltburst.toml` simulates its extracted netlist (capacitance only). The
-transformers stay lumped models, because the extraction gives no inductance.
+transformers stay lumped models, because the extraction gives no inductance. The collectors sit
+at the top edge, where the output transformer's primary lands, with the centre tap on the vdd
+pad between them. The leads from the collectors to the primary and the common-mode loop through
+the stage's decoupling are estimated from the drawn straps with partial inductances
+(`layout/return_inductance.py`, see `doc/measurements.md`), and every strap, via array and pin
+is checked against the kit's current-density limits by a row of `signoff/pa_stage.toml`.
 
 ![pa_stage layout](doc/pa_stage_layout.png)
 
@@ -179,9 +184,9 @@ at tt and ss_cold, outside CI.
 | `spice/` | one hand-written subcircuit per block; `pa_top` only wires them |
 | `rtl/` | the sequencer `pa_seq`, its Icarus bench and make rules |
 | `tb/` | ngspice benches, the sequencer's d_cosim wrapper and the bench reference |
-| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time |
+| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time, the drawn stage's current-density check |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
-| `layout/` | the klayout.db script that draws `pa_stage`, its picture and its return-inductance estimate |
+| `layout/` | the klayout.db script that draws `pa_stage` and lists its current paths, its picture and its lead and loop inductance estimate |
 | `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners and the wake check |
 | `scripts/` | the results table, run comparison, CPU-time report, datasheet plots and the wake-check table |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -160,6 +160,41 @@ which brings each output to 6.8 fF; the same run then gave 14.3% and 21.3%.
 - The standalone KLayout Python module does not register the SG13_dev library, so the
   script imports the kit's PCell library itself when run outside `klayout`.
 
+## Drawn stage over the current-density limits
+
+The first drawing gathered each CB collector into a 6 um stack in the middle of the strip,
+so the outer 6.2 um at each end sent its current along the PCell's 0.44 um Metal1 strip.
+With the collector currents of the clean-clone CI run of a554f6f (13.0 mA a collector at
+ff_cold), the current-density check reads that strip at 9.9 times its limit (4.4 mA where
+Metal1 takes 0.44 mA), the six TopVia1 of the stack at 1.55 times, and the 6 um Metal5 vss
+pin at 2.2 times (26 mA against 12 mA). At tt the strip was still 8.2 times over. Sign-off
+does not check current density, and a Via1 row cut to four cuts passed DRC and LVS.
+
+The redrawn stage puts one Via1 row (45 cuts) along the whole collector strip under a Metal2
+sheet that carries the ends' current to the stack, gives the stack 18 TopVia1, and takes vss
+out through the two decoupling plates to a 67 um Metal5 pin. The check now runs as the row
+`stage_current_density` of `signoff/pa_stage.toml`, and a planted fault cuts one collector
+row to four cuts.
+
+## Collector sheet beside the cascode emitter
+
+The first version of the full-length collector row put a Metal2 and Metal3 sheet 0.23 um
+from the CB emitter's Metal2 strip, and the extracted collector rose from 6.8 fF to 11.8 fF,
+6.3 fF of it to the mid node. The row now sits at the strip's upper edge, the sheet is
+Metal2 alone (0.4 um from the emitter strip) and the stack is 6 um wide, which gives
+9.1 fF. A stack to TopMetal2 along the whole strip, tried instead of the sheet, gave 12.3 to
+12.7 fF. The figures are from `signoff extract` on variants of the script.
+
+## Ground between the emitters
+
+The first redraw kept the decoupling on the axis, beside the centre-tap landing, with the two
+halves outside it. The CE emitter strips were then 58 um apart, and the differential emitter
+current between them crossed 38 pH of ground band (partial self, from
+`layout/return_inductance.py`), which neither the extraction nor the netlist carries. The
+devices now sit at the axis on one band that runs under both, with the decoupling below
+them, fed by a 12 um TopMetal2 strap down the axis. The band between the strips is 11 pH,
+and the common-mode loop went from 9.1 to 8.9 pH.
+
 ## Continuous-mode trajectory costs the 28 GHz PAE
 
 Two more attempts went after the planned trajectory, in which xi rises through zero across

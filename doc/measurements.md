@@ -75,3 +75,74 @@ differential f0 voltage), V1/Vdc and I1/I0, all per collector.
 
 Without a file name each route reads its default file in `$SIGNOFF_DIR`, and `tran`
 takes the carrier from `$SIGNOFF_FC` when `--f0` is not given.
+
+## Current density
+
+`boltburst.current_density` checks that every strap, via array and pin of the drawn stage
+carries its average current within the limits of the SG13G2 Process Specification,
+section 2.15 (Maximum Current Densities):
+
+| Layer | Limit |
+|---|---|
+| Metal1 | 1 mA/um |
+| Metal2 to Metal5 | 2 mA/um |
+| TopMetal1 | 15 mA/um |
+| TopMetal2 | 16 mA/um |
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1 | 1.4 mA a cut |
+| TopVia2 | 10 mA a cut |
+
+`make gds` writes a path list beside the layout (`build/gds/pa_stage.paths.json`) with one
+item for each strap, via array and pin on the stage's current paths: the collector feed from
+each CB collector to its port, the mid node, the CE emitters to the ground band, the necks
+and plates down to the vss pin, the vdd pad and its vias into the plates, and the bias pins.
+A strap's item is a line across the current, and a via array's is a box. The check measures
+the drawn width of each metal along the line, or counts the cuts in the box, in the GDS
+itself, so a via row cut in the drawing is seen even though the path list is unchanged. An
+item also names the device currents that flow through it and the share of their sum it
+carries (a sheet that gathers an 18.5 um strip into a 6 um stack carries the share of the
+strip outside the stack at each side, for even collection).
+
+The currents are the averages over the last 14 cycles of a 4 ns run of the whole amplifier
+at 28 GHz and 2 dBm available, with the stage extracted, at signoff's corner (the command
+bench `current_density` of `signoff/pa_stage.toml`). Each item's ratio is its current over
+the sum of width times limit (or cuts times limit), and `cd_ratio` is the largest. A strap
+drawn on several metals is taken to carry the sum of their limits. The vdd pad and its vias
+are checked for the whole collector current, as if the chip's supply arrived at the
+centre-tap landing. Inside the kit's PCells (the HBT's contacts, emitter vias and strips)
+the device's own rating applies and the check does not look. The bench prints every item's
+ratio and names the worst one; a layout, path list, current or via row that is missing
+stops it with an error.
+
+## Lead and loop inductance
+
+Extraction gives capacitance only, so `layout/return_inductance.py` estimates the inductance
+of the leads from the collectors to the output transformer and of the common-mode loop
+through the decoupling from the drawn geometry (the plan in `layout/pa_stage.py`). Each
+strap, stack and via array is a straight bar along x, y or z; a bar's partial self
+inductance is the filament sum over its cross-section, each filament's own term from
+Ruehli's bar formula, and parallel bars couple through Grover's closed form for parallel
+filaments. Perpendicular bars do not couple. The transformer is lumped, so its primary's
+terminals are taken to sit on the stage's output ports at the top edge and its centre tap
+on the vdd pad between them, and no mutual to its windings is counted.
+
+A lead runs from the port down the collector stack and out along the Metal2 sheet to the
+via row, with the collection along the strip taken as even over six parallel paths. The
+common-mode loop carries half its current in each half: down each lead and device to the
+emitters, through the ground band and necks into the decoupling, and up the vdd strap to
+the centre-tap landing. The netlist carries the leads with their coupling (l_lead_p,
+l_lead_n, k_lead in `pa_top`), which take (L + M)/2 of that loop, and the rest is `l_ret`
+in `xfmr_out`'s centre-tap path. The differential emitter current between the two CE
+strips also crosses the ground band, which the netlist does not carry (see below).
+
+| Figure | Estimate |
+|---|---|
+| Lead, each side | 4.2 pH, 1.1 ohm DC |
+| Coupling between the leads | 0.13 |
+| Common-mode loop | 8.9 pH |
+| l_ret (loop less the leads' share) | 6.6 pH, 0.30 ohm DC |
+| Ground band between the CE emitter strips, differential | 11.2 pH |
+
+Most of a lead's resistance is in its vias: 0.37 ohm in the three TopVia2 and 0.38 ohm in
+the Via2 to Via4 arrays. The tests check the formulas against a bar's handbook value, against Neumann's integral for
+offset filaments and against Grover's rectangle formula for rectangular and square loops.
