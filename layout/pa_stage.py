@@ -1,5 +1,6 @@
 # pa_stage: cascode npn13G2 differential power stage, drawn with the SG13_dev PCells
-# Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]
+# Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]; the stage's
+# current paths for the current-density check go beside FILE as .paths.json
 import json
 import os
 import sys

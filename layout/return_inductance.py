@@ -147,12 +147,11 @@ def inductance(bars, others=None):
 
 def rectangle_loop(width, height, side):
     """Four bars of square cross-section `side` around a width x height rectangle (centre lines), um."""
-    across = lambda first, second: (first, second)  # noqa: E731
     return [
-        Bar("bottom", "x", 0, width, across(0, 0), (side, side)),
-        Bar("right", "y", 0, height, across(width, 0), (side, side)),
-        Bar("top", "x", width, 0, across(height, 0), (side, side)),
-        Bar("left", "y", height, 0, across(0, 0), (side, side)),
+        Bar("bottom", "x", 0, width, (0, 0), (side, side)),
+        Bar("right", "y", 0, height, (width, 0), (side, side)),
+        Bar("top", "x", width, 0, (height, 0), (side, side)),
+        Bar("left", "y", height, 0, (0, 0), (side, side)),
     ]
 
 
@@ -214,9 +213,11 @@ def stage_paths(g, stack_w, stack_h):
         neck = g.necks[0] if x < g.centre else g.necks[1]
         neck_x, neck_w = (neck[0] + neck[1]) / 2, neck[1] - neck[0]
         share = 1 / PICKUPS
+        ground.append(Bar(f"emitter stack {index}", "z", m2_z, band_z, (x, emitter_y), (part, g.emitter_strip.height()),
+                          share))
+        if abs(x - neck_x) > 0.1:
+            ground.append(Bar(f"ground band {index}", "x", x, neck_x, (band_y, band_z), (band_w, band_t), share))
         ground += [
-            Bar(f"emitter stack {index}", "z", m2_z, band_z, (x, emitter_y), (part, g.emitter_strip.height()), share),
-            Bar(f"ground band {index}", "x", x, neck_x, (band_y, band_z), (band_w, band_t), share),
             Bar(f"ground neck {index}", "y", band_y, neck_y, (neck_x, band_z), (neck_w, band_t), share),
             Bar(f"decoupling plates {index}", "y", neck_y, via_y, (neck_x, plates_z), (neck_w, plates_t), share),
         ]
@@ -224,8 +225,8 @@ def stage_paths(g, stack_w, stack_h):
             ground.append(Bar(f"plates to the pad vias {index}", "x", neck_x, via_x, (via_y, plates_z),
                               (g.vdd_pad_h, plates_t), share))
 
-    # pad vias onto TopMetal2, and the strap up the axis to the centre-tap landing; the strap is
-    # shared by both halves, so each half's copy carries its own half of the current
+    # pad vias onto TopMetal2, and the strap up the axis to the centre-tap landing
+    # Both halves share the strap, so each half's copy carries only that half's current.
     strap_z, strap_t = centre("TopMetal2"), STACK["TopMetal2"][1]
     decoupling = [
         Bar("pad TopVia2", "z", tm1_z, strap_z, (via_x, via_y), (via_x1 - via_x0, g.vdd_pad_h)),

@@ -118,3 +118,18 @@ def test_bar_refuses_zero_length_and_an_unknown_axis():
 def test_filaments_refuse_zero_distance():
     with pytest.raises(ValueError):
         return_inductance.filament_mutual(0, 10, 0, 10, 0)
+
+
+def test_mirror_turns_x_about_the_axis():
+    bars = [Bar("along", "x", 2, 10, (1, 5), (2, 1)), Bar("up", "y", 0, 8, (6, 5), (2, 1))]
+    along, up = return_inductance.mirrored(bars)
+    assert (along.start, along.end, along.across) == (-2, -10, (1, 5))
+    assert (up.start, up.end, up.across) == (0, 8, (-6, 5))
+    # a mirrored pair of x bars carries its currents in opposite senses
+    assert return_inductance.partial(bars[0], along) < 0
+
+
+def test_two_halves_of_one_strap_add_up_to_the_strap():
+    whole = Bar("strap", "y", 0, 20, (0, 12), (12, 3))
+    halves = [Bar("strap", "y", 0, 20, (0, 12), (12, 3), 0.5), Bar("strap", "y", 0, 20, (0, 12), (12, 3), 0.5)]
+    assert return_inductance.inductance(halves) == pytest.approx(return_inductance.inductance([whole]), rel=0.01)

@@ -146,3 +146,15 @@ strips also crosses the ground band, which the netlist does not carry (see below
 Most of a lead's resistance is in its vias: 0.37 ohm in the three TopVia2 and 0.38 ohm in
 the Via2 to Via4 arrays. The tests check the formulas against a bar's handbook value, against Neumann's integral for
 offset filaments and against Grover's rectangle formula for rectangular and square loops.
+
+The ground band between the CE emitter strips is on the signal path in the differential mode
+and is left out of the extracted netlist, because the extraction is capacitance only and the
+stage's ground is one net, so an inductor inside the cell would fail LVS. Its effect was
+measured on the schematic, with 2.87 pH in each CE emitter coupled at -0.95 (5.6 pH a side
+in the differential mode): `large` at tt and ss_hot on scratch copies of commit 53b5a73's
+netlists, with and without the emitter inductors.
+
+| Corner | PAE at 28 GHz, without and with | Gain at 28 GHz, without and with | PAE at 24 and 30 GHz, change |
+|---|---|---|---|
+| tt | 26.63% and 26.27% | 9.97 dB and 9.85 dB | -0.16 and -0.25 points |
+| ss_hot | 21.29% and 21.04% | 8.24 dB and 8.16 dB | -0.25 and -0.16 points |
