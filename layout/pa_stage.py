@@ -399,7 +399,7 @@ def draw(output):
     # vcas and vss ports at the bottom edge
     d.label("vcas", "Metal2", 0, g.bottom + VCAS_BUS, -0.5, g.bottom + VCAS_BUS / 2, 0.5, g.bottom + 1.5 * VCAS_BUS)
     edge = g.decap_edge
-    d.label("vss", "Metal5", 0, g.bottom + VSS_PAD / 2, -edge, g.bottom, edge, g.bottom + VSS_PAD)
+    d.label("vss", "Metal5", VDD_PAD_W, g.bottom + VSS_PAD / 2, -edge, g.bottom, edge, g.bottom + VSS_PAD)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     d.layout.write(output)

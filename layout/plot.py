@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 1200, 480
+WIDTH, HEIGHT = 960, 600
 
 # drawn layers, lowest first: GDS layer, fill colour, stipple index (0 solid, 1 hollow)
 STYLE = [
