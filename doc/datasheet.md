@@ -114,7 +114,7 @@ current is within 20% of final, where the model holds:
 
 ![Wake-up transient](wake.png)
 
-The drawn power stage (116 x 43 um), with its cascodes, bypass and decoupling:
+The drawn power stage (74 x 45 um), with its cascodes, bypass and decoupling:
 
 ![pa_stage layout](pa_stage_layout.png)
 
@@ -216,10 +216,12 @@ thermal noise in `.noise` (4kT Re(Z) within 0.1%).
 
 - The transformers are lumped models with a Q of 12 at 28 GHz. None is drawn, and
   their coupling and parasitics are estimates.
-- The extracted stage carries capacitance only. Magic gives no inductance, so the stage's
-  straps and return path appear only through the 3.3 pH return inductance estimated from
-  the drawing (`layout/return_inductance.py`) and swept by 0.5 to 1.5 times in the
-  `terminations_ac` bench.
+- The extracted stage carries capacitance only. Magic gives no inductance, so the leads
+  from the collectors to the primary and the stage's common-mode return loop appear only as
+  estimates from the drawing (`layout/return_inductance.py`), carried in `pa_top` and in
+  `xfmr_out`'s centre-tap path. The ground band between the two CE emitter strips (about
+  11 pH in the differential mode) is not carried; on the schematic it costs about 0.3 points
+  of PAE at 28 GHz (`doc/measurements.md`).
 - Only `pa_stage` is drawn. The driver, the bias blocks and the transformers are schematics
   with estimated wire loads.
 - The noise floor is an estimate from `.noise`, as described above.

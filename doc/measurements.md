@@ -114,6 +114,17 @@ the device's own rating applies and the check does not look. The bench prints ev
 ratio and names the worst one; a layout, path list, current or via row that is missing
 stops it with an error.
 
+In the `signoff run` of commit 0c97d5f the worst item is at 0.69 of its limit:
+
+| Corner | Collector current, mA | cd_ratio | Worst item |
+|---|---|---|---|
+| tt | 10.5 | 0.585 | Metal2 sheet beside the collector stack |
+| ss_cold | 9.5 | 0.531 | Metal2 sheet beside the collector stack |
+| ss_hot | 8.5 | 0.477 | Via1 row on the CE collector strip |
+| ff_cold | 12.3 | 0.687 | Metal2 sheet beside the collector stack |
+
+The planted fault that cuts one collector's Via1 row to four cuts reads 5.3 to 7.7.
+
 ## Lead and loop inductance
 
 Extraction gives capacitance only, so `layout/return_inductance.py` estimates the inductance
