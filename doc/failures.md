@@ -195,6 +195,14 @@ devices now sit at the axis on one band that runs under both, with the decouplin
 them, fed by a 12 um TopMetal2 strap down the axis. The band between the strips is 11 pH,
 and the common-mode loop went from 9.1 to 8.9 pH.
 
+## Second device per position lost in the extraction
+
+To keep the ff_cold current peak under 3 mA per Nx, an Nx = 4 npn13G2 was drawn beside each
+Nx = 10 device as its own instance, on its own substrate ring. DRC and LVS passed, but the
+extracted netlist held fourteen single-emitter devices per position with generic names, so
+no bench could probe the stage's devices by name any more, and the collector's wiring
+capacitance rose from 9.3 to 15.5 fF. The stage keeps one Nx = 10 device per position.
+
 ## Continuous-mode trajectory costs the 28 GHz PAE
 
 Two more attempts went after the planned trajectory, in which xi rises through zero across
