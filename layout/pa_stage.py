@@ -1,5 +1,7 @@
 # pa_stage: cascode npn13G2 differential power stage, drawn with the SG13_dev PCells
-# Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]
+# Run: klayout -zz -r layout/pa_stage.py [-rd output=FILE], or $PYTHON_EXE layout/pa_stage.py [FILE]; the stage's
+# current paths for the current-density check go beside FILE as .paths.json
+import json
 import os
 import sys
 import types
@@ -11,19 +13,25 @@ HBT_NX = 10
 BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
 BYPASS_W, BYPASS_L = 6.5, 6.5
-DECAP_W, DECAP_L = 40.0, 40.0
+DECAP_W, DECAP_L = 32.0, 25.0
 
 # spacings and strap sizes, um
 CLEAR = 0.5
 FEED_CLEAR = 1.0
 BASE_BUS = 1.0
 CB_PAD = 2.0
-COLLECTOR_GAP = 0.1
-COLLECTOR_PAD = 2.0
-COLLECTOR_PAD_W = 6.0
-TIE_OVERLAP = 1.5
-PORT_STUB = 2.0
-VDD_PAD = 6.0
+COLLECTOR_SHEET = 3.0
+COLLECTOR_STACK_W, COLLECTOR_STACK_H = 6.0, 3.0
+AXIS_GAP = 2.0
+DECAP_GAP = 1.6
+DECAP_CLEAR = 0.6
+TIE_GAP = 0.3
+PORT_STUB = 0.5
+INPUT_STUB = 2.0
+VDD_STRAP = 12.0
+VDD_PAD_W, VDD_PAD_H = 16.0, 3.5
+VCAS_BUS = 1.0
+VSS_PAD = 2.0
 GRID = 0.005
 
 LAYERS = {
@@ -36,6 +44,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 # Via1 to Via4 take the array space (V1.b1), since most of them sit in arrays of more than three by three.
 VIAS = [("Via1", 0.19, 0.29, 0.05, 0.05), ("Via2", 0.19, 0.29, 0.05, 0.05), ("Via3", 0.19, 0.29, 0.05, 0.05),
         ("Via4", 0.19, 0.29, 0.05, 0.05), ("TopVia1", 0.42, 0.42, 0.1, 0.42), ("TopVia2", 0.9, 1.06, 0.5, 0.5)]
+# A single row may take the plain space (V1.b), which fits more cuts on a collector strip.
+VIA1_ROW = ("Via1", 0.19, 0.22, 0.05, 0.05)
 CONTACT = ("Cont", 0.16, 0.18, 0.07, 0.07)
 
 
@@ -51,6 +61,18 @@ def load_library():
     python = os.path.join(kit.split(":")[0], "python")
     sys.path += [python, os.path.join(python, "pycell4klayout-api", "source", "python")]
     import sg13g2_pycell_lib  # noqa: F401
+
+
+def via_grid(via, x0, y0, x1, y1):
+    """Columns and rows of a via array that fills a box with the via's enclosures."""
+    name, size, space, below, above = via
+    inset = max(below, above)
+    pitch = size + space
+    for lo, hi in ((x0, x1), (y0, y1)):
+        if hi - lo < size + 2 * inset - 1e-9:
+            raise ValueError(f"{name} does not fit in ({x0:g},{y0:g};{x1:g},{y1:g})")
+    return (int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1,
+            int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1)
 
 
 class Drawing:
@@ -69,13 +91,8 @@ class Drawing:
 
     def vias(self, via, x0, y0, x1, y1):
         name, size, space, below, above = via
-        inset = max(below, above)
         pitch = size + space
-        for lo, hi in ((x0, x1), (y0, y1)):
-            if hi - lo < size + 2 * inset - 1e-9:
-                raise ValueError(f"{name} does not fit in ({x0:g},{y0:g};{x1:g},{y1:g})")
-        nx = int((x1 - x0 - 2 * inset - size) / pitch + 1e-9) + 1
-        ny = int((y1 - y0 - 2 * inset - size) / pitch + 1e-9) + 1
+        nx, ny = via_grid(via, x0, y0, x1, y1)
         left = snap((x0 + x1 - (nx - 1) * pitch - size) / 2)
         bottom = snap((y0 + y1 - (ny - 1) * pitch - size) / 2)
         for i in range(nx):
@@ -135,26 +152,127 @@ def plan(layout):
     g.ce_y, g.cb_y = 0.0, outer.height() - g.ring_width
     g.base_bus = (g.ce_y + g.base_strip.top - BASE_BUS, g.ce_y + g.base_strip.top)
     g.cb_bus = (g.cb_y + g.base_strip.top - BASE_BUS, g.cb_y + g.base_strip.top)
-    g.collector = (g.cb_y + g.collector_strip.top + COLLECTOR_GAP, g.cb_y + g.collector_strip.top + COLLECTOR_GAP + COLLECTOR_PAD)
     g.ground = (g.ce_y + outer.bottom, g.ce_y + g.emitter_strip.top + 0.13)
     g.res_y = g.ce_y + implant.bottom - CLEAR - base_res.dbbox().top
     g.feed_y = g.cb_bus[1] - g.feed_ends[-1].top
-    g.top = g.collector[1] + PORT_STUB
-    g.decap_y = g.collector[1] - g.decap_box.top
-    g.plate_top = g.decap_y + g.decap_plate.top
 
-    # horizontal plan for the right half; the left half is its mirror image
-    g.feed_x = g.decap_box.width() / 2 + FEED_CLEAR - feed_res.dbbox().left
-    g.hbt_x = g.feed_x + feed_res.dbbox().right + FEED_CLEAR - implant.left
+    # collector: one via row at the strip's upper edge, away from the CB emitter's Metal2, then a
+    # Metal2 sheet over the strip that carries the ends' current to a stack in its middle
+    via_top = g.cb_y + g.collector_strip.top - VIA1_ROW[3]
+    g.landing = (via_top - VIA1_ROW[1] - VIA1_ROW[4], via_top + VIA1_ROW[4])
+    g.sheet = (g.landing[0], g.landing[0] + COLLECTOR_SHEET)
+    g.stack_y = (g.landing[0], g.landing[0] + COLLECTOR_STACK_H)
+    g.top = g.stack_y[1] + PORT_STUB
+
+    # horizontal plan for the right half, the left half its mirror image: the devices at the axis,
+    # then the cascode-base feed, its pad and bypass outside them
+    g.hbt_x = AXIS_GAP / 2 - outer.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
     g.centre = (g.strip[0] + g.strip[1]) / 2
-    g.cb_pad = (g.ring_out + CLEAR, g.ring_out + CLEAR + CB_PAD)
+    g.stack_x = (g.centre - COLLECTOR_STACK_W / 2, g.centre + COLLECTOR_STACK_W / 2)
+    g.feed_x = g.ring_out + FEED_CLEAR - feed_res.dbbox().left
+    g.cb_pad = (g.feed_x + feed_res.dbbox().right + CLEAR, g.feed_x + feed_res.dbbox().right + CLEAR + CB_PAD)
     g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
     g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
     g.res_x = g.centre - BASE_RES_W / 2
-    g.tie_x = g.decap_box.width() / 2 - TIE_OVERLAP
+
+    # supply decoupling below the devices, one capacitor each side of the axis, fed from the
+    # centre-tap landing by a strap down the axis; ground necks beside the base resistors
+    g.port_bottom = g.res_y + g.base_ends[0].bottom - INPUT_STUB
+    g.decap_x = DECAP_GAP / 2
+    g.decap_y = g.port_bottom - DECAP_CLEAR - g.decap_box.top
+    g.decap_top = g.decap_y + g.decap_box.top
+    g.plate_top = g.decap_y + g.decap_plate.top
+    g.bottom = g.decap_y + g.decap_box.bottom
+    g.decap_edge = g.decap_x + g.decap_box.right
+    g.necks = ((0.0, g.res_x - CLEAR), (g.res_x + BASE_RES_W + CLEAR, g.ring_out))
     return g
+
+
+def current_paths(g):
+    """Where the current-density check reads each strap, via array and pin, with the current it carries.
+
+    A "vias" item counts the cuts of one via layer inside a box; a "cut" item measures the drawn
+    width of its metals along a line across the current. "current" names the average device
+    currents (mA) that flow there and "share" the part of their sum that does.
+    """
+    items = []
+    strip = g.strip[1] - g.strip[0]
+    for side, sign in (("p", -1), ("n", 1)):
+        def box(x0, y0, x1, y1):
+            return [min(sign * x0, sign * x1), y0, max(sign * x0, sign * x1), y1]
+
+        def line(x0, y0, x1, y1):
+            return [sign * x0, y0, sign * x1, y1] if sign > 0 else [sign * x1, y0, sign * x0, y1]
+
+        def vias(name, layer, area, current, share=1.0):
+            items.append({"name": name, "kind": "vias", "layer": layer, "box": area, "current": current, "share": share})
+
+        def cut(name, layers, across, current, share=1.0):
+            items.append({"name": name, "kind": "cut", "layers": layers, "line": across, "current": current, "share": share})
+
+        collector, mid, emitter = [f"ic_cb_{side}"], [f"ic_ce_{side}"], [f"ie_ce_{side}"]
+
+        # collector feed, from the CB collector strip to the output port
+        vias(f"out{side} Via1 row on the CB collector strip", "Via1",
+             box(g.strip[0], g.landing[0], g.strip[1], g.landing[1]), collector)
+        for end, edge in (("inner", g.stack_x[0] - 0.05), ("outer", g.stack_x[1] + 0.05)):
+            arm = (edge - g.strip[0]) if end == "inner" else (g.strip[1] - edge)
+            cut(f"out{side} Metal2 sheet at the stack's {end} side", ["Metal2"],
+                line(edge, g.sheet[0] - 0.1, edge, g.sheet[1] + 0.1), collector, arm / strip)
+        for via in ("Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+            vias(f"out{side} {via} in the collector stack", via, box(g.stack_x[0], g.stack_y[0], g.stack_x[1], g.stack_y[1]),
+                 collector)
+        cut(f"out{side} port on TopMetal2", ["TopMetal2"], line(g.stack_x[0] - 1, g.top - 0.1, g.stack_x[1] + 1, g.top - 0.1),
+            collector)
+
+        # mid node, CE collector strip up to the CB emitter
+        vias(f"mid{side} Via1 row on the CE collector strip", "Via1",
+             box(g.strip[0], g.ce_y + g.collector_strip.bottom, g.strip[1], g.ce_y + g.collector_strip.top), mid)
+        halfway = (g.ce_y + g.collector_strip.top + g.cb_y + g.emitter_strip.bottom) / 2
+        cut(f"mid{side} Metal2 strap", ["Metal2"], line(g.strip[0] - 0.1, halfway, g.strip[1] + 0.1, halfway), mid)
+
+        # CE emitters to the ground band and into the decoupling's bottom plate
+        emitter_box = box(g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
+        vias(f"gnd{side} Via2 on the CE emitter strip", "Via2", emitter_box, emitter)
+        vias(f"gnd{side} Via3 on the CE emitter strip", "Via3", emitter_box, emitter)
+        vias(f"gnd{side} Via4 from the band to Metal5", "Via4", box(g.ring_in, g.ground[0], g.ring_out, g.ground[1]), emitter)
+
+        # bias feeds
+        end = g.base_ends[0]
+        below = g.res_y + end.bottom - INPUT_STUB / 2
+        cut(f"in{side} port", ["Metal1"], line(g.res_x + end.left - 0.1, below, g.res_x + end.right + 0.1, below),
+            [f"ib_ce_{side}"])
+
+    # supply and ground pins of the whole stage
+    # The centre tap lands on the vdd pad, and the chip's supply is taken to arrive there too, so
+    # the pad, its strap and its vias into each plate are checked for the whole collector current.
+    supply = ["ic_cb_p", "ic_cb_n"]
+    ground = ["ie_ce_p", "ie_ce_n"]
+    items.append({"name": "vdd pin and strap on TopMetal2", "kind": "cut", "layers": ["TopMetal2"],
+                  "line": [-VDD_STRAP / 2 - 1, g.top - 0.1, VDD_STRAP / 2 + 1, g.top - 0.1], "current": supply, "share": 1.0})
+    for side, sign in (("p", -1), ("n", 1)):
+        plate = (g.decap_x + g.decap_plate.left, min(g.decap_x + g.decap_plate.right, VDD_PAD_W / 2))
+        area = [min(sign * plate[0], sign * plate[1]), g.plate_top - VDD_PAD_H, max(sign * plate[0], sign * plate[1]),
+                g.plate_top]
+        items.append({"name": f"vdd TopVia2 onto the {side} plate", "kind": "vias", "layer": "TopVia2", "box": area,
+                      "current": supply, "share": 0.5})
+    necks = g.ground[0] - 0.5
+    items.append({"name": "vss necks from the ground band down to the decoupling", "kind": "cut",
+                  "layers": ["Metal3", "Metal4", "Metal5"], "line": [-g.ring_out - 1, necks, g.ring_out + 1, necks],
+                  "current": ground, "share": 1.0})
+    items.append({"name": "vss Via4 in the necks", "kind": "vias", "layer": "Via4",
+                  "box": [-g.ring_out, g.decap_top - DECAP_CLEAR, g.ring_out, g.ground[0]], "current": ground, "share": 1.0})
+    below = g.decap_top - 3.0
+    items.append({"name": "vss down the decoupling's bottom plates", "kind": "cut", "layers": ["Metal5"],
+                  "line": [-g.decap_edge - 1, below, g.decap_edge + 1, below], "current": ground, "share": 1.0})
+    pin = g.bottom + VSS_PAD / 2
+    items.append({"name": "vss pin on Metal5", "kind": "cut", "layers": ["Metal5"],
+                  "line": [-g.decap_edge - 1, pin, g.decap_edge + 1, pin], "current": ground, "share": 1.0})
+    items.append({"name": "vcas pin on Metal2", "kind": "cut", "layers": ["Metal2"],
+                  "line": [0.0, g.bottom, 0.0, g.bottom + 2 * VCAS_BUS], "current": ["ib_cb_p", "ib_cb_n"], "share": 1.0})
+    return items
 
 
 def draw(output):
@@ -188,6 +306,7 @@ def draw(output):
         d.pcell("rppd", {"w": f"{FEED_RES_W}u", "l": f"{FEED_RES_L}u", "b": 0},
                 x(g.feed_x), g.feed_y, mirror)
         d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(g.bypass_x), g.bypass_y, mirror)
+        d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, x(g.decap_x), g.decap_y, mirror)
 
         # CE base bus down to the series resistor
         box("Metal1", g.strip[0], g.base_bus[0], g.strip[1], g.base_bus[1])
@@ -196,20 +315,22 @@ def draw(output):
 
         # input port
         end = g.base_ends[0]
-        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - PORT_STUB, g.res_x + end.right, g.res_y + end.top)
+        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - INPUT_STUB, g.res_x + end.right, g.res_y + end.top)
         left, right = span(g.res_x + end.left, g.res_x + end.right)
-        bottom = g.res_y + end.bottom - PORT_STUB
+        bottom = g.res_y + end.bottom - INPUT_STUB
         d.label("in" + side, "Metal1", (left + right) / 2, bottom + 0.3, left, bottom, right, bottom + 0.6)
 
         # mid node: CE collector up to the CB emitter on Metal2
         via_row = (g.ce_y + g.collector_strip.bottom, g.ce_y + g.collector_strip.top)
-        vias(VIAS[0], g.strip[0], via_row[0], g.strip[1], via_row[1])
+        vias(VIA1_ROW, g.strip[0], via_row[0], g.strip[1], via_row[1])
         box("Metal2", g.strip[0], via_row[0] + 0.045, g.strip[1], g.cb_y + g.emitter_strip.bottom + 0.1)
 
-        # CE emitters to the ground planes
+        # CE emitters to the ground band
         stack("Metal2", "Metal4", g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
-        box("Metal3", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
-        box("Metal4", g.ring_in, g.ground[0], g.ring_out, g.ground[1])
+        # Via3 comes from the emitter stack; a second array over it would break the via spacing.
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, g.ring_in, g.ground[0], g.ring_out, g.ground[1])
+        vias(VIAS[3], g.ring_in + TIE_GAP, g.ground[0], g.ring_out, g.ground[1])
 
         # substrate ring ties on the sides, below and above the CB base crossing
         for edge in (g.ring_in, g.ring_out - g.ring_width):
@@ -220,54 +341,70 @@ def draw(output):
             box("Metal2", edge, g.ce_y + g.inner.bottom, edge + g.ring_width, g.cb_y + g.inner.top)
             vias(VIAS[1], edge, g.ground[0] + 0.6, edge + g.ring_width, g.ground[1])
 
-        # CB base bus: in to the feed, out to the bypass capacitor
-        box("Metal1", g.feed_x + g.feed_ends[-1].left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
+        # CB base bus out to the feed and the bypass capacitor
+        box("Metal1", g.hbt_x + g.base_strip.left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
         pad_y = ((g.cb_bus[0] + g.cb_bus[1]) / 2 - CB_PAD / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2 + CB_PAD / 2)
         stack("Metal1", "TopMetal1", g.cb_pad[0], pad_y[0], g.cb_pad[1], pad_y[1])
         box("TopMetal1", g.cb_pad[0], pad_y[0], g.bypass_x + g.bypass_plate.left + 1.0, pad_y[1])
 
-        # bypass ground: its plate down to the CE ground planes beside the CB
+        # bypass ground: its plate down to the CE ground band beside the CB
         plate_bottom = g.bypass_y + g.bypass_box.bottom
         box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.bypass_x + g.bypass_box.right, plate_bottom + 0.1)
         stack("Metal3", "Metal5", g.cb_pad[0], g.ground[0], g.bypass_x + g.bypass_box.right, pad_y[0] - CLEAR)
         box("Metal3", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
         box("Metal4", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
+        box("Metal5", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
 
-        # feed to the vcas bus on Metal2
+        # feed down to the vcas bus on Metal2
         end = g.feed_ends[0]
         box("Metal1", g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.top)
         vias(VIAS[0], g.feed_x + end.left, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
-        box("Metal2", 0, g.feed_y + end.bottom - 0.8, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
+        box("Metal2", g.feed_x + end.left, g.bottom + VCAS_BUS / 2, g.feed_x + end.right, g.feed_y + end.bottom - 0.1)
+        box("Metal2", 0, g.bottom + VCAS_BUS / 2, g.feed_x + end.right, g.bottom + 1.5 * VCAS_BUS)
 
-        # CE ground in to the decoupling plate
-        stack("Metal3", "Metal5", g.tie_x, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
+        # ground band across the axis, and the outer neck down into the decoupling's bottom plate
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, 0, g.ground[0], g.ring_in + g.ring_width, g.ground[1])
+            box(metal, g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] + 0.1)
+        vias(VIAS[2], g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] - TIE_GAP)
+        vias(VIAS[3], g.necks[1][0], g.decap_top - DECAP_CLEAR, g.necks[1][1], g.ground[0] - TIE_GAP)
 
-        # collector up to TopMetal2 and the output port
-        # The stack covers only the middle of the strip: a full-width one doubled the
-        # collector's wiring capacitance, and the strip's own resistance costs far less.
-        pad = (g.centre - COLLECTOR_PAD_W / 2, g.centre + COLLECTOR_PAD_W / 2)
-        box("Metal1", pad[0], g.cb_y + g.collector_strip.bottom, pad[1], g.collector[1])
-        stack("Metal1", "TopMetal2", pad[0], g.collector[0], pad[1], g.collector[1])
-        box("TopMetal2", pad[0], g.collector[1], pad[1], g.top)
-        left, right = span(*pad)
+        # collector: Via1 along the whole strip, so no current runs along the narrow Metal1 strip
+        # A stack over the whole strip doubled the collector's wiring capacitance, so the sheet
+        # carries the ends' current to a stack in the middle instead.
+        vias(VIA1_ROW, g.strip[0], g.landing[0], g.strip[1], g.landing[1])
+        box("Metal2", g.strip[0], g.sheet[0], g.strip[1], g.sheet[1])
+        stack("Metal2", "TopMetal2", g.stack_x[0], g.stack_y[0], g.stack_x[1], g.stack_y[1])
+        box("TopMetal2", g.stack_x[0], g.stack_y[1], g.stack_x[1], g.top)
+        left, right = span(*g.stack_x)
         d.label("out" + side, "TopMetal2", (left + right) / 2, g.top - 1.0, left, g.top - 2.0, right, g.top)
 
-    # supply decoupling on the axis, fed from the top
-    d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, -g.decap_box.width() / 2 - g.decap_box.left, g.decap_y)
-    d.box("TopMetal1", -VDD_PAD / 2, g.plate_top - 1.0, VDD_PAD / 2, g.top)
-    d.stack("TopMetal1", "TopMetal2", -VDD_PAD / 2, g.plate_top + 1.0, VDD_PAD / 2, g.top)
-    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_PAD / 2, g.top - 2.0, VDD_PAD / 2, g.top)
+        # supply pad onto the decoupling's top plate
+        plate = (g.decap_x + g.decap_plate.left, g.decap_x + g.decap_plate.right)
+        vias(VIAS[5], plate[0], g.plate_top - VDD_PAD_H, min(plate[1], VDD_PAD_W / 2), g.plate_top)
+
+    # the two bottom plates joined across the axis, and the inner neck from the ground band
+    d.box("Metal5", -g.decap_x - 0.1, g.bottom, g.decap_x + 0.1, g.decap_top)
+    neck = g.necks[0][1]
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        d.box(metal, -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] + 0.1)
+    d.vias(VIAS[2], -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] - TIE_GAP)
+    d.vias(VIAS[3], -neck, g.decap_top - DECAP_CLEAR, neck, g.ground[0] - TIE_GAP)
+
+    # vdd pad at the top edge, the centre-tap landing, and its strap down the axis to both top plates
+    d.box("TopMetal2", -VDD_STRAP / 2, g.plate_top - VDD_PAD_H, VDD_STRAP / 2, g.top)
+    d.box("TopMetal2", -VDD_PAD_W / 2, g.plate_top - VDD_PAD_H, VDD_PAD_W / 2, g.plate_top)
+    d.label("vdd", "TopMetal2", 0, g.top - 1.0, -VDD_STRAP / 2, g.top - 2.0, VDD_STRAP / 2, g.top)
 
     # vcas and vss ports at the bottom edge
-    bottom = min(g.res_y + g.base_ends[0].bottom - PORT_STUB, g.decap_y + g.decap_box.bottom)
-    vcas_y = g.feed_y + g.feed_ends[0].bottom
-    d.box("Metal2", -0.5, bottom, 0.5, vcas_y - 0.1)
-    d.label("vcas", "Metal2", 0, bottom + 0.3, -0.5, bottom, 0.5, bottom + 0.6)
-    d.box("Metal5", VDD_PAD / 2, bottom, 1.5 * VDD_PAD, g.decap_y + g.decap_box.bottom + 0.1)
-    d.label("vss", "Metal5", VDD_PAD, bottom + 0.3, VDD_PAD / 2, bottom, 1.5 * VDD_PAD, bottom + 0.6)
+    d.label("vcas", "Metal2", 0, g.bottom + VCAS_BUS, -0.5, g.bottom + VCAS_BUS / 2, 0.5, g.bottom + 1.5 * VCAS_BUS)
+    edge = g.decap_edge
+    d.label("vss", "Metal5", VDD_PAD_W, g.bottom + VSS_PAD / 2, -edge, g.bottom, edge, g.bottom + VSS_PAD)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     d.layout.write(output)
+    with open(os.path.splitext(output)[0] + ".paths.json", "w") as paths:
+        json.dump({"cell": "pa_stage", "items": current_paths(g)}, paths, indent=1)
     print(f"pa_stage: {d.top.dbbox().width():.2f} x {d.top.dbbox().height():.2f} um -> {output}")
 
 
