@@ -10,6 +10,11 @@ from boltburst.waveforms import WrdataError, read_wrdata, record_path
 SPARAM_FILE = "sparams.txt"
 SPARAM_NAMES = tuple(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
 
+# judged span and the amplifier's band, Hz
+SPAN_HZ = (1e9, 90e9)
+BAND_HZ = (20e9, 32e9)
+SPAN_TOLERANCE = 1e-6
+
 
 class StabilityError(ValueError):
     """S-parameters that cannot be judged."""
@@ -60,10 +65,27 @@ def _worst(frequency, values, name):
     return float(values[index]), float(frequency[index])
 
 
+def check_span(frequency, span=SPAN_HZ, band=BAND_HZ):
+    """Refuse a sweep that leaves out part of the judged span or holds no point in band."""
+    low, high = span
+    if frequency[0] > low * (1 + SPAN_TOLERANCE) or frequency[-1] < high * (1 - SPAN_TOLERANCE):
+        raise StabilityError(f"the sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz, "
+                             f"not over {low / 1e9:g} to {high / 1e9:g} GHz")
+    if not np.any(in_band(frequency, band)):
+        raise StabilityError(f"no point of the sweep lies in {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
+
+
+def in_band(frequency, band=BAND_HZ):
+    low, high = band
+    return (frequency >= low * (1 - SPAN_TOLERANCE)) & (frequency <= high * (1 + SPAN_TOLERANCE))
+
+
 def stability_figures(network):
     """(name, value) pairs: each minimum and the frequency in GHz where it falls."""
+    frequency = network.frequency.f
+    check_span(frequency)
     differential, common = mixed_mode(network)
-    frequency_ghz = network.frequency.f / 1e9
+    frequency_ghz = frequency / 1e9
     figures = []
     for name, values in (
         ("k_min", rollett_k(differential)),
@@ -73,6 +95,11 @@ def stability_figures(network):
     ):
         value, where = _worst(frequency_ghz, values, name)
         figures += [(name, value), (f"{name}_ghz", where)]
+
+    # The least mu over 1 to 90 GHz often falls far below the band, so the band's own is printed too.
+    band = in_band(frequency)
+    value, where = _worst(frequency_ghz[band], mu_factor(differential)[band], "mu_inband_min")
+    figures += [("mu_inband_min", value), ("mu_inband_min_ghz", where)]
     return figures
 
 

@@ -1,5 +1,5 @@
 * boltburst-pa top level
-.subckt pa_top rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss
+.subckt pa_top rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss loop_out loop_in
 
 * signal path
 xin rfin_p rfin_n drv_inp drv_inn vb_drv vss xfmr_in
@@ -16,7 +16,9 @@ l_lead_n pa_outn lead_n 15p
 k_lead l_lead_p l_lead_n 0.05
 
 * bias
-xbias iref vb_drv vb_pa main_en main_pre vdd vddl vss bias_loop bias_loop bias_mirror
+* The mirror's helper loop leaves through loop_out and returns through loop_in. Every bench ties the
+* two ports together with a wire, except the loop-gain bench, which breaks the loop there.
+xbias iref vb_drv vb_pa main_en main_pre vdd vddl vss loop_out loop_in bias_mirror
 xcas vcas_drv vcas_pa cas_en cas_pre vdd vddl vss cas_divider
 
 * bias and control routing, about 150 um each

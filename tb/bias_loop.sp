@@ -1,41 +1,32 @@
-* bias_mirror helper loop gain by Tian's method
+boltburst-pa bias mirror helper loop gain by Tian's method, loop broken inside pa_top
 
-* supplies, reference and controls
-vdd_src vdd 0 {vdd}
-vddl_src vddl 0 {vddl}
-iref_ideal ref_gate 0 100u
-xref_diode ref_gate ref_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xref_out iref ref_gate vdd vdd sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xcw_iref iref 0 cparasitic c=10f
-ven_src en_drive 0 {vddl}
-vpre_src pre_drive 0 0
-ren en_drive main_en 2k
-rpre pre_drive main_pre 2k
+.include ../spice/pa_top.spice
+.include reference.inc
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vbench vdd_bench 0 {vdd}
+xref vdd vdd_bench iref reference
+
+* static enables through a standard cell's drive
+ven en_src 0 {vddl}
+rcas_en en_src cas_en 2k
+rmain_en en_src main_en 2k
+rcas_pre cas_pre 0 2k
+rmain_pre main_pre 0 2k
+
+* RF ports terminated, no carrier
+rsp rfin_p 0 50
+rsn rfin_n 0 50
+rlp rfout_p 0 50
+rln rfout_n 0 50
 
 * loop broken between the helper output and the node it drives
-xdut iref vb_drv vb_pa main_en main_pre vdd vddl 0 loop_out loop_in bias_mirror
+* Behind the break sit the real driver and stage, through xfmr_in and xfmr_mid.
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 loop_out loop_in pa_top
 vinj loop_in loop_out dc 0 ac 0
 iinj 0 loop_out dc 0 ac 0
-xcw_vb_drv vb_drv 0 cparasitic c=15f
-xcw_vb_pa vb_pa 0 cparasitic c=15f
-
-* driver CE devices
-rwind_drv_p vb_drv base_drv_p 3
-rwind_drv_n vb_drv base_drv_n 3
-xrb_drv_p base_drv_p inner_drv_p 0 rppd w=1u l=0.5u
-xrb_drv_n base_drv_n inner_drv_n 0 rppd w=1u l=0.5u
-xq_drv_p col_drv_p inner_drv_p 0 0 npn13G2 Nx=2
-xq_drv_n col_drv_n inner_drv_n 0 0 npn13G2 Nx=2
-xrc_drv_p vdd col_drv_p 0 rppd w=4u l=12.3u
-xrc_drv_n vdd col_drv_n 0 rppd w=4u l=12.3u
-
-* stage CE devices
-rwind_pa_p vb_pa base_pa_p 3
-rwind_pa_n vb_pa base_pa_n 3
-xq_pa_p col_pa_p base_pa_p 0 0 npn13G2 Nx=8
-xq_pa_n col_pa_n base_pa_n 0 0 npn13G2 Nx=8
-xrc_pa_p vdd col_pa_p 0 rppd w=8u l=11.2u
-xrc_pa_n vdd col_pa_n 0 rppd w=8u l=11.2u
 
 * known loop for the method: T = 6.67 / (1 + j f / 15.9 MHz), 98.6 deg at 104.9 MHz
 * Neither side of its break is ideal, so voltage injection alone would read 10.5 at DC.
@@ -53,6 +44,13 @@ icheck_inj 0 check_a dc 0 ac 0
 .option rshunt=1e12
 
 .control
+* bias point of the real blocks behind the break
+op
+let iq_stage_ma = 1e3*(@q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic])
+let iq_driver_ma = 1e3*(@q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] + @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic])
+echo "iq_stage_ma = $&iq_stage_ma"
+echo "iq_driver_ma = $&iq_driver_ma"
+
 * voltage injection, then current injection
 alter vinj ac=1
 alter vcheck_inj ac=1

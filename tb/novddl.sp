@@ -37,7 +37,7 @@ rln rfout_n 0 50
 * truncation-error bound (trtol 1 in place of 7).
 .option method=gear trtol=1
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
 
 vset_gone set_gone_node 0 {400n + t_vddl_fall}
 vclear_gone clear_gone_node 0 {910n + 2*t_vddl_fall}

@@ -21,7 +21,7 @@ rsn rfin_n 0 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
 
 .save v(tx_en) i(vdd) v(vdd)
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ic] @q.xdut.xpa.xq_ce_n.qnpn13g2[ic] @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]

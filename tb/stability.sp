@@ -4,13 +4,25 @@ boltburst-pa stability, four 50 ohm ports from 1 to 90 GHz, and a common-mode ri
 
 .param bias_scale=1
 
-* supplies
-vdd vdd 0 {vdd}
+* supplies at their pads
+vdd vdd_pad 0 {vdd}
 vddl vddl 0 {vddl}
+
+* supply rail and ground return, pads to the amplifier's vdd and vss pins
+* Extraction gives no inductance, so each is estimated as a TopMetal2 rail 20 um wide and 150 um long
+* behind a 60 um square pad. The partial self-inductance of a flat bar,
+* 0.2 nH/mm * l * (ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l) with t = 3 um, gives 93 pH for the rail and
+* 17 pH for the pad, and 8.5 squares at 0.011 ohm give 0.09 ohm. We leave out the mutual between the
+* two rails, which only lowers the loop's inductance. The bench's supply is ideal at the pads, and the
+* drawn decoupling inside the stage and the driver is all that holds the rails at RF.
+lrail_vdd vdd_pad vdd_rail 110p
+rrail_vdd vdd_rail vdd 0.09
+lrail_vss vss vss_rail 110p
+rrail_vss vss_rail 0 0.09
 
 * reference current, which sets the main bias
 vbench vdd_bench 0 {vdd}
-xref vdd vdd_bench iref reference scale={bias_scale}
+xref vdd_pad vdd_bench iref reference scale={bias_scale}
 
 * static enables through a standard cell's drive
 ven en_src 0 {vddl}
@@ -26,7 +38,7 @@ vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss bias_loop bias_loop pa_top
 
 * common-mode kick into both stage collectors
 * The 8 ps pulse carries energy past 90 GHz, and 100 uA moves the collectors by only about 20 mV.

@@ -30,7 +30,7 @@ rln rfout_n 0 50
 * this deck integrates with gear.
 .option method=gear
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
 
 .save v(rfout_p) v(rfout_n) v(fcnode) v(tx_en) v(ready) v(vddl)
 

@@ -25,7 +25,7 @@ rsn sn rfin_n 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
 
 .save v(tx_en) v(sp) v(sn) v(rfout_p) v(rfout_n)
 

@@ -73,8 +73,10 @@ def test_passive_pads_from_ngspice(cases, cli, figures):
     assert printed["mu_min"] == pytest.approx(4.0, rel=1e-6)
     assert printed["kcm_min"] == pytest.approx(1.42, rel=1e-6)
     assert printed["mucm_min"] == pytest.approx(1.75, rel=1e-6)
+    assert printed["mu_inband_min"] == pytest.approx(4.0, rel=1e-6)
+    assert printed["mu_inband_min_ghz"] == pytest.approx(30.6667, rel=1e-5)
     assert set(printed) == {"k_min", "k_min_ghz", "mu_min", "mu_min_ghz", "kcm_min", "kcm_min_ghz",
-                            "mucm_min", "mucm_min_ghz"}
+                            "mucm_min", "mucm_min_ghz", "mu_inband_min", "mu_inband_min_ghz"}
 
 
 def test_ngspice_port_order(cases):
@@ -95,10 +97,13 @@ def test_ngspice_port_order(cases):
 
 # known answers
 
+# the judged span with one point in band
+SPAN = [1e9, 28e9, 90e9]
+
+
 def test_matched_halves():
-    frequency = [10e9, 20e9]
-    s = single_ended([matched(4, 0.05)] * 2, [matched(4, 0.05)] * 2)
-    printed = figure_dict(network(frequency, s))
+    s = single_ended([matched(4, 0.05)] * 3, [matched(4, 0.05)] * 3)
+    printed = figure_dict(network(SPAN, s))
     assert printed["k_min"] == pytest.approx(1.04 / 0.4, rel=1e-9)
     assert printed["mu_min"] == pytest.approx(5.0, rel=1e-9)
     assert printed["kcm_min"] == pytest.approx(1.04 / 0.4, rel=1e-9)
@@ -108,19 +113,19 @@ def test_matched_halves():
 def test_identical_unilateral_halves_side_by_side():
     # Built per side, with no mixed-mode algebra: in_p to out_p and in_n to out_n.
     s11, s21, s22 = 0.3, 4.0, 0.5
-    s = np.zeros((2, 4, 4), dtype=complex)
+    s = np.zeros((3, 4, 4), dtype=complex)
     for side in (0, 1):
         s[:, side, side] = s11
         s[:, side + 2, side] = s21
         s[:, side + 2, side + 2] = s22
-    printed = figure_dict(network([10e9, 20e9], s))
+    printed = figure_dict(network(SPAN, s))
     assert printed["mu_min"] == pytest.approx(1 / s22, rel=1e-9)
     assert printed["mucm_min"] == pytest.approx(1 / s22, rel=1e-9)
 
 
 def test_common_mode_unstable_differential_stable():
-    s = single_ended([matched(4, 0.05)], [UNSTABLE])
-    printed = figure_dict(network([28e9], s))
+    s = single_ended([matched(4, 0.05)] * 3, [UNSTABLE] * 3)
+    printed = figure_dict(network(SPAN, s))
     assert printed["k_min"] == pytest.approx(2.6, rel=1e-9)
     assert printed["mu_min"] == pytest.approx(5.0, rel=1e-9)
     assert printed["kcm_min"] == pytest.approx(2.8081 / 3, rel=1e-9)
@@ -129,8 +134,8 @@ def test_common_mode_unstable_differential_stable():
 
 
 def test_differential_unstable_common_mode_stable():
-    s = single_ended([UNSTABLE], [matched(4, 0.05)])
-    printed = figure_dict(network([28e9], s))
+    s = single_ended([UNSTABLE] * 3, [matched(4, 0.05)] * 3)
+    printed = figure_dict(network(SPAN, s))
     assert printed["k_min"] == pytest.approx(2.8081 / 3, rel=1e-9)
     assert printed["mu_min"] == pytest.approx(0.91 / 2.223, rel=1e-9)
     assert printed["kcm_min"] == pytest.approx(2.6, rel=1e-9)
@@ -179,6 +184,67 @@ def test_through_the_file(tmp_path, write_wrdata, cli, figures):
     assert printed["k_min"] == pytest.approx(1.45, rel=1e-6)
     assert printed["k_min_ghz"] == 1
     assert printed["kcm_min"] == pytest.approx(2.8081 / 3, rel=1e-6)
+
+
+# in-band mu
+
+@pytest.mark.parametrize("order", ["low edge worst", "high edge worst"])
+def test_inband_worst_in_either_order(order):
+    # 1 GHz is the worst of all (mu = 1.25); in band, 22 and 30 GHz give 2.5 and 10.
+    band_gains = [8, 2] if order == "low edge worst" else [2, 8]
+    gains = [16, *band_gains, 1, 1]
+    frequency = [1e9, 22e9, 30e9, 60e9, 90e9]
+    sdd = [matched(gain, 0.05) for gain in gains]
+    printed = figure_dict(network(frequency, single_ended(sdd, sdd)))
+    assert printed["mu_min"] == pytest.approx(1.25, rel=1e-9)
+    assert printed["mu_min_ghz"] == 1
+    assert printed["mu_inband_min"] == pytest.approx(2.5, rel=1e-9)
+    assert printed["mu_inband_min_ghz"] == (22 if order == "low edge worst" else 30)
+
+
+def test_band_edges_are_inside():
+    # 19.75 and 32.25 GHz lie outside the band and are worse than its edges.
+    frequency = [1e9, 19.75e9, 20e9, 32e9, 32.25e9, 90e9]
+    gains = [1, 16, 4, 8, 16, 1]
+    sdd = [matched(gain, 0.05) for gain in gains]
+    printed = figure_dict(network(frequency, single_ended(sdd, sdd)))
+    assert printed["mu_min"] == pytest.approx(1.25, rel=1e-9)
+    assert printed["mu_inband_min"] == pytest.approx(2.5, rel=1e-9)
+    assert printed["mu_inband_min_ghz"] == 32
+
+
+# sweeps that do not cover the judged span
+
+@pytest.mark.parametrize(
+    "frequency, message",
+    [
+        ([1e9, 28e9, 45e9], "to 45 GHz"),
+        ([2e9, 28e9, 90e9], "from 2 to"),
+        ([1e9, 28e9, 89e9], "to 89 GHz"),
+        ([1e9, 10e9, 50e9, 90e9], "no point"),
+    ],
+    ids=["cut at 45 GHz", "starts at 2 GHz", "stops at 89 GHz", "nothing in band"],
+)
+def test_short_sweep_fails(tmp_path, write_wrdata, cli, frequency, message):
+    s = single_ended([matched(4, 0.05)] * len(frequency), [matched(4, 0.05)] * len(frequency))
+    path = write_sparams(tmp_path / "sparams.txt", frequency, s, write_wrdata)
+    with pytest.raises(StabilityError, match=message):
+        stability_figures(read_sparams(path))
+    result = cli("boltburst.stability", path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("error:") and message in result.stderr
+    assert result.stdout == ""
+
+
+def test_hidden_instability_past_the_cut_fails(tmp_path, write_wrdata, cli):
+    # K < 1 at 61 GHz: the whole record fails the row, the record cut at 45 GHz must not pass.
+    frequency = [1e9, 28e9, 45e9, 61e9, 90e9]
+    sdd = [matched(4, 0.05)] * 3 + [UNSTABLE] + [matched(4, 0.05)]
+    s = single_ended(sdd, [matched(4, 0.05)] * 5)
+    whole = figure_dict(network(frequency, s))
+    assert whole["k_min"] < 1 and whole["k_min_ghz"] == 61
+    path = write_sparams(tmp_path / "cut.txt", frequency[:3], s[:3], write_wrdata)
+    assert cli("boltburst.stability", path).returncode != 0
 
 
 # missing or garbled input
