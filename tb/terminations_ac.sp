@@ -1,37 +1,59 @@
-boltburst-pa output terminations at the power stage collectors, AC
+boltburst-pa output terminations at the power stage collectors, AC, passive network alone
 .include ../spice/pa_top.spice
 .include reference.inc
 
-* source and load as in the RF benches, carrier off
-.param fc=28e9 vs=0 lret_scale=1
-.include rf_drive.inc
-vlret lret_scale_node 0 {lret_scale}
+.param lest_scale=1
+vlest lest_scale_node 0 {lest_scale}
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vbench vdd_bench 0 {vdd}
+xref vdd vdd_bench iref reference
+
+* cascode bases biased, main bias off
+* The stage devices then carry no current, and their collector junctions sit near their operating
+* reverse bias, so the collector nodes see the drawn stage's extracted capacitance with the devices'
+* own, the leads, xfmr_out with its centre-tap path and loop, and the load. Nothing ideal sits at
+* the stage bases, and no signal runs back through the driver.
+ven en_src 0 {vddl}
+rcas_en en_src cas_en 2k
+rmain_en main_en 0 2k
+rcas_pre cas_pre 0 2k
+rmain_pre main_pre 0 2k
+
+* source and load as in the RF benches
+rsp rfin_p 0 50
+rsn rfin_n 0 50
+rlp rfout_p 0 50
+rln rfout_n 0 50
+
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
 
 * 1 A into each collector node, differential first
-* The biased stage stays in place, so its collector capacitance and output conductance are part of
-* the termination that the intrinsic current sees.
 iinj_p 0 xdut.pa_outp dc 0 ac 1
 iinj_n 0 xdut.pa_outn dc 0 ac 1 180
 
-* stage bases held at AC ground
-* Without these, the injected current also runs the amplifier's reverse loop through xfmr_mid and the
-* driver, which near the gain peak swamps Y1 and can even turn its conductance negative.
-cbase_p xdut.pa_inp 0 1n
-cbase_n xdut.pa_inn 0 1n
-
 .control
-* bias point
+* bias point, stage off
 op
-let iq_stage_ma = 1e3*(@q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic])
-echo "iq_stage_ma = $&iq_stage_ma"
+set opplot = $curplot
+let iq_stage_ua = 1e6*(@q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic])
+echo "iq_stage_ua = $&iq_stage_ua"
 
-* return inductance of the centre-tap path, scaled from its estimate
-* The drawn stage's decoupling and ground grid set it, and the common-mode tank is small enough
-* that its error moves xi from Y2, so the row runs it at half, one and one and a half times.
-let lret_est = @l.xdut.xout.l_ret[inductance]
-let lret_run = lret_est*v(lret_scale_node)
+* lead and return-loop inductance, scaled together from their estimate
+* Extraction sees neither, and the common-mode tank is small enough that their error moves xi from
+* Y2, so the row runs them at half, one and twice the estimate.
+let lest = v(lest_scale_node)
+let lead_p_run = @l.xdut.l_lead_p[inductance]*lest
+let lead_n_run = @l.xdut.l_lead_n[inductance]*lest
+let lret_run = @l.xdut.xout.l_ret[inductance]*lest
+alter @l.xdut.l_lead_p[inductance] = lead_p_run
+alter @l.xdut.l_lead_n[inductance] = lead_n_run
 alter @l.xdut.xout.l_ret[inductance] = lret_run
+let lead_ph = 1e12*@l.xdut.l_lead_p[inductance]
 let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
+echo "lead_ph = $&lead_ph"
 echo "lret_ph = $&lret_ph"
 
 * 0.5 GHz steps hold f0, 2f0 and 3f0 of 24, 28 and 30 GHz
@@ -47,19 +69,25 @@ let vn_cm = v(xdut.pa_outn)
 let vp_dm = {$dmplot}.vp_dm
 let vn_dm = {$dmplot}.vn_dm
 
-* each run must show the mode it was meant to drive
-* A skipped alter would leave the second run differential, so we write no file then and the post fails.
+* each run must show the mode it was meant to drive, with the stage off
+* A skipped alter would leave the second run differential, and a stage left on would add its own
+* output admittance, so we write no file then and the post fails.
 let dm_skew = mean(abs(vp_dm + vn_dm))/mean(abs(vp_dm - vn_dm))
 let cm_skew = mean(abs(vp_cm - vn_cm))/mean(abs(vp_cm + vn_cm))
-if dm_skew > 0.1
-  echo "error: the differential run is not differential (skew $&dm_skew)"
+let iq_stage_ua = {$opplot}.iq_stage_ua
+if abs(iq_stage_ua) > 1
+  echo "error: the stage is not off, its devices carry $&iq_stage_ua uA"
 else
-  if cm_skew > 0.1
-    echo "error: the common-mode run is not common mode (skew $&cm_skew)"
+  if dm_skew > 0.1
+    echo "error: the differential run is not differential (skew $&dm_skew)"
   else
-    set wr_singlescale
-    set wr_vecnames
-    wrdata terminations_ac.txt vp_dm vn_dm vp_cm vn_cm
+    if cm_skew > 0.1
+      echo "error: the common-mode run is not common mode (skew $&cm_skew)"
+    else
+      set wr_singlescale
+      set wr_vecnames
+      wrdata terminations_ac.txt vp_dm vn_dm vp_cm vn_cm
+    end
   end
 end
 
