@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := large ampm enable reenable powerdown novddl stability bias_loop system terminations_ac model wake seq
+TYPICAL_BENCHES := large ampm enable reenable powerdown novddl stability bias_loop system terminations_ac loadpull model wake seq
 
 KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
