@@ -251,3 +251,15 @@ softest at ff_cold (s = 1.08), where the overdriven stage compresses gradually. 
 alone would give -43 to -52 dB. The earlier figure of -28.5 dB at every corner came from
 the shape of the Saleh curve, not from the amplifier. No fix is made yet. A harder knee
 at ff_cold needs less drive there, which is the same overdrive that sets the lowest Vce.
+
+## AC terminations read through ideal base capacitors
+
+`terminations_ac` used to bias the stage and hold its bases at AC ground with ideal 1 nF
+capacitors, so it read the cascode's own output admittance with the network, and its xi from
+Y1 sat 0.38 to 0.44 below the large-signal route at tt. It passed `xi_sign` at 24 GHz while
+`large` read the fundamental inductive there. The bench now measures the passive network
+alone, with the main bias off and nothing ideal at the bases, and agrees with `large` within
+about 0.13 in xi. On it `xi_sign` fails at 24 GHz at every corner (and at 30 GHz at twice the
+lead and loop estimate at ss_cold and ss_hot), and `g1_ratio` reads 0.773 at ff_cold
+(signoff sim on commit c030fe6). Fix: open, with the output network's tuning
+(`signoff/pending`).

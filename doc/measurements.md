@@ -33,6 +33,14 @@ is the forward gain. scikit-rf's `se2gmm` turns them into a differential two-por
 symmetric netlist hides the common mode from the differential one. The module prints
 `k_min`, `mu_min`, `kcm_min` and `mucm_min` with the frequency of each.
 
+The least mu over the whole sweep usually falls at 1 GHz, where it is 1/|S22| of a nearly
+lossless output and says little about the band, so the module also prints `mu_inband_min`,
+the least differential mu from 20 to 32 GHz. A sweep that does not run from 1 to 90 GHz, or
+holds no point in the band, stops the module with an error, because a record cut short
+would hide a resonance above its end. The `stability` bench feeds vdd and ground through a
+series R-L each, a rail and pad estimated in the deck, so the drawn decoupling of the stage
+and the driver is what holds the supply at RF.
+
     python3 -m boltburst.stability [sparams.txt]
 
 ## Terminations
@@ -63,15 +71,54 @@ line per collector) and print G1/Gopt beside it.
 
 There are two routes. The AC route (`terminations_ac`) drives the passive network at the
 two collectors with 1 A AC current sources, first in antiphase and then in phase, and
-needs f0, 2f0 and 3f0 of every band frequency as exact points of its sweep. The waveform
-route reads the collector voltages and the common-base devices' collector currents from
-the `large` bench (`terminations_tran.txt`), so it sees the network at the device
-terminal, outside the HBT's own capacitance. It analyses the last whole carrier cycles
-(two by default) and also prints the collector swing: V2/V1 (common-mode 2f0 over
-differential f0 voltage), V1/Vdc and I1/I0, all per collector.
+needs f0, 2f0 and 3f0 of every band frequency as exact points of its sweep. It runs with
+the cascode bases biased and the main bias off, so the stage devices carry no current and
+keep only their junction capacitance near its quiescent reverse bias, and nothing ideal
+sits at the stage bases. The collectors then see the extracted stage, the leads, `xfmr_out`
+with its centre-tap path and return loop, and the load. `lest_scale` scales the two leads
+and the return loop together (half, one and twice the estimate in the row `xi_sign`).
+
+The waveform route reads the collector voltages and the common-base devices' collector
+currents from the `large` bench (`terminations_tran.txt`). It analyses the last whole
+carrier cycles (two by default) and also prints the collector swing: V2/V1 (common-mode 2f0
+over differential f0 voltage), V1/Vdc and I1/I0, all per collector. Note that the current
+ngspice reports as the npn13G2's `[ic]` carries only part of the device's capacitive
+current. In a one-device check (Nx = 10, off, 0.8 V of Vcb, 28 GHz) it held about a sixth
+of the 21 fF that the collector pin shows, so this route too counts most of the device's
+junction capacitance as part of the network.
+
+The two routes agree at tt within about 0.13 in xi and 0.005 in G1/Gopt, and in sign at
+every band frequency, including the disagreement at 24 GHz, where the fundamental is
+still inductive. The figures below are from `signoff sim` on commit c030fe6:
+`terminations_ac` at tt with `lest_scale` 1 (`build/signoff/final_terminations_ac`) and
+`large` at tt with `fc` of 24, 28 and 30 GHz (`build/signoff/large_tt_band`).
+
+| Band | xi from Y1, AC and large | xi from Y2, AC and large | G1/Gopt, AC and large |
+|---|---|---|---|
+| 24 GHz | +0.22 and +0.33 | -0.67 and -0.75 | 0.804 and 0.808 |
+| 28 GHz | -0.11 and +0.01 | -0.31 and -0.39 | 0.844 and 0.842 |
+| 30 GHz | -0.26 and -0.13 | -0.15 and -0.23 | 0.859 and 0.855 |
+
+xi from Y1 reads 0.11 to 0.13 lower on the AC route and xi from Y2 about 0.08 higher. Both
+shifts are what a little more capacitance at the collectors gives, as expected from the
+devices' full junction capacitance on the AC route against the part outside `[ic]` on the
+waveform route, at the swing's average bias. The earlier AC route, with the stage biased
+and its bases on ideal 1 nF capacitors, read xi from Y1 of -0.05, -0.41 and -0.57 at tt
+(its deck on commit eb307d5), 0.38 to 0.44 below the waveform route.
 
     python3 -m boltburst.terminations ac [terminations_ac.txt] --ropt 135
     python3 -m boltburst.terminations tran [terminations_tran.txt] --ropt 135 --f0 28e9 --cycles 14
 
 Without a file name each route reads its default file in `$SIGNOFF_DIR`, and `tran`
 takes the carrier from `$SIGNOFF_FC` when `--f0` is not given.
+
+## Load-pull
+
+`loadpull` runs the carrier of `large` (28 GHz, 2 dBm available) into 2:1 VSWR on each
+50 ohm half, Z = 50 (1 + Gamma)/(1 - Gamma) with |Gamma| = 1/3 at the phase `load_phase_deg`
+(`tb/vswr_load.inc`). The load is a resistor to ground behind a series inductor where X is
+positive or a series capacitor where it is negative, each sized at the carrier, so the
+harmonics see that element's own reactance. At 90 deg, for example, each half is
+40 + j30 ohm, 40 ohm behind 170.5 pH. Output power is what the two resistors take, PAE is
+counted as in `large`, and the bench prints the highest Vce of every HBT (`vce_peak_v`, and
+`vce_stage_peak_v` and `vce_drv_peak_v` apart) and the lowest (`vce_min_v`).
