@@ -13,8 +13,9 @@ vddl vddl 0 {vddl}
 * behind a 60 um square pad. The partial self-inductance of a flat bar,
 * 0.2 nH/mm * l * (ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l) with t = 3 um, gives 93 pH for the rail and
 * 17 pH for the pad, and 8.5 squares at 0.011 ohm give 0.09 ohm. We leave out the mutual between the
-* two rails, which only lowers the loop's inductance. The bench's supply is ideal at the pads, and the
-* drawn decoupling inside the stage and the driver is all that holds the rails at RF.
+* two rails, which would lower the loop's inductance where they run side by side. The bench's supply
+* is ideal at the pads, and the drawn decoupling inside the stage and the driver is all that holds
+* the rails at RF.
 lrail_vdd vdd_pad vdd_rail 110p
 rrail_vdd vdd_rail vdd 0.09
 lrail_vss vss vss_rail 110p

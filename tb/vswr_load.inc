@@ -21,3 +21,9 @@ vload_n rfout_n load_n 0
 .endif
 rload_p load_p 0 {load_r}
 rload_n load_n 0 {load_r}
+
+* DC path for the output pins
+* The secondary's series capacitors and a series-C load leave rfout floating at DC, which stops the
+* operating point at ff_cold. 10 Mohm moves the load by about 1e-5.
+rdc_p rfout_p 0 10meg
+rdc_n rfout_n 0 10meg
