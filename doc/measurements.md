@@ -89,9 +89,9 @@ junction capacitance as part of the network.
 
 The two routes agree at tt within about 0.13 in xi and 0.005 in G1/Gopt, and in sign at
 every band frequency, including the disagreement at 24 GHz, where the fundamental is
-still inductive. The figures below are from `signoff sim` on commit c030fe6:
-`terminations_ac` at tt with `lest_scale` 1 (`build/signoff/final_terminations_ac`) and
-`large` at tt with `fc` of 24, 28 and 30 GHz (`build/signoff/large_tt_band`).
+still inductive. The figures below are from `signoff sim` at tt: `terminations_ac` with
+`lest_scale` 1 on commit c030fe6, and `large` with `fc` of 24, 28 and 30 GHz on commit
+ce691fe, which has the same netlists.
 
 | Band | xi from Y1, AC and large | xi from Y2, AC and large | G1/Gopt, AC and large |
 |---|---|---|---|
