@@ -159,13 +159,14 @@ class Terminations:
 
 @dataclass(frozen=True)
 class Swing:
-    """Collector swing per collector: differential f0, common-mode 2f0, DC."""
+    """Collector swing per collector: phasors of differential f0 and common-mode 2f0, and DC."""
 
     f0: float
-    v1: float
-    v2: float
+    v1: complex
+    v2: complex
     vdc: float
-    i1: float
+    i1: complex
+    i2: complex
     idc: float
 
     def __post_init__(self):
@@ -174,18 +175,42 @@ class Swing:
         if not self.idc > 0:
             raise TerminationError(f"collector DC current {self.idc:.4g} A is not positive "
                                    "(device current of the wrong sign?)")
+        if not abs(self.v1) > 0:
+            raise TerminationError(f"no differential voltage at {self.f0:g} Hz")
+        if not abs(self.i1) > 0:
+            raise TerminationError(f"no differential current at {self.f0:g} Hz")
 
     @property
     def v2_v1(self):
-        return self.v2 / self.v1
+        return abs(self.v2) / abs(self.v1)
+
+    @property
+    def v2_phase_deg(self):
+        """Phase of V2 against the fundamental's second harmonic, arg V2 - 2 arg V1.
+
+        At 0 the 2f0 term peaks with the fundamental's peaks and troughs, so it lifts the
+        trough, as in the half-sine voltage of the Class-F-1 family.
+        """
+        relative = self.v2 * np.conj(self.v1) ** 2
+        if relative == 0:
+            return 0.0
+        return float(np.degrees(np.angle(relative)))
+
+    @property
+    def v2_v1_in_phase(self):
+        return self.v2_v1 * float(np.cos(np.radians(self.v2_phase_deg)))
 
     @property
     def v1_vdc(self):
-        return self.v1 / self.vdc
+        return abs(self.v1) / self.vdc
 
     @property
     def i1_i0(self):
-        return self.i1 / self.idc
+        return abs(self.i1) / self.idc
+
+    @property
+    def i2_i1(self):
+        return abs(self.i2) / abs(self.i1)
 
 
 # extraction
@@ -256,13 +281,14 @@ def terminations_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, gopt, cycles=2
 
 
 def swing_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, f0, cycles=2):
-    """V1, V2 and I1 per collector in their modes, with the DC values, over the last whole cycles."""
+    """V1, V2, I1 and I2 per collector in their modes, with the DC values, over the last whole cycles."""
     v1 = _differential_voltage(time, vc_p, vc_n, f0, cycles)
     v2 = _mode(time, vc_p, vc_n, f0, 2, 1, cycles)
     i1 = _mode(time, ic_p, ic_n, f0, 1, -1, cycles)
+    i2 = _mode(time, ic_p, ic_n, f0, 2, 1, cycles)
     vdc = cycle_average(time, vc_p, f0, cycles) + cycle_average(time, vc_n, f0, cycles)
     idc = cycle_average(time, ic_p, f0, cycles) + cycle_average(time, ic_n, f0, cycles)
-    return Swing(f0, abs(v1) / 2, abs(v2) / 2, vdc / 2, abs(i1) / 2, idc / 2)
+    return Swing(f0, v1 / 2, v2 / 2, vdc / 2, i1 / 2, i2 / 2, idc / 2)
 
 
 # report
@@ -287,9 +313,12 @@ def band_figures(terminations, swings=()):
     for swing in swings:
         label = band_label(swing.f0)
         figures += [
-            (f"v2_v1_{label}", swing.v2_v1),
             (f"v1_vdc_{label}", swing.v1_vdc),
+            (f"v2_v1_{label}", swing.v2_v1),
+            (f"v2_phase_deg_{label}", swing.v2_phase_deg),
+            (f"v2_v1_in_phase_{label}", swing.v2_v1_in_phase),
             (f"i1_i0_{label}", swing.i1_i0),
+            (f"i2_i1_{label}", swing.i2_i1),
         ]
     if not terminations:
         raise TerminationError("no band to report")

@@ -2,7 +2,7 @@ boltburst-pa large-signal bench, CW carrier at fc, 2 dBm available
 .include ../spice/pa_top.spice
 .include reference.inc
 
-.param fc=28e9 pavs_dbm=2 tstep=1e-12 tstop=4e-9
+.param fc=28e9 pavs_dbm=2 tstep=1e-12 tstop=4e-9 lest_scale=1
 .param vs={sqrt(8*100*1e-3*10**(pavs_dbm/10))/2}
 
 .include rf_drive.inc
@@ -10,17 +10,19 @@ vfc fcnode 0 {fc}
 vpavs pavsnode 0 {1e-3*10**(pavs_dbm/10)}
 vtstop tstopnode 0 {tstop}
 vtstep tstepnode 0 {tstep}
+vlest lest_scale_node 0 {lest_scale}
 
-.save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode)
+.save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode) v(lest_scale_node)
 .save v(xdut.pa_outp) v(xdut.pa_outn) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_inp) v(xdut.pa_inn)
 .save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n) v(xdut.drv_inp) v(xdut.drv_inn)
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ic] @q.xdut.xpa.xq_ce_n.qnpn13g2[ic] @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ib] @q.xdut.xpa.xq_ce_n.qnpn13g2[ib] @q.xdut.xpa.xq_cb_p.qnpn13g2[ib] @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]
 .save @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+.save @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic] @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
 .save v(xdut.xpa.cb_p) v(xdut.xpa.cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.pa_inp) v(xdut.pa_inn)
 
 .control
-* carrier from the biased operating point
+* biased operating point
 op
 let mid_dc = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
 let iq_stage = @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
@@ -32,6 +34,22 @@ let iq_stage_ma = 1e3*iq_stage
 let iq_driver_ma = 1e3*iq_driver
 echo "iq_stage_ma = $&iq_stage_ma"
 echo "iq_driver_ma = $&iq_driver_ma"
+
+* lead and loop inductance, scaled together from their estimate
+* Extraction sees neither, so the terminations are also run at half and twice the estimate.
+let lest = v(lest_scale_node)
+let lead_p_run = lest*@l.xdut.l_lead_p[inductance]
+let lead_n_run = lest*@l.xdut.l_lead_n[inductance]
+let lret_run = lest*@l.xdut.xout.l_ret[inductance]
+alter @l.xdut.l_lead_p[inductance] = lead_p_run
+alter @l.xdut.l_lead_n[inductance] = lead_n_run
+alter @l.xdut.xout.l_ret[inductance] = lret_run
+let lead_ph = 1e12*@l.xdut.l_lead_p[inductance]
+let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
+echo "lead_ph = $&lead_ph"
+echo "lret_ph = $&lret_ph"
+
+* carrier
 let step = v(tstepnode)
 let t_end = v(tstopnode)
 tran $&step $&t_end 0 $&step
@@ -101,6 +119,35 @@ foreach name vce5 vce6 vce7 vce8
     let vce_drv_min = vce_lo
   end
 end
+
+* peak collector current per Nx of every HBT, against the model's 3 mA
+* The stage devices are Nx = 10 and the driver's Nx = 4.
+let ic_stage_ce_p = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]
+let ic_stage_ce_n = @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]
+let ic_stage_cb_p = @q.xdut.xpa.xq_cb_p.qnpn13g2[ic]
+let ic_stage_cb_n = @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
+let ic_driver_ce_p = @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic]
+let ic_driver_ce_n = @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
+let ic_driver_cb_p = @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic]
+let ic_driver_cb_n = @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+let ic_peak_max = 0
+foreach name ic_stage_ce_p ic_stage_ce_n ic_stage_cb_p ic_stage_cb_n
+  meas tran ic_hi max $name from=$&t1 to=$&t2
+  let ic_per_nx = 1e3*ic_hi/10
+  echo "peak_ma_per_nx_$name = $&ic_per_nx"
+  if ic_per_nx > ic_peak_max
+    let ic_peak_max = ic_per_nx
+  end
+end
+foreach name ic_driver_ce_p ic_driver_ce_n ic_driver_cb_p ic_driver_cb_n
+  meas tran ic_hi max $name from=$&t1 to=$&t2
+  let ic_per_nx = 1e3*ic_hi/4
+  echo "peak_ma_per_nx_$name = $&ic_per_nx"
+  if ic_per_nx > ic_peak_max
+    let ic_peak_max = ic_per_nx
+  end
+end
+echo "ic_peak_ma_per_nx = $&ic_peak_max"
 
 * mid nodes under drive
 let mid_stage = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
