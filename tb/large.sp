@@ -120,35 +120,6 @@ foreach name vce5 vce6 vce7 vce8
   end
 end
 
-* peak collector current per Nx of every HBT, against the model's 3 mA
-* The stage devices are Nx = 10 and the driver's Nx = 4.
-let ic_stage_ce_p = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]
-let ic_stage_ce_n = @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]
-let ic_stage_cb_p = @q.xdut.xpa.xq_cb_p.qnpn13g2[ic]
-let ic_stage_cb_n = @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
-let ic_driver_ce_p = @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic]
-let ic_driver_ce_n = @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
-let ic_driver_cb_p = @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic]
-let ic_driver_cb_n = @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
-let ic_peak_max = 0
-foreach name ic_stage_ce_p ic_stage_ce_n ic_stage_cb_p ic_stage_cb_n
-  meas tran ic_hi max $name from=$&t1 to=$&t2
-  let ic_per_nx = 1e3*ic_hi/10
-  echo "peak_ma_per_nx_$name = $&ic_per_nx"
-  if ic_per_nx > ic_peak_max
-    let ic_peak_max = ic_per_nx
-  end
-end
-foreach name ic_driver_ce_p ic_driver_ce_n ic_driver_cb_p ic_driver_cb_n
-  meas tran ic_hi max $name from=$&t1 to=$&t2
-  let ic_per_nx = 1e3*ic_hi/4
-  echo "peak_ma_per_nx_$name = $&ic_per_nx"
-  if ic_per_nx > ic_peak_max
-    let ic_peak_max = ic_per_nx
-  end
-end
-echo "ic_peak_ma_per_nx = $&ic_peak_max"
-
 * mid nodes under drive
 let mid_stage = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
 let mid_driver = (v(xdut.xdrv.mid_p) + v(xdut.xdrv.mid_n))/2
@@ -210,6 +181,35 @@ setscale time
 set wr_singlescale
 set wr_vecnames
 wrdata terminations_tran.txt vc_p vc_n ic_p ic_n
+setplot $tran_plot
+
+* every HBT's collector current over the same window, for the peak per Nx
+let ic_stage_ce_p = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]
+let window_ic_stage_ce_p = ic_stage_ce_p[window_first,window_last]
+let ic_stage_ce_n = @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]
+let window_ic_stage_ce_n = ic_stage_ce_n[window_first,window_last]
+let window_ic_stage_cb_p = window_ic_p
+let window_ic_stage_cb_n = window_ic_n
+let ic_driver_ce_p = @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic]
+let window_ic_driver_ce_p = ic_driver_ce_p[window_first,window_last]
+let ic_driver_ce_n = @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
+let window_ic_driver_ce_n = ic_driver_ce_n[window_first,window_last]
+let ic_driver_cb_p = @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic]
+let window_ic_driver_cb_p = ic_driver_cb_p[window_first,window_last]
+let ic_driver_cb_n = @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+let window_ic_driver_cb_n = ic_driver_cb_n[window_first,window_last]
+setplot new
+let time = {$tran_plot}.window_time
+let ic_stage_ce_p = {$tran_plot}.window_ic_stage_ce_p
+let ic_stage_ce_n = {$tran_plot}.window_ic_stage_ce_n
+let ic_stage_cb_p = {$tran_plot}.window_ic_stage_cb_p
+let ic_stage_cb_n = {$tran_plot}.window_ic_stage_cb_n
+let ic_driver_ce_p = {$tran_plot}.window_ic_driver_ce_p
+let ic_driver_ce_n = {$tran_plot}.window_ic_driver_ce_n
+let ic_driver_cb_p = {$tran_plot}.window_ic_driver_cb_p
+let ic_driver_cb_n = {$tran_plot}.window_ic_driver_cb_n
+setscale time
+wrdata collector_currents.txt ic_stage_ce_p ic_stage_ce_n ic_stage_cb_p ic_stage_cb_n ic_driver_ce_p ic_driver_ce_n ic_driver_cb_p ic_driver_cb_n
 setplot $tran_plot
 
 * simulation cost for the CI report

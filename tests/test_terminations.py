@@ -486,3 +486,77 @@ def test_module_entry_point(cases, tmp_path, run_module, figures):
     missing = run_module("boltburst.terminations", "ac", "--ropt", "300", env={"SIGNOFF_DIR": str(tmp_path)})
     assert missing.returncode != 0
     assert "terminations_ac.txt" in missing.stderr
+
+
+# second harmonic of the swing
+
+def swing_record(v1=1.7, v2_ratio=0.3, phase_deg=40.0, shift=0.0, current=None, vdc=1.85, f0=28e9, cycles=4):
+    """Both collectors running Vdc + V1 cos + V2 cos(2 theta + phase), the whole wave delayed by `shift` rad."""
+    time = np.linspace(0, cycles / f0, cycles * 400 + 1)
+    theta = 2 * np.pi * f0 * time + shift
+    phase = np.radians(phase_deg)
+
+    def side(angle):
+        voltage = vdc + v1 * np.cos(angle) + v2_ratio * v1 * np.cos(2 * angle + phase)
+        wave = current(angle) if current else 8e-3 * (1 - np.cos(angle))
+        return voltage, wave
+
+    vc_p, ic_p = side(theta)
+    vc_n, ic_n = side(theta + np.pi)
+    return time, vc_p, vc_n, ic_p, ic_n
+
+
+def half_wave(angle):
+    # class-B current, peaking at the voltage trough
+    return 20e-3 * np.maximum(-np.cos(angle), 0)
+
+
+@pytest.mark.parametrize("phase_deg", [40.0, -40.0, 150.0])
+@pytest.mark.parametrize("shift", [0.0, 0.9])
+def test_v2_phase_against_the_fundamental(phase_deg, shift):
+    swing = term.swing_from_waveforms(*swing_record(phase_deg=phase_deg, shift=shift), 28e9)
+    assert swing.v2_v1 == pytest.approx(0.3, rel=1e-3)
+    assert swing.v2_phase_deg == pytest.approx(phase_deg, abs=0.2)
+    assert swing.v2_v1_in_phase == pytest.approx(0.3 * np.cos(np.radians(phase_deg)), abs=1e-3)
+    assert swing.v1_vdc == pytest.approx(1.7 / 1.85, rel=1e-3)
+
+
+def test_half_sine_voltage_is_in_phase():
+    # The family's half-sine voltage lifts its trough with V2 at 0 deg.
+    time, vc_p, vc_n, ic_p, ic_n, _ = defining_record(-0.5)
+    swing = term.swing_from_waveforms(time, vc_p, vc_n, ic_p, ic_n, 28e9)
+    assert swing.v2_phase_deg == pytest.approx(0, abs=0.5)
+    assert swing.v2_v1_in_phase == pytest.approx(0.5 / np.sqrt(2), rel=0.005)
+
+
+def test_half_wave_current_second_harmonic():
+    # A half-wave current has I1 = Ipk / 2 and I2 = 2 Ipk / (3 pi), so I2/I1 = 4 / (3 pi).
+    swing = term.swing_from_waveforms(*swing_record(current=half_wave), 28e9)
+    assert swing.i2_i1 == pytest.approx(4 / (3 * np.pi), rel=0.005)
+    assert swing.i1_i0 == pytest.approx(np.pi / 2, rel=0.005)
+
+
+def test_sinusoidal_current_has_no_second_harmonic():
+    swing = term.swing_from_waveforms(*swing_record(), 28e9)
+    assert swing.i2_i1 < 1e-3
+
+
+def test_swing_figures_through_the_file(tmp_path, write_wrdata, cli, figures):
+    # a little 3f0 current, which the terminations need and I2/I1 does not see
+    time, vc_p, vc_n, ic_p, ic_n = swing_record(
+        phase_deg=-60.0, current=lambda angle: half_wave(angle) + 1e-3 * np.cos(3 * angle), cycles=16)
+    path = write_wrdata(tmp_path / "terminations_tran.txt", "time", time,
+                        {"vc_p": vc_p, "vc_n": vc_n, "ic_p": ic_p, "ic_n": ic_n})
+    result = cli("boltburst.terminations", "tran", path, "--f0", "28e9", "--ropt", "135")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["v2_phase_deg_28"] == pytest.approx(-60, abs=0.2)
+    assert printed["v2_v1_in_phase_28"] == pytest.approx(0.15, abs=1e-3)
+    assert printed["v2_v1_28"] == pytest.approx(0.3, rel=1e-3)
+    assert printed["i2_i1_28"] == pytest.approx(4 / (3 * np.pi), rel=0.005)
+
+
+def test_currents_in_phase_on_both_sides_fail():
+    time, vc_p, vc_n, ic_p, _ = swing_record(current=half_wave)
+    with pytest.raises(TerminationError, match="differential current"):
+        term.swing_from_waveforms(time, vc_p, vc_n, ic_p, ic_p, 28e9)
