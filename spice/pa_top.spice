@@ -6,14 +6,17 @@ xin rfin_p rfin_n drv_inp drv_inn vb_drv vss xfmr_in
 xdrv drv_inp drv_inn drv_outp drv_outn vcas_drv vdd vss pa_driver
 xmid drv_outp drv_outn pa_inp pa_inn vdd vb_pa vss xfmr_mid
 xpa pa_inp pa_inn pa_outp pa_outn vcas_pa vdd vss pa_stage
-xout lead_p lead_n vdd rfout_p rfout_n vss xfmr_out
+xout lead_out_p lead_out_n vdd rfout_p rfout_n vss xfmr_out
 
 * leads from the stage's collector ports to the primary's terminals
-* Extraction gives no inductance, so the leads are estimated from the drawing. Decks that scale the
-* estimate alter l_lead_p, l_lead_n and xout.l_ret by name.
-l_lead_p pa_outp lead_p 15p
-l_lead_n pa_outn lead_n 15p
-k_lead l_lead_p l_lead_n 0.05
+* Extraction gives no inductance, so the leads come from the drawn geometry with partial self and
+* mutual inductances (layout/return_inductance.py). Decks that scale the estimate alter l_lead_p,
+* l_lead_n and xout.l_ret by name.
+l_lead_p pa_outp lead_p 4.2p
+l_lead_n pa_outn lead_n 4.2p
+k_lead l_lead_p l_lead_n 0.055
+r_lead_p lead_p lead_out_p 1.1 $ the via stack's DC resistance
+r_lead_n lead_n lead_out_n 1.1
 
 * bias
 xbias iref vb_drv vb_pa main_en main_pre vdd vddl vss bias_loop bias_loop bias_mirror

@@ -19,10 +19,10 @@ l_ct c1 d1 30p
 r_ct d1 d2 0.44
 
 * return through the stage's decoupling and ground grid
-* Extraction cannot see it. 17 pH stands until the estimate from the redrawn stage, with partial
-* self and mutual inductances, replaces it; decks scale it by name.
-l_ret d2 d3 17p
-r_ret d3 ct 0.25
+* The common-mode loop from the drawing (layout/return_inductance.py) less the leads' share, which
+* pa_top carries. Extraction cannot see it; decks scale it by name.
+l_ret d2 d3 6.9p
+r_ret d3 ct 0.38
 
 * secondary
 l_2 n2a a2 600p
