@@ -1,22 +1,23 @@
 * xfmr_out: double-tuned output transformer, lumped, Q of 12 at 28 GHz
-* Primary 1.18 nH differential with a centre tap to vdd, secondary 600 pH series-tuned into
-* the 100 ohm load, about 1.4:1. The whole windings couple at 0.79.
+* Primary 1.24 nH differential with a centre tap to vdd, secondary 520 pH series-tuned into
+* the 100 ohm load, about 1.55:1. The whole windings couple at 0.79.
 .subckt xfmr_out p1p p1n ct p2p p2n vss
 
 * primary halves
 * The two halves couple tightly (a two-turn primary), so the common mode sees only the
 * leakage between them and the centre-tap path.
-l_1a p1p a1 328p
-r_1a a1 c1 4.81
-l_1b c1 b1 328p
-r_1b b1 p1n 4.81
+l_1a p1p a1 345p
+r_1a a1 c1 5.06
+l_1b c1 b1 345p
+r_1b b1 p1n 5.06
 
 * centre-tap path
-* With the collector capacitance it sets the common-mode parallel resonance near 62 GHz,
-* above every 2f0, so the second harmonic sees an inductive load across the band. The
-* fundamental is capacitive across the band, so xi from Y1 and from Y2 are both negative.
-l_ct c1 d1 30p
-r_ct d1 d2 0.44
+* With the collector capacitance it puts the common-mode parallel resonance above 60 GHz,
+* over every 2f0 even at twice the lead and loop estimate, so the second harmonic sees an
+* inductive load across the band. The 40 pH holds that at twice the estimate, and its larger
+* 2f0 impedance lifts V2 in phase with the trough at 28 and 30 GHz.
+l_ct c1 d1 40p
+r_ct d1 d2 0.59
 
 * return through the stage's decoupling and ground grid
 * The common-mode loop from the drawing (layout/return_inductance.py) less the leads' share, which
@@ -25,8 +26,8 @@ l_ret d2 d3 6.9p
 r_ret d3 ct 0.38
 
 * secondary
-l_2 n2a a2 600p
-r_2 a2 n2b 8.80
+l_2 n2a a2 520p
+r_2 a2 n2b 7.62
 
 k_1ab l_1a l_1b 0.80
 k_a2 l_1a l_2 0.753
