@@ -251,3 +251,33 @@ softest at ff_cold (s = 1.08), where the overdriven stage compresses gradually. 
 alone would give -43 to -52 dB. The earlier figure of -28.5 dB at every corner came from
 the shape of the Saleh curve, not from the amplifier. No fix is made yet. A harder knee
 at ff_cold needs less drive there, which is the same overdrive that sets the lowest Vce.
+
+## Class AB at the worst corner
+
+At ss_hot, 28 GHz and 2 dBm available, the stage's collector records read like a class-AB
+stage's: V1/Vdc 0.78, V2/V1 0.05, I2/I1 0.06, collector efficiency 40.5% and PAE 20.9%. The
+current is clipped at cut-off and again where both HBTs saturate at the trough, so there is
+almost no 2f0 current to build V2 from, and the swing stops at the knee. A class-B bias is no
+fix, because a half-wave current's 2f0 is in cosine phase and a reactive 2f0 load turns it into
+V2 in quadrature, which deepens the trough, and the current-limited driver cannot pay for the
+extra drive. The stage therefore keeps its conduction angle, and the swing is raised with the
+load line, the 2f0 impedance of the centre-tap path and the fundamental's tuning. The bound is
+V1/Vdc of 0.96 with V2 = V1 / (2 sqrt 2) in phase, with two knees of 0.3 V in the stack.
+
+The runs below are `large` and `ampm` at the corners named, with the stage extracted from the
+current drawing, the leads at 4.2 pH each (k 0.055) with 1.1 ohm each and the return loop at
+6.9 pH, as estimated from the redrawn stage. PAE is at 24, 28 and 30 GHz, and xi is fitted
+against Ropt = 185 ohm per collector.
+
+Reference, the landed network with the estimated leads and loop (`build/signoff/a1.large`):
+PAE at ss_hot 19.5, 20.7 and 19.2%, V1/Vdc 0.79, in-phase V2/V1 0.04, peak CE current at
+ff_cold 3.69 mA per Nx.
+
+Attempt 1 (`build/signoff/a2.*`): the secondary falls from 600 to 520 pH, which raises the load
+line per collector from about 155 to 185 ohm, the primary halves grow from 328 to 345 pH, which
+moves the fundamental's tuning down, and the centre tap grows from 30 to 40 pH, which raises the
+2f0 impedance while the common-mode resonance stays above 60 GHz at twice the estimate. At
+ss_hot PAE is 19.1, 20.9 and 18.6%, V1/Vdc 0.85, V2/V1 0.13 at 11 deg (0.12 in phase), I2/I1
+0.13 and collector efficiency 42.2%. AM-PM is 1.8 deg at ss_hot and 0.1 deg at ff_cold, with
+3.8 dB of compression at ss_hot. The peak CE current at ff_cold falls to 3.22 mA per Nx, still
+above the model's 3 mA, and the highest Vce rises from 2.87 to 3.07 V there.

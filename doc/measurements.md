@@ -59,7 +59,9 @@ The family holds G1 at Gopt for every xi, so the fundamental's target is
 Z1 = Ropt (1 + j 0.866 xi) / (1 + 0.75 xi^2), not Ropt + jX. A fit from B1/G1 alone would
 read a plain series load Ropt (1 + j 0.866) as xi = 1 while it takes only 0.57 of the
 power, so we fit xi from B1 and from B2 against the design's own Gopt (`--ropt`, the load
-line per collector) and print G1/Gopt beside it.
+line per collector) and print G1/Gopt beside it. The design's load line is Ropt = 185 ohm per
+collector (370 ohm differential), the large-signal G1 at 28 GHz at ss_hot, and every `--ropt` in
+`signoff/boltburst.toml` uses it.
 
 There are two routes. The AC route (`terminations_ac`) drives the passive network at the
 two collectors with 1 A AC current sources, first in antiphase and then in phase, and
@@ -67,11 +69,38 @@ needs f0, 2f0 and 3f0 of every band frequency as exact points of its sweep. The 
 route reads the collector voltages and the common-base devices' collector currents from
 the `large` bench (`terminations_tran.txt`), so it sees the network at the device
 terminal, outside the HBT's own capacitance. It analyses the last whole carrier cycles
-(two by default) and also prints the collector swing: V2/V1 (common-mode 2f0 over
-differential f0 voltage), V1/Vdc and I1/I0, all per collector.
+(two by default) and also prints the collector swing, all per collector:
 
-    python3 -m boltburst.terminations ac [terminations_ac.txt] --ropt 135
-    python3 -m boltburst.terminations tran [terminations_tran.txt] --ropt 135 --f0 28e9 --cycles 14
+| Figure | Meaning |
+|---|---|
+| `v1_vdc` | differential f0 voltage over the DC collector voltage |
+| `v2_v1` | common-mode 2f0 voltage over differential f0 voltage |
+| `v2_phase_deg` | arg V2 - 2 arg V1, the phase of V2 against the fundamental's second harmonic |
+| `v2_v1_in_phase` | `v2_v1` times the cosine of that phase |
+| `i1_i0` | differential f0 current over the DC current |
+| `i2_i1` | common-mode 2f0 current over differential f0 current |
+
+At a phase of 0 the 2f0 voltage peaks together with the fundamental's peak and trough, so it
+lifts the trough, as in the family's half-sine voltage. With two knees of 0.3 V in the stack,
+V1 reaches at most sqrt 2 (Vdc - 0.6 V), with V2 = V1 / (2 sqrt 2) in phase. A half-wave current
+gives I2/I1 = 4 / (3 pi), about 0.42, and a sinusoidal one none.
+
+    python3 -m boltburst.terminations ac [terminations_ac.txt] --ropt 185
+    python3 -m boltburst.terminations tran [terminations_tran.txt] --ropt 185 --f0 28e9 --cycles 14
 
 Without a file name each route reads its default file in `$SIGNOFF_DIR`, and `tran`
 takes the carrier from `$SIGNOFF_FC` when `--f0` is not given.
+
+The large-signal bench takes `lest_scale` (default 1), which scales the two leads (`l_lead_p`,
+`l_lead_n` in `pa_top`) and the return loop (`xout.l_ret`) together by name, so the terminations
+can be read at half and twice the estimate from the drawing.
+
+## Peak collector current
+
+`boltburst.peaks` reads `collector_currents.txt`, which `large` writes over the same last 14
+cycles: one vector per HBT, named `ic_stage_ce_p` to `ic_driver_cb_n`. It divides each peak by
+the device's Nx, given per group on the command line, and prints every device's figure and the
+worst as `ic_peak_ma_per_nx`, to hold against the model's 3 mA per Nx. A device that never
+carries a positive current fails the run, because that means a wrong probe or sign.
+
+    python3 -m boltburst.peaks [collector_currents.txt] --nx stage=10 --nx driver=4
