@@ -12,12 +12,12 @@ l_1b c1 b1 345p
 r_1b b1 p1n 5.06
 
 * centre-tap path
-* With the collector capacitance it puts the common-mode parallel resonance above 60 GHz,
-* over every 2f0 even at twice the lead and loop estimate, so the second harmonic sees an
-* inductive load across the band. The 40 pH holds that at twice the estimate, and its larger
-* 2f0 impedance lifts V2 in phase with the trough at 28 and 30 GHz.
-l_ct c1 d1 40p
-r_ct d1 d2 0.59
+* With the collector capacitance it puts the common-mode parallel resonance above 60 GHz, over
+* every 2f0, so the second harmonic sees an inductive load across the band. 32 pH keeps it there
+* at twice the lead and loop estimate. 40 pH lifted V2 at 28 GHz, but turned the AC route's xi
+* from Y2 at 30 GHz positive at ss_cold with one and a half times the loop.
+l_ct c1 d1 32p
+r_ct d1 d2 0.47
 
 * return through the stage's decoupling and ground grid
 * The common-mode loop from the drawing (layout/return_inductance.py) less the leads' share, which
