@@ -273,11 +273,22 @@ Reference, the landed network with the estimated leads and loop (`build/signoff/
 PAE at ss_hot 19.5, 20.7 and 19.2%, V1/Vdc 0.79, in-phase V2/V1 0.04, peak CE current at
 ff_cold 3.69 mA per Nx.
 
-Attempt 1 (`build/signoff/a2.*`): the secondary falls from 600 to 520 pH, which raises the load
+Attempt 1 (`build/signoff/a3.*`): the secondary falls from 600 to 520 pH, which raises the load
 line per collector from about 155 to 185 ohm, the primary halves grow from 328 to 345 pH, which
-moves the fundamental's tuning down, and the centre tap grows from 30 to 40 pH, which raises the
-2f0 impedance while the common-mode resonance stays above 60 GHz at twice the estimate. At
-ss_hot PAE is 19.1, 20.9 and 18.6%, V1/Vdc 0.85, V2/V1 0.13 at 11 deg (0.12 in phase), I2/I1
-0.13 and collector efficiency 42.2%. AM-PM is 1.8 deg at ss_hot and 0.1 deg at ff_cold, with
-3.8 dB of compression at ss_hot. The peak CE current at ff_cold falls to 3.22 mA per Nx, still
-above the model's 3 mA, and the highest Vce rises from 2.87 to 3.07 V there.
+moves the fundamental's tuning down, and the centre tap grows from 30 to 32 pH. At ss_hot PAE is
+19.2, 20.7 and 18.8%, V1/Vdc 0.85, V2/V1 0.16 with 0.11 in phase, I2/I1 0.16 and collector
+efficiency 41.8%, with 10.1 dBm out. AM-PM is 1.3 deg at ss_hot and 2.6 deg at ff_cold,
+with 3.9 dB of compression at ss_hot, and the model fits at both (MODEL_NOTE). The peak CE
+current at ff_cold falls to 3.41 mA per Nx, still above the model's 3 mA, and the highest Vce
+rises from 2.87 to 3.05 V there.
+
+On the way, a 40 pH centre tap gave 20.9% at 28 GHz and 3.22 mA per Nx at ff_cold, but the AC
+route's xi from Y2 at 30 GHz turned positive at ss_cold with one and a half times the loop, which
+fails the met row `xi_sign`, and the model's stepped run at ff_cold stopped with a time step too
+small on a CB device at +4 dBm (`build/signoff/a2.*`). Moving the tuning further down, with
+primary halves of 420 pH or a 10 fF capacitor across the primary, took xi from Y1 at 24 GHz to
+-0.04 and -0.26 at ss_hot but cost the 28 GHz row (19.2 and 16.9%), in single-corner copies of the
+`large` deck with the review's placeholder leads (15 pH) and loop (17 pH) and xi against 135 ohm.
+A smaller series capacitor on the secondary, about 85 fF in the same copies, raised V1/Vdc to 0.91
+and the in-phase V2/V1 to 0.23, but left the fundamental capacitive at 28 GHz and cost 3 points of
+PAE there.
