@@ -276,11 +276,11 @@ ff_cold 3.69 mA per Nx.
 Attempt 1 (`build/signoff/a3.*`): the secondary falls from 600 to 520 pH, which raises the load
 line per collector from about 155 to 185 ohm, the primary halves grow from 328 to 345 pH, which
 moves the fundamental's tuning down, and the centre tap grows from 30 to 32 pH. At ss_hot PAE is
-19.2, 20.7 and 18.8%, V1/Vdc 0.85, V2/V1 0.16 with 0.11 in phase, I2/I1 0.16 and collector
+19.2, 20.7 and 18.8%, V1/Vdc 0.85, V2/V1 0.12 at 20 deg (0.11 in phase), I2/I1 0.16 and collector
 efficiency 41.8%, with 10.1 dBm out. AM-PM is 1.3 deg at ss_hot and 2.6 deg at ff_cold,
-with 3.9 dB of compression at ss_hot, and the model fits at both (MODEL_NOTE). The peak CE
-current at ff_cold falls to 3.41 mA per Nx, still above the model's 3 mA, and the highest Vce
-rises from 2.87 to 3.05 V there.
+with 3.9 dB of compression at ss_hot, and the model fits at both (gain errors 0.06 and 0.29 dB,
+phase errors 0.04 and 0.14 deg, `model`). The peak CE current at ff_cold falls to 3.41 mA per
+Nx, still above the model's 3 mA, and the highest Vce rises from 2.87 to 3.05 V there.
 
 On the way, a 40 pH centre tap gave 20.9% at 28 GHz and 3.22 mA per Nx at ff_cold, but the AC
 route's xi from Y2 at 30 GHz turned positive at ss_cold with one and a half times the loop, which
@@ -292,3 +292,9 @@ primary halves of 420 pH or a 10 fF capacitor across the primary, took xi from Y
 A smaller series capacitor on the secondary, about 85 fF in the same copies, raised V1/Vdc to 0.91
 and the in-phase V2/V1 to 0.23, but left the fundamental capacitive at 28 GHz and cost 3 points of
 PAE there.
+
+The swing at ss_hot is still short of V1/Vdc 0.9, an in-phase V2/V1 of 0.25, 48% collector
+efficiency and 23% PAE, because the class-AB current there carries too little 2f0 current
+(I2/I1 0.16) for any 2f0 impedance that keeps the common-mode resonance above 60 GHz. The
+large-signal sign check fails at 24 GHz at every corner and stays open in `signoff/pending`,
+and the overdrive at ff_cold waits for a second device per side in the stage.
