@@ -294,7 +294,9 @@ and the in-phase V2/V1 to 0.23, but left the fundamental capacitive at 28 GHz an
 PAE there.
 
 The swing at ss_hot is still short of V1/Vdc 0.9, an in-phase V2/V1 of 0.25, 48% collector
-efficiency and 23% PAE, because the class-AB current there carries too little 2f0 current
-(I2/I1 0.16) for any 2f0 impedance that keeps the common-mode resonance above 60 GHz. The
+efficiency and 23% PAE. The class-AB current there carries little 2f0 current (I2/I1 0.16), so
+an in-phase V2/V1 of 0.25 would need about 290 ohm of 2f0 impedance per collector in the right
+phase (by hand, V2/V1 = |Z2| I2 / (Ropt I1)), which an inductive centre-tap path below a
+resonance above 60 GHz does not give across the band. The
 large-signal sign check fails at 24 GHz at every corner and stays open in `signoff/pending`,
 and the overdrive at ff_cold waits for a second device per side in the stage.
