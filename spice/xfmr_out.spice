@@ -1,32 +1,33 @@
 * xfmr_out: double-tuned output transformer, lumped, Q of 12 at 28 GHz
-* Primary 1.18 nH differential with a centre tap to vdd, secondary 600 pH series-tuned into
-* the 100 ohm load, about 1.4:1. The whole windings couple at 0.79.
+* Primary 1.24 nH differential with a centre tap to vdd, secondary 520 pH series-tuned into
+* the 100 ohm load, about 1.55:1. The whole windings couple at 0.79.
 .subckt xfmr_out p1p p1n ct p2p p2n vss
 
 * primary halves
 * The two halves couple tightly (a two-turn primary), so the common mode sees only the
 * leakage between them and the centre-tap path.
-l_1a p1p a1 328p
-r_1a a1 c1 4.81
-l_1b c1 b1 328p
-r_1b b1 p1n 4.81
+l_1a p1p a1 345p
+r_1a a1 c1 5.06
+l_1b c1 b1 345p
+r_1b b1 p1n 5.06
 
 * centre-tap path
-* With the collector capacitance it sets the common-mode parallel resonance near 62 GHz,
-* above every 2f0, so the second harmonic sees an inductive load across the band. The
-* fundamental is capacitive across the band, so xi from Y1 and from Y2 are both negative.
-l_ct c1 d1 30p
-r_ct d1 d2 0.44
+* With the collector capacitance it puts the common-mode parallel resonance above 60 GHz, over
+* every 2f0, so the second harmonic sees an inductive load across the band. 32 pH keeps it there
+* at twice the lead and loop estimate. 40 pH lifted V2 at 28 GHz, but turned the AC route's xi
+* from Y2 at 30 GHz positive at ss_cold with one and a half times the loop.
+l_ct c1 d1 32p
+r_ct d1 d2 0.47
 
 * return through the stage's decoupling and ground grid
-* Extraction cannot see it. 17 pH stands until the estimate from the redrawn stage, with partial
-* self and mutual inductances, replaces it; decks scale it by name.
-l_ret d2 d3 17p
-r_ret d3 ct 0.25
+* The common-mode loop from the drawing (layout/return_inductance.py) less the leads' share, which
+* pa_top carries. Extraction cannot see it; decks scale it by name.
+l_ret d2 d3 6.6p
+r_ret d3 ct 0.30
 
 * secondary
-l_2 n2a a2 600p
-r_2 a2 n2b 8.80
+l_2 n2a a2 520p
+r_2 a2 n2b 7.62
 
 k_1ab l_1a l_1b 0.80
 k_a2 l_1a l_2 0.753

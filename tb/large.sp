@@ -2,7 +2,7 @@ boltburst-pa large-signal bench, CW carrier at fc, 2 dBm available
 .include ../spice/pa_top.spice
 .include reference.inc
 
-.param fc=28e9 pavs_dbm=2 tstep=1e-12 tstop=4e-9
+.param fc=28e9 pavs_dbm=2 tstep=1e-12 tstop=4e-9 lest_scale=1
 .param vs={sqrt(8*100*1e-3*10**(pavs_dbm/10))/2}
 
 .include rf_drive.inc
@@ -10,17 +10,19 @@ vfc fcnode 0 {fc}
 vpavs pavsnode 0 {1e-3*10**(pavs_dbm/10)}
 vtstop tstopnode 0 {tstop}
 vtstep tstepnode 0 {tstep}
+vlest lest_scale_node 0 {lest_scale}
 
-.save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode)
+.save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode) v(lest_scale_node)
 .save v(xdut.pa_outp) v(xdut.pa_outn) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_inp) v(xdut.pa_inn)
 .save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n) v(xdut.drv_inp) v(xdut.drv_inn)
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ic] @q.xdut.xpa.xq_ce_n.qnpn13g2[ic] @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ib] @q.xdut.xpa.xq_ce_n.qnpn13g2[ib] @q.xdut.xpa.xq_cb_p.qnpn13g2[ib] @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]
 .save @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+.save @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic] @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
 .save v(xdut.xpa.cb_p) v(xdut.xpa.cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.pa_inp) v(xdut.pa_inn)
 
 .control
-* carrier from the biased operating point
+* biased operating point
 op
 let mid_dc = (v(xdut.xpa.mid_p) + v(xdut.xpa.mid_n))/2
 let iq_stage = @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
@@ -32,6 +34,22 @@ let iq_stage_ma = 1e3*iq_stage
 let iq_driver_ma = 1e3*iq_driver
 echo "iq_stage_ma = $&iq_stage_ma"
 echo "iq_driver_ma = $&iq_driver_ma"
+
+* lead and loop inductance, scaled together from their estimate
+* Extraction sees neither, so the terminations are also run at half and twice the estimate.
+let lest = v(lest_scale_node)
+let lead_p_run = lest*@l.xdut.l_lead_p[inductance]
+let lead_n_run = lest*@l.xdut.l_lead_n[inductance]
+let lret_run = lest*@l.xdut.xout.l_ret[inductance]
+alter @l.xdut.l_lead_p[inductance] = lead_p_run
+alter @l.xdut.l_lead_n[inductance] = lead_n_run
+alter @l.xdut.xout.l_ret[inductance] = lret_run
+let lead_ph = 1e12*@l.xdut.l_lead_p[inductance]
+let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
+echo "lead_ph = $&lead_ph"
+echo "lret_ph = $&lret_ph"
+
+* carrier
 let step = v(tstepnode)
 let t_end = v(tstopnode)
 tran $&step $&t_end 0 $&step
@@ -163,6 +181,35 @@ setscale time
 set wr_singlescale
 set wr_vecnames
 wrdata terminations_tran.txt vc_p vc_n ic_p ic_n
+setplot $tran_plot
+
+* every HBT's collector current over the same window, for the peak per Nx
+let ic_stage_ce_p = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]
+let window_ic_stage_ce_p = ic_stage_ce_p[window_first,window_last]
+let ic_stage_ce_n = @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]
+let window_ic_stage_ce_n = ic_stage_ce_n[window_first,window_last]
+let window_ic_stage_cb_p = window_ic_p
+let window_ic_stage_cb_n = window_ic_n
+let ic_driver_ce_p = @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic]
+let window_ic_driver_ce_p = ic_driver_ce_p[window_first,window_last]
+let ic_driver_ce_n = @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
+let window_ic_driver_ce_n = ic_driver_ce_n[window_first,window_last]
+let ic_driver_cb_p = @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic]
+let window_ic_driver_cb_p = ic_driver_cb_p[window_first,window_last]
+let ic_driver_cb_n = @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
+let window_ic_driver_cb_n = ic_driver_cb_n[window_first,window_last]
+setplot new
+let time = {$tran_plot}.window_time
+let ic_stage_ce_p = {$tran_plot}.window_ic_stage_ce_p
+let ic_stage_ce_n = {$tran_plot}.window_ic_stage_ce_n
+let ic_stage_cb_p = {$tran_plot}.window_ic_stage_cb_p
+let ic_stage_cb_n = {$tran_plot}.window_ic_stage_cb_n
+let ic_driver_ce_p = {$tran_plot}.window_ic_driver_ce_p
+let ic_driver_ce_n = {$tran_plot}.window_ic_driver_ce_n
+let ic_driver_cb_p = {$tran_plot}.window_ic_driver_cb_p
+let ic_driver_cb_n = {$tran_plot}.window_ic_driver_cb_n
+setscale time
+wrdata collector_currents.txt ic_stage_ce_p ic_stage_ce_n ic_stage_cb_p ic_stage_cb_n ic_driver_ce_p ic_driver_ce_n ic_driver_cb_p ic_driver_cb_n
 setplot $tran_plot
 
 * simulation cost for the CI report

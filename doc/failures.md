@@ -306,3 +306,52 @@ about 0.13 in xi. On it `xi_sign` fails at 24 GHz at every corner (and at 30 GHz
 lead and loop estimate at ss_cold and ss_hot), and `g1_ratio` reads 0.773 at ff_cold
 (signoff sim on commit c030fe6). Fix: open, with the output network's tuning
 (`signoff/pending`).
+
+## Class AB at the worst corner
+
+At ss_hot, 28 GHz and 2 dBm available, the stage's collector records read like a class-AB
+stage's: V1/Vdc 0.78, V2/V1 0.05, I2/I1 0.06, collector efficiency 40.5% and PAE 20.9%. The
+current is clipped at cut-off and again where both HBTs saturate at the trough, so there is
+almost no 2f0 current to build V2 from, and the swing stops at the knee. A class-B bias is no
+fix, because a half-wave current's 2f0 is in cosine phase and a reactive 2f0 load turns it into
+V2 in quadrature, which deepens the trough, and the current-limited driver cannot pay for the
+extra drive. The stage therefore keeps its conduction angle, and the swing is raised with the
+load line, the 2f0 impedance of the centre-tap path and the fundamental's tuning. The bound is
+V1/Vdc of 0.96 with V2 = V1 / (2 sqrt 2) in phase, with two knees of 0.3 V in the stack.
+
+The runs below are `large` and `ampm` at the corners named, with the stage extracted from the
+current drawing, the leads at 4.2 pH each (k 0.055) with 1.1 ohm each and the return loop at
+6.9 pH, as estimated from the redrawn stage. PAE is at 24, 28 and 30 GHz, and xi is fitted
+against Ropt = 185 ohm per collector.
+
+Reference, the landed network with the estimated leads and loop (`build/signoff/a1.large`):
+PAE at ss_hot 19.5, 20.7 and 19.2%, V1/Vdc 0.79, in-phase V2/V1 0.04, peak CE current at
+ff_cold 3.69 mA per Nx.
+
+Attempt 1 (`build/signoff/a3.*`): the secondary falls from 600 to 520 pH, which raises the load
+line per collector from about 155 to 185 ohm, the primary halves grow from 328 to 345 pH, which
+moves the fundamental's tuning down, and the centre tap grows from 30 to 32 pH. At ss_hot PAE is
+19.2, 20.7 and 18.8%, V1/Vdc 0.85, V2/V1 0.12 at 20 deg (0.11 in phase), I2/I1 0.16 and collector
+efficiency 41.8%, with 10.1 dBm out. AM-PM is 1.3 deg at ss_hot and 2.6 deg at ff_cold,
+with 3.9 dB of compression at ss_hot, and the model fits at both (gain errors 0.06 and 0.29 dB,
+phase errors 0.04 and 0.14 deg, `model`). The peak CE current at ff_cold falls to 3.41 mA per
+Nx, still above the model's 3 mA, and the highest Vce rises from 2.87 to 3.05 V there.
+
+On the way, a 40 pH centre tap gave 20.9% at 28 GHz and 3.22 mA per Nx at ff_cold, but the AC
+route's xi from Y2 at 30 GHz turned positive at ss_cold with one and a half times the loop, which
+fails the met row `xi_sign`, and the model's stepped run at ff_cold stopped with a time step too
+small on a CB device at +4 dBm (`build/signoff/a2.*`). Moving the tuning further down, with
+primary halves of 420 pH or a 10 fF capacitor across the primary, took xi from Y1 at 24 GHz to
+-0.04 and -0.26 at ss_hot but cost the 28 GHz row (19.2 and 16.9%), in single-corner copies of the
+`large` deck with the review's placeholder leads (15 pH) and loop (17 pH) and xi against 135 ohm.
+A smaller series capacitor on the secondary, about 85 fF in the same copies, raised V1/Vdc to 0.91
+and the in-phase V2/V1 to 0.23, but left the fundamental capacitive at 28 GHz and cost 3 points of
+PAE there.
+
+The swing at ss_hot is still short of V1/Vdc 0.9, an in-phase V2/V1 of 0.25, 48% collector
+efficiency and 23% PAE. The class-AB current there carries little 2f0 current (I2/I1 0.16), so
+an in-phase V2/V1 of 0.25 would need about 290 ohm of 2f0 impedance per collector in the right
+phase (by hand, V2/V1 = |Z2| I2 / (Ropt I1)), which an inductive centre-tap path below a
+resonance above 60 GHz does not give across the band. The
+large-signal sign check fails at 24 GHz at every corner and stays open in `signoff/pending`,
+and the overdrive at ff_cold waits for a second device per side in the stage.
