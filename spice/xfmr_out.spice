@@ -1,6 +1,6 @@
 * xfmr_out: double-tuned output transformer, lumped, Q of 12 at 28 GHz
-* Primary 1.24 nH differential with a centre tap to vdd, secondary 520 pH series-tuned into
-* the 100 ohm load, about 1.55:1. The whole windings couple at 0.79.
+* Primary 1.24 nH differential with a centre tap to vdd, secondary 560 pH series-tuned into
+* the 100 ohm load, about 1.5:1. The whole windings couple at 0.79.
 .subckt xfmr_out p1p p1n ct p2p p2n vss
 
 * primary halves
@@ -26,8 +26,8 @@ l_ret d2 d3 6.6p
 r_ret d3 ct 0.30
 
 * secondary
-l_2 n2a a2 520p
-r_2 a2 n2b 7.62
+l_2 n2a a2 560p
+r_2 a2 n2b 8.21
 
 k_1ab l_1a l_1b 0.80
 k_a2 l_1a l_2 0.753

@@ -34,13 +34,15 @@ rsn sn drv_n 50
 * stage between its two transformers, 100 ohm differential load
 xmid drv_p drv_n pa_inp pa_inn vdd vb_pa 0 xfmr_mid
 xdut pa_inp pa_inn pa_outp pa_outn vcas_pa vdd 0 pa_stage
-xout lead_p lead_n vdd rfout_p rfout_n 0 xfmr_out
+xout lead_out_p lead_out_n vdd rfout_p rfout_n 0 xfmr_out
 
 * leads from the collector ports to the primary's terminals, as in pa_top
 * Estimated from the drawn straps (layout/return_inductance.py), since extraction gives no inductance.
 l_lead_p pa_outp lead_p 4.2p
 l_lead_n pa_outn lead_n 4.2p
 k_lead l_lead_p l_lead_n 0.13
+r_lead_p lead_p lead_out_p 1.1
+r_lead_n lead_n lead_out_n 1.1
 rlp rfout_p 0 50
 rln rfout_n 0 50
 

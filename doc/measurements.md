@@ -67,8 +67,8 @@ The family holds G1 at Gopt for every xi, so the fundamental's target is
 Z1 = Ropt (1 + j 0.866 xi) / (1 + 0.75 xi^2), not Ropt + jX. A fit from B1/G1 alone would
 read a plain series load Ropt (1 + j 0.866) as xi = 1 while it takes only 0.57 of the
 power, so we fit xi from B1 and from B2 against the design's own Gopt (`--ropt`, the load
-line per collector) and print G1/Gopt beside it. The design's load line is Ropt = 185 ohm per
-collector (370 ohm differential), the large-signal G1 at 28 GHz at ss_hot, and every `--ropt` in
+line per collector) and print G1/Gopt beside it. The design's load line is Ropt = 173 ohm per
+collector (346 ohm differential), the large-signal G1 at 28 GHz at ss_hot, and every `--ropt` in
 `signoff/boltburst.toml` uses it.
 
 There are two routes. The AC route (`terminations_ac`) drives the passive network at the
@@ -122,8 +122,8 @@ lifts the trough, as in the family's half-sine voltage. With two knees of 0.3 V 
 V1 reaches at most sqrt 2 (Vdc - 0.6 V), with V2 = V1 / (2 sqrt 2) in phase. A half-wave current
 gives I2/I1 = 4 / (3 pi), about 0.42, and a sinusoidal one none.
 
-    python3 -m boltburst.terminations ac [terminations_ac.txt] --ropt 185
-    python3 -m boltburst.terminations tran [terminations_tran.txt] --ropt 185 --f0 28e9 --cycles 14
+    python3 -m boltburst.terminations ac [terminations_ac.txt] --ropt 173
+    python3 -m boltburst.terminations tran [terminations_tran.txt] --ropt 173 --f0 28e9 --cycles 14
 
 Without a file name each route reads its default file in `$SIGNOFF_DIR`, and `tran`
 takes the carrier from `$SIGNOFF_FC` when `--f0` is not given.
