@@ -233,3 +233,148 @@ with the kit's model cards gave five (E1 to E5).
        ``layout/return_inductance.py``) and carried in ``xfmr_out``'s centre-tap path.
        The tank's own inductance is 127 pH a side.
      - ``terminations_ac`` at 0.5, 1 and 1.5 times the estimate (row ``xi_sign``).
+
+Review of the built specification
+---------------------------------
+
+The landed design was read again as at a design review, from a clean-clone sign-off run and
+its collector records, S-parameters and extraction, which gave eleven cases (F1 to F11). A
+review of the plan's revision that answered them, by reading and hand calculation with the
+npn13G2 model card, gave five more (G1 to G5). The figures below are from ``signoff sim``
+runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - At ss_hot the stage ran class AB: I2/I1 0.06, V2/V1 0.05, V1/Vdc 0.78 and 40.5%
+       collector efficiency, so PAE cleared its row by 0.9 points.
+     - high
+     - Partly reached. The output transformer was retuned (primary halves 345 pH,
+       secondary 560 pH, load line 173 ohm a collector). At ss_hot, 28 GHz, V1/Vdc is
+       0.83, V2/V1 0.10 in phase, I2/I1 0.12 and PAE 20.8%, short of the aims of 0.9,
+       0.25, 48% and 23%. The class-AB current there carries too little 2f0 current for an
+       inductive centre tap to build the half-sine.
+     - ``large`` post prints ``v1_vdc``, ``v2_v1``, ``v2_phase_deg``,
+       ``v2_v1_in_phase``, ``i1_i0`` and ``i2_i1`` at every corner and band; rows ``pae``
+       and ``pae_band``; attempts in ``doc/failures.md``.
+   * - F2
+     - The large-signal terminations disagreed in sign at 24 GHz at every corner, and the
+       row ``xi_sign`` read only the AC route, which grounded the stage bases with ideal
+       capacitors.
+     - high
+     - The large-signal sign check is a project row. The AC route measures the passive
+       network alone, with the main bias off and nothing ideal at the bases, and agrees
+       with ``large`` in sign at every band at tt. Both rows stay open at 24 GHz, where
+       the fundamental is inductive (three attempts).
+     - ``xi_sign_large`` (``large`` at 24, 28 and 30 GHz at every corner) and
+       ``xi_sign`` (``terminations_ac``), both in ``signoff/pending``.
+   * - F3
+     - The drawn stage broke the kit's current-density limits at ff_cold and full drive
+       (worst item 9.9 times its limit, the Metal1 collector strip), and a Via1 row cut to
+       four cuts passed DRC and LVS.
+     - high
+     - The stage is redrawn with the devices at the axis, a 45-cut Via1 row and a Metal2
+       sheet along each collector strip and pins sized for their current. A short check of
+       our own reads the drawn widths and via counts from the GDS against the average
+       currents of a full-drive run at the corner. The worst item is 0.69 of its limit.
+     - ``current_density`` row of ``signoff/pa_stage.toml`` at every corner; planted
+       fault ``stage_collector_via_row_cut`` caught by it.
+   * - F4
+     - The loop and lead inductance of the drawn stage were not in the netlist, and the
+       3.3 pH estimate dropped half the loop and every mutual.
+     - high
+     - The collectors land at the primary's terminals. Leads (4.2 pH each, k 0.13,
+       1.1 ohm) and the common-mode loop (8.9 pH, of which ``l_ret`` carries 6.6 pH)
+       are estimated with partial self and mutual inductances and carried in ``pa_top``
+       and ``xfmr_out``. The 11 pH between the CE emitters is not carried, because the
+       stage's ground is one net; its effect on the schematic is 0.3 points of PAE.
+     - ``tests/test_return_inductance.py``; ``terminations_ac`` at 0.5, 1 and 2 times the
+       estimate (row ``xi_sign``); ``large`` at 0.5 and 2 times, recorded in the README.
+   * - F5
+     - At ff_cold and full drive the CE devices peaked near 3.9 mA per Nx and the CB
+       devices reached 2.87 V, outside the model's 3 mA per Nx and 0.4 to 2.0 V.
+     - medium
+     - Not reached. The CE peak is 3.44 mA per Nx and the CB Vce 2.99 V. The driver is
+       current-limited at every corner, and a second device per position lost its names in
+       the extraction.
+     - ``large`` prints ``ic_peak_ma_per_nx`` for every HBT; ``hbt_current_validity`` in
+       ``signoff/pending``.
+   * - F6
+     - The least mu measured a lossless output at 1 GHz, because every bench held vdd and
+       ground ideal.
+     - medium
+     - ``stability`` feeds vdd and vss through a rail and pad model (110 pH and 0.09 ohm
+       each), so the drawn decoupling holds the supply, and prints the least mu from 20 to
+       32 GHz beside the 1 to 90 GHz figure.
+     - ``stability`` at every corner and bias scale (``mu_inband_min``); a record that does
+       not span 1 to 90 GHz fails (``tests/test_stability.py``).
+   * - F7
+     - ``g1_ratio`` was judged with ideal capacitors at the stage bases.
+     - medium
+     - With F2, ``g1_ratio`` reads the passive network. Least G1/Gopt is 0.89 at ff_cold.
+     - ``terminations_ac`` (row ``g1_ratio``).
+   * - F8
+     - ``bias_loop`` loaded the mirror with stand-in devices and resistors, and the block
+       benches ran in no row.
+     - medium
+     - The loop is broken inside ``pa_top`` (two ports that every other deck ties together)
+       on the real driver and stage. ``mirror_dc`` and ``divider_dc`` have rows.
+     - ``bias_loop`` at every corner; rows ``mirror_headroom``, ``mirror_powerdown``,
+       ``divider_mid`` and ``divider_powerdown``.
+   * - F9
+     - ``settle`` took the pin and the devices from the record's header, and ``stability``
+       judged whatever band its file held.
+     - medium
+     - ``settle`` reads ``v(tx_en)`` and each of the eight devices by name and fails on a
+       missing or unknown vector. ``stability`` refuses a sweep that does not span 1 to
+       90 GHz.
+     - ``tests/test_settle.py`` (moved pin column, missing slow device);
+       ``tests/test_stability.py`` (record cut at 45 GHz).
+   * - F10
+     - PAE over mismatch was run only at tt, where the margin is widest.
+     - medium
+     - A project row holds PAE at ss_hot over eight samples. It is missed (least 19.5%).
+     - ``pae_mismatch_ss_hot``, in ``signoff/pending``.
+   * - F11
+     - The plan's Y2 coefficient read 1.61 and Ropt was stated three ways.
+     - low
+     - Ropt is stated once, 173 ohm a collector, in ``doc/measurements.md``, and every
+       ``--ropt`` uses it.
+     - reading
+   * - G1
+     - The swing aim of V1/Vdc 1.1 with V2/V1 0.2 saturates both HBTs at ss_hot.
+     - high
+     - Aims of V1/Vdc 0.9 or more and an in-phase V2/V1 of 0.25 or more, bounded at 0.96.
+     - ``large`` post prints V1/Vdc, V2/V1 with its phase and the lowest Vce.
+   * - G2
+     - A half-wave current's 2f0 meets a reactive 2f0 load in quadrature and deepens the
+       trough.
+     - high
+     - The stage keeps its conduction angle, and V2 is judged by its in-phase part.
+     - as G1
+   * - G3
+     - A class-B bias needs more drive than the current-limited driver gives.
+     - high
+     - No class-B bias. The load line and the 2f0 termination were changed instead.
+     - ``large`` at ss_hot (``pout``, ``pae``, ``prf_driver_mw``)
+   * - G4
+     - The large-signal sign check fails at 24 GHz, where the fundamental is inductive, and
+       xi from Y2 cannot stay near zero at both 48 and 60 GHz.
+     - high
+     - The common-mode resonance stays above 60 GHz at twice the loop estimate (xi from Y2
+       at 30 GHz on the AC route is -0.07 to -0.21 there). Moving the tuning down far enough for 24 GHz
+       cost the 28 GHz PAE row, so the smaller xi is kept and the item stays open.
+     - ``xi_sign_large`` and ``xi_sign``, in ``signoff/pending``
+   * - G5
+     - Less compression at ss_hot stops the model's fit.
+     - medium
+     - Every attempt was checked for AM-PM and the model fit at ss_hot and ff_cold.
+       Compression at ss_hot is 3.8 dB.
+     - ``ampm`` and ``model`` at every corner

@@ -353,5 +353,16 @@ efficiency and 23% PAE. The class-AB current there carries little 2f0 current (I
 an in-phase V2/V1 of 0.25 would need about 290 ohm of 2f0 impedance per collector in the right
 phase (by hand, V2/V1 = |Z2| I2 / (Ropt I1)), which an inductive centre-tap path below a
 resonance above 60 GHz does not give across the band. The
-large-signal sign check fails at 24 GHz at every corner and stays open in `signoff/pending`,
-and the overdrive at ff_cold waits for a second device per side in the stage.
+large-signal sign check fails at 24 GHz at every corner and stays open in `signoff/pending`.
+The second device per side that the ff_cold overdrive asked for was drawn and lost its names in
+the extraction (see above), so the overdrive stays open too.
+
+Attempt 2, on the merged design (the stage drawn at the axis, 9.3 fF a collector, leads of
+4.2 pH with k 0.13 and 1.1 ohm, loop 6.6 pH): with attempt 1's 520 pH secondary, the new
+load-pull row read a peak Vce of 3.516 V at ff_cold under 2:1 VSWR at 315 deg
+(`build/signoff/m1.loadpull`), over its 3.5 V, and 3.06 V into the nominal load. The secondary
+goes back up to 560 pH, which brings the load line to 173 ohm per collector. Under VSWR the peak
+falls to 3.454 V (`build/signoff/m2.lp`, phases 0 and 315 deg) and into the nominal load to
+2.99 V, while PAE at ss_hot stays at 20.76% at 28 GHz and rises to 19.6 and 18.6% at 24 and
+30 GHz (`build/signoff/m2.large`). The swing at ss_hot gives a little back: V1/Vdc 0.83 and an
+in-phase V2/V1 of 0.10 at 28 GHz, against 0.85 and 0.12 with 520 pH.
