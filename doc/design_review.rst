@@ -273,8 +273,9 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
        network alone, with the main bias off and nothing ideal at the bases, and agrees
        with ``large`` in sign at every band at tt. Both rows stay open at 24 GHz, where
        the fundamental is inductive (three attempts).
-     - ``xi_sign_large`` (``large`` at 24, 28 and 30 GHz at every corner) and
-       ``xi_sign`` (``terminations_ac``), both in ``signoff/pending``.
+     - ``xi_sign_large`` (``large`` at 28 GHz) and ``xi_sign_large_edges`` (24 and
+       30 GHz) at every corner, and ``xi_sign`` (``terminations_ac``); the last two are in
+       ``signoff/pending``.
    * - F3
      - The drawn stage broke the kit's current-density limits at ff_cold and full drive
        (worst item 9.9 times its limit, the Metal1 collector strip), and a Via1 row cut to
@@ -371,7 +372,7 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
      - The common-mode resonance stays above 60 GHz at twice the loop estimate (xi from Y2
        at 30 GHz on the AC route is -0.07 to -0.21 there). Moving the tuning down far enough for 24 GHz
        cost the 28 GHz PAE row, so the smaller xi is kept and the item stays open.
-     - ``xi_sign_large`` and ``xi_sign``, in ``signoff/pending``
+     - ``xi_sign_large_edges`` and ``xi_sign``, in ``signoff/pending``
    * - G5
      - Less compression at ss_hot stops the model's fit.
      - medium

@@ -12,7 +12,7 @@ supply, bring the amplifier up in a fixed order.
 
 ```
               xfmr_in          pa_driver        xfmr_mid           pa_stage          xfmr_out
- rfin_p/n --> 1.3:1, Q=12 --> cascode npn --> 1.65:1, Q=12 --> cascode npn x2 --> 1.4:1, Q=12 --> rfout_p/n (100 ohm)
+ rfin_p/n --> 1.3:1, Q=12 --> cascode npn --> 1.65:1, Q=12 --> cascode npn x2 --> 1.5:1, Q=12 --> rfout_p/n (100 ohm)
                  ^ ct            ^ cascode base   ^ ct            ^ cascode bases (own bypass per side)
                  |               |                |               |
    iref --> bias_mirror (vb_drv, vb_pa)          cas_divider (vcas_drv, vcas_pa)
@@ -22,15 +22,14 @@ supply, bring the amplifier up in a fixed order.
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit a554f6f on 2026-12-20
-(`signoff run signoff/boltburst.toml`), and the last clean-clone CI run, of 7e02b10, wrote
-the same table. The figures are at the four sign-off corners: tt (27 C, 2.0 V),
-ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and ff_cold (-20 C, 2.1 V). The source column
-says where the figure comes from:
+Every figure below comes from the clean-clone CI run of commit 6e1bc3c on 2026-12-20
+(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`). The figures are at the
+four sign-off corners: tt (27 C, 2.0 V), ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and
+ff_cold (-20 C, 2.1 V). The source column says where the figure comes from:
 
 - *extracted* is the whole amplifier on transistors, with `pa_stage` simulated from its
-  extracted layout (capacitance only) and every other block as a schematic with estimated
-  wire loads;
+  extracted layout (capacitance only), the leads and the stage's return loop estimated from
+  the drawing, and every other block as a schematic with estimated wire loads;
 - *model* is the Python behavioural model, fitted at the same corner from transistor runs
   of the same netlist;
 - *logic* is the sequencer's Icarus bench or the stock OpenROAD flow.
@@ -40,55 +39,75 @@ even where it simulates the extracted stage.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power at 28 GHz, 2 dBm available | at least 8 dBm | 10.26 dBm | ss_hot | extracted | met |
-| Output power at 28 GHz, stretch | at least 10 dBm | 10.26 dBm | ss_hot | extracted | met |
-| Highest peak Vce of any HBT, 28 GHz | at most 3.5 V | 2.86 V | ff_cold | extracted | met |
-| PAE at 28 GHz | at least 20% | 20.94% | ss_hot | extracted | met |
-| PAE at 24 and 30 GHz | at least 14% | 19.63% | ss_hot, 30 GHz | extracted | met |
-| PAE at 28 GHz over mismatch (8 samples at tt) | at least 20% | 24.47% | tt | extracted | met |
-| AM-PM from -18 to +2 dBm, 28 GHz | at most 10 deg | 4.31 deg | ff_cold | extracted | met |
-| AM-PM over mismatch (8 samples at tt) | at most 10 deg | 2.32 deg | tt | extracted | met |
-| Every HBT's current within 2% of final after enable, no carrier | at most 150 ns | 64.4 ns | tt | extracted | met |
-| Gain within 0.5 dB and phase within 5 deg of final after enable | at most 150 ns | 61.1 ns | ss_hot | model | met |
+| Output power at 28 GHz, 2 dBm available | at least 8 dBm | 10.15 dBm | ss_hot | extracted | met |
+| Output power at 28 GHz, stretch | at least 10 dBm | 10.15 dBm | ss_hot | extracted | met |
+| Highest peak Vce of any HBT, 28 GHz | at most 3.5 V | 2.99 V | ff_cold | extracted | met |
+| PAE at 28 GHz | at least 20% | 20.76% | ss_hot | extracted | met |
+| PAE at 24 and 30 GHz | at least 14% | 18.62% | ss_hot, 30 GHz | extracted | met |
+| PAE at 28 GHz over mismatch (8 samples at tt) | at least 20% | 26.01% | tt | extracted | met |
+| PAE at 28 GHz over mismatch (8 samples at ss_hot) | at least 20% | 19.53% | ss_hot | extracted | missed |
+| AM-PM from -18 to +2 dBm, 28 GHz | at most 10 deg | 1.67 deg | ss_hot | extracted | met |
+| AM-PM over mismatch (8 samples at tt) | at most 10 deg | 1.47 deg | tt | extracted | met |
+| Every HBT's current within 2% of final after enable, no carrier | at most 150 ns | 64.2 ns | tt | extracted | met |
+| Gain within 0.5 dB and phase within 5 deg of final after enable | at most 150 ns | 61.0 ns | ss_hot | model | met |
 | Power-down supply current at 85 C and 2.1 V | at most 5 uA | 0.119 uA | ss_cold | extracted | met |
 | Quiescent power at tt | at most 50 mW | 26.1 mW | tt | extracted | met |
-| 64-QAM EVM at 6 dB back-off, stretch | at most -25 dB | -24.32 dB | ff_cold | model | missed |
-| Model gain error at -18, -6 and +2 dBm | at most 0.5 dB | 0.29 dB | ff_cold | model | met |
-| Model phase error at -18, -6 and +2 dBm | at most 3 deg | 0.25 deg | ff_cold | model | met |
-| Differential K, 1 to 90 GHz | at least 1 | 108.7 | ff_cold | extracted | met |
+| 64-QAM EVM at 6 dB back-off, stretch | at most -25 dB | -24.50 dB | ff_cold | model | missed |
+| Model gain error at -18, -6 and +2 dBm | at most 0.5 dB | 0.27 dB | ff_cold | model | met |
+| Model phase error at -18, -6 and +2 dBm | at most 3 deg | 0.17 deg | ss_cold | model | met |
+| Differential K, 1 to 90 GHz | at least 1 | 98.5 | ff_cold | extracted | met |
 | Differential mu, 1 to 90 GHz | at least 1 | 1.0006 | ff_cold | extracted | met |
 | Differential mu at 10% and 50% main bias | at least 1 | 1.0006 | ff_cold | extracted | met |
-| Common-mode K and mu at 10%, 50% and full bias | at least 1 | 9.0e4 and 1.008 | ss_cold, ss_hot | extracted | met |
-| Common-mode ring-down, late over early swing | at most 1 | 1.7e-8 | ss_cold | extracted | met |
-| Bias mirror loop phase margin | at least 45 deg | 59.8 deg | ff_cold | extracted | met |
-| Output power 150 ns after enable, sequencer in the loop | at least 8 dBm | 10.25 dBm | ss_hot | extracted | met |
-| Re-enable after a fall, every HBT within 2% | at most 150 ns | 64.4 ns | tt | extracted | met |
+| Common-mode K and mu at 10%, 50% and full bias | at least 1 | 1.082 and 1.008 | ss_hot | extracted | met |
+| Common-mode ring-down, late over early swing | at most 1 | 1.3e-3 | ss_hot | extracted | met |
+| Bias mirror loop phase margin, on the real driver and stage | at least 45 deg | 61.1 deg | ff_cold | extracted | met |
+| Output power 150 ns after enable, sequencer in the loop | at least 8 dBm | 10.14 dBm | ss_hot | extracted | met |
+| Re-enable after a fall, every HBT within 2% | at most 150 ns | 64.2 ns | tt | extracted | met |
 | Power-down current with vddl lost | at most 5 uA | 0.014 uA | ff_cold, 85 C, 2.1 V | extracted | met |
-| xi sign agreement of the two terminations, 24 to 30 GHz | no band | none | every corner | extracted | met |
-| G1/Gopt of the fundamental termination | at least 0.8 | 0.884 | ff_cold | extracted | met |
-| Lowest Vce of any HBT at full drive | at least 0.3 V | 0.125 V | ff_cold | extracted | missed |
+| xi sign agreement at 28 GHz, large-signal terminations | agree | agree | every corner | extracted | met |
+| xi sign agreement at 24 and 30 GHz, large-signal terminations | no band | 24 GHz | every corner | extracted | missed |
+| xi sign agreement at 24, 28 and 30 GHz, passive network, 0.5 to 2 times the lead and loop estimate | no band | 24 GHz | tt, ff_cold | extracted | missed |
+| G1/Gopt of the fundamental termination, passive network | at least 0.8 | 0.894 | ff_cold | extracted | met |
+| Lowest Vce of any HBT at full drive | at least 0.3 V | 0.138 V | ff_cold | extracted | missed |
+| Peak Vce of any HBT under 2:1 VSWR, eight phases | at most 3.5 V | 3.45 V | ff_cold, 315 deg | extracted | met |
+| Reference pin headroom, bias mirror alone | at least 0.3 V | 0.88 V | ss_cold | extracted | met |
+| Mid-node offset from vdd/2, cascode-base divider alone | at most 50 mV | 29 mV | ss_cold | extracted | met |
+| Power-down current of the mirror and of the divider, each alone | at most 1 uA | 0.019 uA | ss_hot | extracted | met |
 | Sequencer bench and reset test, failures | 0 | 0 | | logic | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.87 and 0.12 ns | | logic | met |
 | Sequencer routing and antenna violations | 0 | 0 | | logic | met |
-| Drawn stage alone, output power through xfmr_mid, 3 dBm available | at least 9 dBm | 10.65 dBm | ss_hot | extracted | met |
+| Drawn stage alone, output power through xfmr_mid, 3 dBm available | at least 9 dBm | 10.62 dBm | ss_hot | extracted | met |
+| Drawn stage, average current over its current-density limit, worst item | at most 1 | 0.67 | ff_cold | extracted | met |
 
-The two rows that are missed are listed with their history in `signoff/pending`. The lowest
-Vce row is a project row: at ff_cold the stage is overdriven and the common-emitter device
-dips to 0.125 V at the current peak, below the model's 0.4 V validity and our 0.3 V knee.
-The EVM row is a stretch goal; its figure is set by how soft the compression knee is at
-ff_cold (see the model below).
+The rows that are missed are listed with their attempts in `signoff/pending`. The lowest Vce
+row is a project row: at ff_cold the stage is overdriven and the common-emitter device dips to
+0.14 V at the current peak, below the model's 0.4 V validity and our 0.3 V knee, and the stage
+devices peak at 3.44 mA per Nx, above the model's 3 mA. At 24 GHz the fundamental is still
+slightly inductive, so xi from Y1 and from Y2 disagree in sign there. PAE at ss_hot clears its
+row by 0.76 points, which two of eight mismatch samples do not keep. The EVM row is a stretch
+goal, and its figure is set by how soft the compression knee is at ff_cold and tt (see the
+model below).
 
 Typical figures at 28 GHz and 2 dBm available drive, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power (dBm) | 11.96 | 11.12 | 10.26 | 13.23 |
-| PAE (%) | 26.0 | 24.2 | 20.9 | 29.0 |
-| Small-signal gain (dB) | 15.6 | 14.5 | 12.2 | 18.8 |
-| Supply power at full drive (mW) | 54.3 | 46.9 | 43.1 | 67.1 |
+| Output power (dBm) | 11.91 | 11.06 | 10.15 | 13.09 |
+| PAE (%) | 26.8 | 24.6 | 20.8 | 30.1 |
+| Small-signal gain (dB) | 15.3 | 14.1 | 11.9 | 18.3 |
+| Supply power at full drive (mW) | 52.1 | 45.5 | 42.3 | 62.3 |
 | Quiescent power (mW) | 26.1 | 23.4 | 23.6 | 28.8 |
-| Model settling after enable (ns) | 46.2 | 60.5 | 61.1 | 45.2 |
-| Output noise floor, estimate (dBm/Hz) | -145.7 | -147.5 | -148.1 | -143.5 |
+| Model settling after enable (ns) | 46.3 | 60.5 | 61.0 | 45.1 |
+| Output noise floor, estimate (dBm/Hz) | -146.1 | -147.8 | -148.3 | -144.0 |
+
+Under 2:1 VSWR at 28 GHz, over eight reflection phases (same run):
+
+| Corner | Output power, dBm | PAE, % | Peak Vce, V |
+|---|---|---|---|
+| tt | 10.81 to 11.98 | 21.2 to 24.4 | 2.14 to 3.09 |
+| ss_cold | 10.08 to 10.97 | 19.0 to 22.9 | 1.98 to 2.87 |
+| ss_hot | 9.33 to 9.88 | 16.3 to 19.5 | 1.73 to 2.62 |
+| ff_cold | 11.80 to 13.52 | 23.7 to 27.6 | 2.55 to 3.45 |
 
 ## Curves
 

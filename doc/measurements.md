@@ -89,24 +89,23 @@ current. In a one-device check (Nx = 10, off, 0.8 V of Vcb, 28 GHz) it held abou
 of the 21 fF that the collector pin shows, so this route too counts most of the device's
 junction capacitance as part of the network.
 
-The two routes agree at tt within about 0.13 in xi and 0.005 in G1/Gopt, and in sign at
-every band frequency, including the disagreement at 24 GHz, where the fundamental is
-still inductive. The figures below are from `signoff sim` at tt: `terminations_ac` with
-`lest_scale` 1 on commit c030fe6, and `large` with `fc` of 24, 28 and 30 GHz on commit
-ce691fe, which has the same netlists.
+The two routes agree in sign at tt at every band frequency, including the disagreement at
+24 GHz, where the fundamental is still slightly inductive. The figures below are from the
+clean-clone CI run of commit 6e1bc3c, `terminations_ac` and `large` at tt, with xi against
+Ropt = 173 ohm.
 
 | Band | xi from Y1, AC and large | xi from Y2, AC and large | G1/Gopt, AC and large |
 |---|---|---|---|
-| 24 GHz | +0.22 and +0.33 | -0.67 and -0.75 | 0.804 and 0.808 |
-| 28 GHz | -0.11 and +0.01 | -0.31 and -0.39 | 0.844 and 0.842 |
-| 30 GHz | -0.26 and -0.13 | -0.15 and -0.23 | 0.859 and 0.855 |
+| 24 GHz | +0.13 and +0.28 | -1.04 and -1.16 | 0.933 and 0.934 |
+| 28 GHz | -0.33 and -0.15 | -0.54 and -0.63 | 0.976 and 0.972 |
+| 30 GHz | -0.53 and -0.35 | -0.31 and -0.40 | 0.995 and 0.991 |
 
-xi from Y1 reads 0.11 to 0.13 lower on the AC route and xi from Y2 about 0.08 higher. Both
-shifts are what a little more capacitance at the collectors gives, as expected from the
-devices' full junction capacitance on the AC route against the part outside `[ic]` on the
-waveform route, at the swing's average bias. The earlier AC route, with the stage biased
-and its bases on ideal 1 nF capacitors, read xi from Y1 of -0.05, -0.41 and -0.57 at tt
-(its deck on commit eb307d5), 0.38 to 0.44 below the waveform route.
+xi from Y1 reads 0.15 to 0.18 lower on the AC route and xi from Y2 0.09 to 0.12 higher, while
+G1/Gopt agrees within 0.004. Both shifts are what a little more capacitance at the collectors
+gives, as expected from the devices' full junction capacitance on the AC route against the part
+outside `[ic]` on the waveform route, at the swing's average bias. The earlier AC route, with
+the stage biased and its bases on ideal 1 nF capacitors, read xi from Y1 0.38 to 0.44 below the
+waveform route at tt (its deck on commit eb307d5, against 135 ohm).
 
 | Figure | Meaning |
 |---|---|
@@ -166,16 +165,17 @@ the device's own rating applies and the check does not look. The bench prints ev
 ratio and names the worst one; a layout, path list, current or via row that is missing
 stops it with an error.
 
-In the `signoff run` of commit 0c97d5f the worst item is at 0.69 of its limit:
+In the clean-clone CI run of commit 6e1bc3c the worst item is at 0.67 of its limit:
 
 | Corner | Collector current, mA | cd_ratio | Worst item |
 |---|---|---|---|
-| tt | 10.5 | 0.585 | Metal2 sheet beside the collector stack |
-| ss_cold | 9.5 | 0.531 | Metal2 sheet beside the collector stack |
-| ss_hot | 8.5 | 0.477 | Via1 row on the CE collector strip |
-| ff_cold | 12.3 | 0.687 | Metal2 sheet beside the collector stack |
+| tt | 10.2 | 0.569 | Metal2 sheet beside the collector stack |
+| ss_cold | 9.3 | 0.520 | Metal2 sheet beside the collector stack |
+| ss_hot | 8.4 | 0.470 | Via1 row on the CE collector strip |
+| ff_cold | 11.9 | 0.665 | Metal2 sheet beside the collector stack |
 
-The planted fault that cuts one collector's Via1 row to four cuts reads 5.3 to 7.7.
+The planted fault that cuts one collector's Via1 row to four cuts reads 5.2 to 7.4 in the
+same run.
 
 ## Lead and loop inductance
 

@@ -125,23 +125,24 @@ figures and then fails if the ratio lies outside 0.5 to 2.
 
 ## Results
 
-These figures come from the clean-clone CI run of commit a554f6f (`signoff run`), with
-`pa_stage` extracted from its layout and the other blocks as schematics. A `signoff sim` of
-the model bench at 05e3367 gave the same figures to the digits shown.
+These figures come from the clean-clone CI run of commit 6e1bc3c (`signoff run`), with
+`pa_stage` extracted from its layout, the leads and loop estimated from the drawing and the
+other blocks as schematics.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
-| gain_err_db (dB) | 0.124 | 0.184 | 0.041 | 0.291 | at most 0.5 |
-| phase_err_deg (deg) | 0.179 | 0.048 | 0.090 | 0.247 | at most 3 |
-| evm_db (dB) | -25.03 | -25.89 | -26.34 | -24.32 | at most -25 (stretch) |
-| noise_dbm_hz (dBm/Hz) | -145.73 | -147.50 | -148.08 | -143.49 | |
+| gain_err_db (dB) | 0.031 | 0.100 | 0.034 | 0.272 | at most 0.5 |
+| phase_err_deg (deg) | 0.111 | 0.169 | 0.097 | 0.108 | at most 3 |
+| evm_db (dB) | -24.82 | -25.58 | -25.40 | -24.50 | at most -25 (stretch) |
+| noise_dbm_hz (dBm/Hz) | -146.06 | -147.78 | -148.31 | -143.96 | |
 | rppd_noise_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 0.5 to 2 |
-| g | 6.079 | 5.287 | 4.054 | 8.856 | |
-| a_sat (sqrt(mW)) | 4.414 | 3.978 | 3.751 | 4.900 | |
-| s | 1.159 | 1.258 | 1.321 | 1.079 | |
-| psat_dbm (dBm) | 12.90 | 11.99 | 11.48 | 13.80 | |
-| ngspice_cpu_s (s) | 62.1 | 57.6 | 42.3 | 66.2 | |
+| g | 5.852 | 5.122 | 3.957 | 8.359 | |
+| a_sat (sqrt(mW)) | 4.439 | 3.992 | 3.839 | 4.846 | |
+| s | 1.133 | 1.220 | 1.205 | 1.100 | |
+| psat_dbm (dBm) | 12.95 | 12.02 | 11.69 | 13.71 | |
+| ngspice_cpu_s (s) | 140.9 | 144.1 | 105.4 | 182.4 | |
 
-The gain and phase rows are met at all four corners. The EVM stretch row is missed at ff_cold,
-where the knee is softest, and met with 0.03 dB to spare at tt. The bench is not run with mismatch
-samples.
+The gain and phase rows are met at all four corners. The EVM stretch row is missed at ff_cold
+and tt, where the knee is softest. The output retune for a larger swing at ss_hot softened the
+knee at tt (s from 1.16 to 1.13), which took tt from -25.03 dB in the run of a554f6f to
+-24.82 dB. The bench is not run with mismatch samples.
