@@ -366,3 +366,19 @@ falls to 3.454 V (`build/signoff/m2.lp`, phases 0 and 315 deg) and into the nomi
 2.99 V, while PAE at ss_hot stays at 20.76% at 28 GHz and rises to 19.6 and 18.6% at 24 and
 30 GHz (`build/signoff/m2.large`). The swing at ss_hot gives a little back: V1/Vdc 0.83 and an
 in-phase V2/V1 of 0.10 at 28 GHz, against 0.85 and 0.12 with 520 pH.
+
+## Load-pull operating point lost at ff_cold
+
+The first four-corner run of `loadpull` lost three phases at ff_cold (225, 270 and 315 deg) to a
+failed operating point. Behind the secondary's series capacitors, a series-C load leaves
+`rfout_p` and `rfout_n` with no DC path, so the operating point had nothing to fix them to. Fix:
+`tb/vswr_load.inc` ties each output pin to ground through 10 Mohm, which moves the load by about
+1e-5, and all 32 runs were made again.
+
+## A carrier run twice
+
+The large-signal sign row first listed 24, 28 and 30 GHz in its `at`. Since 28 GHz is the
+`large` bench's own carrier, signoff ran it a second time at every corner under a folder named
+for it, which cost four runs in CI and stopped the datasheet plots on two runs at one carrier.
+Fix: the row is split into `xi_sign_large` at the bench's own carrier and `xi_sign_large_edges`
+at 24 and 30 GHz, which reuses the runs of `pae_band`.
