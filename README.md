@@ -62,8 +62,10 @@ is checked against the kit's current-density limits by a row of `signoff/pa_stag
 ## Results
 
 The tables are the ones that `signoff run` wrote (`build/signoff/NAME/spec/table.md`) in the
-clean-clone CI run of commit 6e1bc3c on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold, which
-took 41 minutes on 8 cores. Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted
+clean-clone CI run of commit 3684fe2 on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold, which
+took 40 minutes on 8 cores, against the 30 minutes that CI aims at. The CI run of 6e1bc3c before
+it, with the same circuits, gave the same figures, with one row for the large-signal sign at 24,
+28 and 30 GHz that ran the 28 GHz carrier twice. Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted
 from its layout (capacitance only), the leads and loop estimated from the drawing, and the other
 blocks as schematics with estimated wire loads, which is why signoff's status column says "on
 the schematic". The model rows come from the Python model fitted at each corner from transistor
@@ -119,7 +121,8 @@ ports, bias and timing.
 | Largest offset of the stage and driver mid nodes from vdd/2, cascode-base divider alone | at most 50 | 29.056 | mV | ss_cold | 9.1933 | 29.056 | met on the schematic |
 | Cascode-base divider's own power-down current, from vdd and vddl | at most 1 | 0.018573 | uA | ss_hot | 0.0078723 | 0.018573 | met on the schematic |
 | Highest peak Vce of any HBT at full drive, 28 GHz, 2:1 VSWR at eight reflection phases | at most 3.5 | 3.4542 | V | ff_cold load_phase_deg=315 | 1.7268 | 3.4542 | met on the schematic |
-| Bands of 24, 28 and 30 GHz where xi from Y1 and from Y2 disagree in sign, large-signal terminations at the stage collectors, 2 dBm available drive | at most 0 | 1 |  | tt fc=24000000000.0 | 0 | 1 | missed on the schematic |
+| xi from Y1 and from Y2 disagree in sign, large-signal terminations at the stage collectors, 28 GHz, 2 dBm available drive | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| xi from Y1 and from Y2 disagree in sign, large-signal terminations at the stage collectors, 24 and 30 GHz, 2 dBm available drive | at most 0 | 1 |  | tt fc=24000000000.0 | 0 | 1 | missed on the schematic |
 
 | Drawn stage alone (`signoff/pa_stage.toml`) | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -137,7 +140,7 @@ current at ff_cold, 3.44 mA per Nx against the model's 3 mA.
 
 The `loadpull` bench runs the amplifier at 28 GHz and 2 dBm available into 2:1 VSWR on each
 50 ohm half, at eight reflection phases. The project row holds every HBT's peak Vce at 3.5 V
-or less. Spread over the eight phases, from the same CI run:
+or less. Spread over the eight phases, from the CI run of 6e1bc3c:
 
 | Corner | Output power, dBm | PAE, % | Peak Vce, V |
 |---|---|---|---|

@@ -23,7 +23,8 @@ supply, bring the amplifier up in a fixed order.
 ## Performance
 
 Every figure below comes from the clean-clone CI run of commit 6e1bc3c on 2026-12-20
-(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`). The figures are at the
+(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`), and the CI run of 3684fe2,
+with the same circuits, wrote the same figures. The figures are at the
 four sign-off corners: tt (27 C, 2.0 V), ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and
 ff_cold (-20 C, 2.1 V). The source column says where the figure comes from:
 
@@ -112,8 +113,7 @@ Under 2:1 VSWR at 28 GHz, over eight reflection phases (same run):
 ## Curves
 
 Output power and PAE across the band at 2 dBm available drive, at the four corners
-(`make sweep` at commit 295f28b, whose circuits and benches are those of a554f6f, 24 to 30 GHz
-in 1 GHz steps, extracted stage):
+(`make sweep` on commit 6e1bc3c, 24 to 30 GHz in 1 GHz steps, extracted stage):
 
 ![Output power and PAE against frequency](pout_pae.png)
 
@@ -138,7 +138,7 @@ The drawn power stage (74 x 45 um), with its cascodes, bypass and decoupling:
 ![pa_stage layout](pa_stage_layout.png)
 
 The plots are generated files. `scripts/plots.py` (`make plots`) drew them from the records
-of the CI run of a554f6f and of the sweep above, and `layout/plot.py` (`make png`) drew the
+of the clean-clone CI run of 3684fe2 and of the sweep above, and `layout/plot.py` (`make png`) drew the
 layout picture.
 
 ## Ports
