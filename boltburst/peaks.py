@@ -5,11 +5,10 @@ import sys
 
 import numpy as np
 
+from boltburst.settle import DEVICES
 from boltburst.waveforms import WrdataError, read_wrdata, record_path
 
 PEAKS_FILE = "collector_currents.txt"
-DEVICES = ("stage_ce_p", "stage_ce_n", "stage_cb_p", "stage_cb_n",
-           "driver_ce_p", "driver_ce_n", "driver_cb_p", "driver_cb_n")
 VECTORS = tuple(f"ic_{device}" for device in DEVICES)
 
 
