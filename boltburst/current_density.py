@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from boltburst.model_bench import BenchError, run_ngspice, signoff_paths
+from boltburst.waveforms import read_text
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds" / "pa_stage.gds"
@@ -151,9 +152,7 @@ def worst(rows):
 def read_paths(path):
     path = Path(path)
     try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such path list (make gds writes it beside the layout)") from None
+        data = json.loads(read_text(path, CheckError))
     except json.JSONDecodeError as error:
         raise CheckError(f"{path}: not JSON ({error})") from None
     items = data.get("items") if isinstance(data, dict) else None
@@ -170,10 +169,7 @@ def read_paths(path):
 def read_currents(path):
     """Average device currents in mA from the deck's record, one `name value_in_A` a line."""
     currents = {}
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such current record") from None
+    text = read_text(path, CheckError)
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue

@@ -2,11 +2,10 @@
 
 import argparse
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from boltburst.waveforms import WrdataError, read_wrdata, record_path
+from boltburst.waveforms import WrdataError, read_text, read_wrdata, record_path
 
 RECORD_FILE = "enable_currents.txt"
 PIN = "v(tx_en)"
@@ -50,11 +49,7 @@ def settling_time(time, current, start, band=0.02, final_ns=20.0):
 
 def read_record(path, devices=DEVICES):
     """The enable pin and each device's current, found by name in the record's header."""
-    path = Path(path)
-    try:
-        header = path.read_text().split("\n", 1)[0].split()
-    except (FileNotFoundError, OSError, UnicodeDecodeError) as error:
-        raise SettleError(f"{path}: cannot read ({error})") from None
+    header = read_text(path, SettleError).split("\n", 1)[0].split()
     names = [name.lower() for name in header[1:]]
     wanted = [PIN, *devices]
     missing = [name for name in wanted if name not in names]
