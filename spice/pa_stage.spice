@@ -1,5 +1,5 @@
 * pa_stage: cascode npn13G2 differential power stage
-.subckt pa_stage inp inn outp outn vcas vdd vss
+.subckt pa_stage inp inn outp outn vcas vdd vss cb_p cb_n byp_p byp_n
 
 * series base resistors
 * Without them the interstage secondary's reactance at the bases turns into negative
@@ -17,12 +17,19 @@ xq_cb_p outp cb_p mid_p vss npn13G2 Nx=10
 xq_cb_n outn cb_n mid_n vss npn13G2 Nx=10
 
 * cascode-base feeds and bypass, one per side
+* Each CB base (cb_p, cb_n) and its bypass (byp_p, byp_n) are separate ports: the drawn bus and via
+* stack between them have an inductance that extraction can't see, so pa_top joins the two through
+* the path's estimate (stage_paths).
 * The bypass is kept small on purpose: the cascode base follows part of the collector
 * swing, so the mid node moves with it and the two HBTs share the peak Vce.
-xr_cb_p vcas cb_p vss rppd w=1u l=4u $ about 1.1 kohm, isolates the two bases from each other
-xr_cb_n vcas cb_n vss rppd w=1u l=4u
-xc_cb_p cb_p vss cap_cmim w=6.5u l=6.5u $ about 65 fF, sized for a shared swing and for the AM-PM at ff_cold
-xc_cb_n cb_n vss cap_cmim w=6.5u l=6.5u
+xr_cb_p vcas byp_p vss rppd w=1u l=4u $ about 1.1 kohm, isolates the two bases from each other
+xr_cb_n vcas byp_n vss rppd w=1u l=4u
+* about 10 ohm in series with each bypass damps the path's series resonance with it, which falls
+* above 100 GHz; at 28 GHz it moves the bypass's 87 ohm of reactance by under 1%
+xr_byp_p byp_p cap_p vss rppd w=20u l=0.5u $ about 10 ohm
+xr_byp_n byp_n cap_n vss rppd w=20u l=0.5u
+xc_cb_p cap_p vss cap_cmim w=6.5u l=6.5u $ about 65 fF, sized for a shared swing and for the AM-PM at ff_cold
+xc_cb_n cap_n vss cap_cmim w=6.5u l=6.5u
 
 * local supply decoupling, one capacitor each side of the axis below the devices
 * Together they keep the 1600 um2 of one 40 um square.

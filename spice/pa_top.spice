@@ -4,19 +4,12 @@
 * signal path
 xin rfin_p rfin_n drv_inp drv_inn vb_drv vss xfmr_in
 xdrv drv_inp drv_inn drv_outp drv_outn vcas_drv vdd vss pa_driver
-xmid drv_outp drv_outn pa_inp pa_inn vdd vb_pa vss xfmr_mid
-xpa pa_inp pa_inn pa_outp pa_outn vcas_pa vdd vss pa_stage
+xmid drv_outp drv_outn feed_p feed_n vdd vb_pa vss xfmr_mid
+xpa pa_inp pa_inn pa_outp pa_outn vcas_pa vdd vss pa_cb_p pa_cb_n pa_byp_p pa_byp_n pa_stage
 xout lead_out_p lead_out_n vdd rfout_p rfout_n vss xfmr_out
 
-* leads from the stage's collector ports to the primary's terminals
-* Extraction gives no inductance, so the leads come from the drawn geometry with partial self and
-* mutual inductances (layout/return_inductance.py). Decks that scale the estimate alter l_lead_p,
-* l_lead_n and xout.l_ret by name.
-l_lead_p pa_outp lead_p 4.2p
-l_lead_n pa_outn lead_n 4.2p
-k_lead l_lead_p l_lead_n 0.13
-r_lead_p lead_p lead_out_p 1.1 $ the via stack's DC resistance
-r_lead_n lead_n lead_out_n 1.1
+* the stage's input feed, cascode-base paths and output leads (stage_paths, below)
+xpaths feed_p feed_n pa_inp pa_inn pa_outp pa_outn lead_out_p lead_out_n pa_cb_p pa_cb_n pa_byp_p pa_byp_n stage_paths
 
 * bias
 * The mirror's helper loop leaves through loop_out and returns through loop_in. Every bench ties the
@@ -34,3 +27,30 @@ xcw_cas_pre cas_pre vss cparasitic c=10f
 xcw_main_en main_en vss cparasitic c=10f
 xcw_main_pre main_pre vss cparasitic c=10f
 .ends pa_top
+
+* paths of the drawn stage that extraction can't see
+* The stage's netlist is extracted with capacitance only, so the inductance and resistance of the
+* wires between its ports and its neighbours come from the drawn geometry, with partial self and
+* mutual inductances (layout/return_inductance.py). Decks that scale an estimate alter these by name.
+.subckt stage_paths feed_p feed_n inp inn outp outn lead_out_p lead_out_n cb_p cb_n byp_p byp_n
+
+* input feed from the interstage secondary to the stage's input ports
+l_feed_p feed_p feed_mid_p 10p
+l_feed_n feed_n feed_mid_n 10p
+k_feed l_feed_p l_feed_n 0.1
+r_feed_p feed_mid_p inp 0.5
+r_feed_n feed_mid_n inn 0.5
+
+* leads from the stage's collector ports to the primary's terminals
+l_lead_p outp lead_p 4.2p
+l_lead_n outn lead_n 4.2p
+k_lead l_lead_p l_lead_n 0.13
+r_lead_p lead_p lead_out_p 1.1 $ the via stack's DC resistance
+r_lead_n lead_n lead_out_n 1.1
+
+* cascode-base paths: each CB base's Metal1 bus and via stack up to its bypass
+l_cb_p cb_p cb_mid_p 14p
+l_cb_n cb_n cb_mid_n 14p
+r_cb_p cb_mid_p byp_p 1.2
+r_cb_n cb_mid_n byp_n 1.2
+.ends stage_paths

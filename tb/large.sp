@@ -19,7 +19,7 @@ vlest lest_scale_node 0 {lest_scale}
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ib] @q.xdut.xpa.xq_ce_n.qnpn13g2[ib] @q.xdut.xpa.xq_cb_p.qnpn13g2[ib] @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]
 .save @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]
 .save @q.xdut.xdrv.xq_ce_p.qnpn13g2[ic] @q.xdut.xdrv.xq_ce_n.qnpn13g2[ic]
-.save v(xdut.xpa.cb_p) v(xdut.xpa.cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.pa_inp) v(xdut.pa_inn)
+.save v(xdut.pa_cb_p) v(xdut.pa_cb_n) v(xdut.xdrv.cb_p) v(xdut.xdrv.cb_n) v(xdut.pa_inp) v(xdut.pa_inn)
 
 .control
 * biased operating point
@@ -38,13 +38,13 @@ echo "iq_driver_ma = $&iq_driver_ma"
 * lead and loop inductance, scaled together from their estimate
 * Extraction sees neither, so the terminations are also run at half and twice the estimate.
 let lest = v(lest_scale_node)
-let lead_p_run = lest*@l.xdut.l_lead_p[inductance]
-let lead_n_run = lest*@l.xdut.l_lead_n[inductance]
+let lead_p_run = lest*@l.xdut.xpaths.l_lead_p[inductance]
+let lead_n_run = lest*@l.xdut.xpaths.l_lead_n[inductance]
 let lret_run = lest*@l.xdut.xout.l_ret[inductance]
-alter @l.xdut.l_lead_p[inductance] = lead_p_run
-alter @l.xdut.l_lead_n[inductance] = lead_n_run
+alter @l.xdut.xpaths.l_lead_p[inductance] = lead_p_run
+alter @l.xdut.xpaths.l_lead_n[inductance] = lead_n_run
 alter @l.xdut.xout.l_ret[inductance] = lret_run
-let lead_ph = 1e12*@l.xdut.l_lead_p[inductance]
+let lead_ph = 1e12*@l.xdut.xpaths.l_lead_p[inductance]
 let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
 echo "lead_ph = $&lead_ph"
 echo "lret_ph = $&lret_ph"
@@ -84,8 +84,8 @@ let vce4 = v(xdut.pa_outn) - v(xdut.xpa.mid_n)
 let pdiss = @q.xdut.xpa.xq_ce_p.qnpn13g2[ic]*vce1 + @q.xdut.xpa.xq_ce_n.qnpn13g2[ic]*vce2
 let pdiss = pdiss + @q.xdut.xpa.xq_cb_p.qnpn13g2[ic]*vce3 + @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]*vce4
 let pdiss = pdiss + @q.xdut.xpa.xq_ce_p.qnpn13g2[ib]*v(xdut.pa_inp) + @q.xdut.xpa.xq_ce_n.qnpn13g2[ib]*v(xdut.pa_inn)
-let pdiss = pdiss + @q.xdut.xpa.xq_cb_p.qnpn13g2[ib]*(v(xdut.xpa.cb_p) - v(xdut.xpa.mid_p))
-let pdiss = pdiss + @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]*(v(xdut.xpa.cb_n) - v(xdut.xpa.mid_n))
+let pdiss = pdiss + @q.xdut.xpa.xq_cb_p.qnpn13g2[ib]*(v(xdut.pa_cb_p) - v(xdut.xpa.mid_p))
+let pdiss = pdiss + @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]*(v(xdut.pa_cb_n) - v(xdut.xpa.mid_n))
 meas tran pdiss_w avg pdiss from=$&t1 to=$&t2
 
 * driver voltages

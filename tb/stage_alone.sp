@@ -1,4 +1,5 @@
 boltburst-pa power stage alone, 28 GHz carrier from a 50 ohm source through xfmr_mid into xfmr_out
+.include ../spice/pa_top.spice
 .include ../spice/xfmr_mid.spice
 .include ../spice/xfmr_out.spice
 .include ../spice/bias_mirror.spice
@@ -32,17 +33,13 @@ rsp sp drv_p 50
 rsn sn drv_n 50
 
 * stage between its two transformers, 100 ohm differential load
-xmid drv_p drv_n pa_inp pa_inn vdd vb_pa 0 xfmr_mid
-xdut pa_inp pa_inn pa_outp pa_outn vcas_pa vdd 0 pa_stage
+xmid drv_p drv_n feed_p feed_n vdd vb_pa 0 xfmr_mid
+xdut pa_inp pa_inn pa_outp pa_outn vcas_pa vdd 0 cb_p cb_n byp_p byp_n pa_stage
 xout lead_out_p lead_out_n vdd rfout_p rfout_n 0 xfmr_out
 
-* leads from the collector ports to the primary's terminals, as in pa_top
-* Estimated from the drawn straps (layout/return_inductance.py), since extraction gives no inductance.
-l_lead_p pa_outp lead_p 4.2p
-l_lead_n pa_outn lead_n 4.2p
-k_lead l_lead_p l_lead_n 0.13
-r_lead_p lead_p lead_out_p 1.1
-r_lead_n lead_n lead_out_n 1.1
+* input feed, cascode-base paths and output leads, as in pa_top
+* Estimated from the drawing (layout/return_inductance.py), since extraction gives no inductance.
+xpaths feed_p feed_n pa_inp pa_inn pa_outp pa_outn lead_out_p lead_out_n cb_p cb_n byp_p byp_n stage_paths
 rlp rfout_p 0 50
 rln rfout_n 0 50
 

@@ -45,13 +45,13 @@ echo "iq_stage_ua = $&iq_stage_ua"
 * Extraction sees neither, and the common-mode tank is small enough that their error moves xi from
 * Y2, so the row runs them at half, one and twice the estimate.
 let lest = v(lest_scale_node)
-let lead_p_run = @l.xdut.l_lead_p[inductance]*lest
-let lead_n_run = @l.xdut.l_lead_n[inductance]*lest
+let lead_p_run = @l.xdut.xpaths.l_lead_p[inductance]*lest
+let lead_n_run = @l.xdut.xpaths.l_lead_n[inductance]*lest
 let lret_run = @l.xdut.xout.l_ret[inductance]*lest
-alter @l.xdut.l_lead_p[inductance] = lead_p_run
-alter @l.xdut.l_lead_n[inductance] = lead_n_run
+alter @l.xdut.xpaths.l_lead_p[inductance] = lead_p_run
+alter @l.xdut.xpaths.l_lead_n[inductance] = lead_n_run
 alter @l.xdut.xout.l_ret[inductance] = lret_run
-let lead_ph = 1e12*@l.xdut.l_lead_p[inductance]
+let lead_ph = 1e12*@l.xdut.xpaths.l_lead_p[inductance]
 let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
 echo "lead_ph = $&lead_ph"
 echo "lret_ph = $&lret_ph"
