@@ -12,6 +12,9 @@ import klayout.db as db
 HBT_NX = 10
 BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
+# The schematic's 10 ohm w=20u l=0.5u bypass resistor is drawn as two w=10u halves in parallel,
+# which LVS merges back (w adds); rppd's resistance goes as 1/w at a fixed l, so the halves give the same 10 ohm.
+DAMP_RES_W, DAMP_RES_L = 10.0, 0.5
 BYPASS_W, BYPASS_L = 6.5, 6.5
 DECAP_W, DECAP_L = 32.0, 25.0
 
@@ -19,7 +22,14 @@ DECAP_W, DECAP_L = 32.0, 25.0
 CLEAR = 0.5
 FEED_CLEAR = 1.0
 BASE_BUS = 1.0
-CB_PAD = 2.0
+CB_STUB = 0.5
+SPLIT_GAP = 0.5
+DAMP_GAP = 0.4
+DAMP_PAIR = 1.6
+HEAD_WIDEN = 0.5
+CAP_STACK = (-1.0, 3.0)
+CROSS_STRAP = 1.0
+TOP_ENCLOSURE = 0.3
 COLLECTOR_SHEET = 3.0
 COLLECTOR_STACK_W, COLLECTOR_STACK_H = 6.0, 3.0
 AXIS_GAP = 2.0
@@ -28,6 +38,7 @@ DECAP_CLEAR = 0.6
 TIE_GAP = 0.3
 PORT_STUB = 0.5
 INPUT_STUB = 2.0
+INPUT_FEED_W = 4.0
 VDD_STRAP = 12.0
 VDD_PAD_W, VDD_PAD_H = 16.0, 3.5
 VCAS_BUS = 1.0
@@ -115,6 +126,11 @@ class Drawing:
         self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
 
+    def place(self, name, params, trans):
+        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        return cell
+
     def label(self, text, metal, x, y, x0, y0, x1, y1):
         self.top.shapes(self.layer(metal, 2)).insert(db.DBox(snap(x0), snap(y0), snap(x1), snap(y1)))
         self.top.shapes(self.layer(metal, 25)).insert(db.DText(text, snap(x), snap(y)))
@@ -165,17 +181,35 @@ def plan(layout):
     g.top = g.stack_y[1] + PORT_STUB
 
     # horizontal plan for the right half, the left half its mirror image: the devices at the axis,
-    # then the cascode-base feed, its pad and bypass outside them
+    # then the cascode-base feed, the bypass's damping resistor and the bypass outside them
     g.hbt_x = AXIS_GAP / 2 - outer.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
     g.centre = (g.strip[0] + g.strip[1]) / 2
     g.stack_x = (g.centre - COLLECTOR_STACK_W / 2, g.centre + COLLECTOR_STACK_W / 2)
     g.feed_x = g.ring_out + FEED_CLEAR - feed_res.dbbox().left
-    g.cb_pad = (g.feed_x + feed_res.dbbox().right + CLEAR, g.feed_x + feed_res.dbbox().right + CLEAR + CB_PAD)
-    g.bypass_x = g.cb_pad[1] + CLEAR - g.bypass_box.left
-    g.bypass_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - (g.bypass_box.top + g.bypass_box.bottom) / 2
+    g.feed_right = g.feed_x + feed_res.dbbox().right
+    g.cb_end = g.ring_out + CB_STUB
+    g.byp_start = g.cb_end + SPLIT_GAP
     g.res_x = g.centre - BASE_RES_W / 2
+
+    # damping resistor: two halves turned upright on each side of a shared cap_p column, the one
+    # nearer the devices turned by 90 degrees and the outer one its mirror image
+    damp = layout.create_cell("rppd", "SG13_dev", {"w": f"{DAMP_RES_W}u", "l": f"{DAMP_RES_L}u", "b": "0"})
+    g.damp_box = damp.dbbox()
+    low, high = shapes_of(layout, damp, "Metal1")
+    g.damp_x = (g.feed_right + DAMP_GAP + g.damp_box.top, g.feed_right + DAMP_GAP + g.damp_box.top + DAMP_PAIR)
+    g.damp_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - DAMP_RES_W / 2
+    g.heads_y = (g.damp_y + low.left, g.damp_y + low.right)
+    g.byp_inner = (g.damp_x[0] - high.top - HEAD_WIDEN, g.damp_x[0] - high.bottom)
+    g.column = (g.damp_x[0] - low.top, g.damp_x[1] + low.top)
+    g.byp_outer = (g.damp_x[1] + high.bottom, g.damp_x[1] + high.top + HEAD_WIDEN)
+    g.damp_right = max(g.byp_outer[1], g.damp_x[1] + g.damp_box.top)
+    middle = (g.cb_bus[0] + g.cb_bus[1]) / 2
+    g.cap_stack = (middle + CAP_STACK[0], middle + CAP_STACK[1])
+    g.bypass_x = g.damp_right + CLEAR - g.bypass_box.left
+    g.bypass_y = middle - (g.bypass_box.top + g.bypass_box.bottom) / 2
+    g.edge = g.bypass_x + g.bypass_box.right
 
     # supply decoupling below the devices, one capacitor each side of the axis, fed from the
     # centre-tap landing by a strap down the axis; ground necks beside the base resistors
@@ -187,6 +221,15 @@ def plan(layout):
     g.bottom = g.decap_y + g.decap_box.bottom
     g.decap_edge = g.decap_x + g.decap_box.right
     g.necks = ((0.0, g.res_x - CLEAR), (g.res_x + BASE_RES_W + CLEAR, g.ring_out))
+
+    # input: a stack on the base resistor's outer end up to TopMetal2, then down over the
+    # decoupling to the bottom edge, where the interstage secondary's terminals are taken to sit
+    g.input_x = (g.centre - INPUT_FEED_W / 2, g.centre + INPUT_FEED_W / 2)
+    g.input_stack = (g.port_bottom, g.res_y + g.base_ends[0].top)
+
+    # substrate ring rows: the CE's bottom row, the row the two devices share, the CB's top row
+    g.rows = ((g.ce_y + outer.bottom, g.ce_y + g.inner.bottom), (g.ce_y + g.inner.top, g.cb_y + g.inner.bottom),
+              (g.cb_y + g.inner.top, g.cb_y + outer.top))
     return g
 
 
@@ -239,11 +282,20 @@ def current_paths(g):
         vias(f"gnd{side} Via3 on the CE emitter strip", "Via3", emitter_box, emitter)
         vias(f"gnd{side} Via4 from the band to Metal5", "Via4", box(g.ring_in, g.ground[0], g.ring_out, g.ground[1]), emitter)
 
-        # bias feeds
-        end = g.base_ends[0]
-        below = g.res_y + end.bottom - INPUT_STUB / 2
-        cut(f"in{side} port", ["Metal1"], line(g.res_x + end.left - 0.1, below, g.res_x + end.right + 0.1, below),
-            [f"ib_ce_{side}"])
+        # bias feeds: the CE base current up the input stack, the CB base current along the
+        # bypass node's strip and the base bus
+        base = [f"ib_ce_{side}"]
+        middle = (g.input_stack[0] + g.input_stack[1]) / 2
+        cut(f"in{side} feed on TopMetal2", ["TopMetal2"], line(g.input_x[0] - 1, middle, g.input_x[1] + 1, middle), base)
+        for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+            vias(f"in{side} {via} in the input stack", via,
+                 box(g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1]), base)
+        base = [f"ib_cb_{side}"]
+        across = (g.cb_bus[0] - 0.1, g.cb_bus[1] + 0.1)
+        split = (g.ring_out + g.cb_end) / 2
+        cut(f"cb{side} Metal1 base bus at the cb port", ["Metal1"], line(split, across[0], split, across[1]), base)
+        beside = (g.feed_right + g.byp_inner[0]) / 2
+        cut(f"byp{side} Metal1 strip from the feed", ["Metal1"], line(beside, across[0], beside, across[1]), base)
 
     # supply and ground pins of the whole stage
     # The centre tap lands on the vdd pad, and the chip's supply is taken to arrive there too, so
@@ -307,18 +359,22 @@ def draw(output):
                 x(g.feed_x), g.feed_y, mirror)
         d.pcell("cmim", {"w": f"{BYPASS_W}u", "l": f"{BYPASS_L}u"}, x(g.bypass_x), g.bypass_y, mirror)
         d.pcell("cmim", {"w": f"{DECAP_W}u", "l": f"{DECAP_L}u"}, x(g.decap_x), g.decap_y, mirror)
+        damp = {"w": f"{DAMP_RES_W}u", "l": f"{DAMP_RES_L}u", "b": 0}
+        d.place("rppd", damp, db.DCplxTrans(1, 90, mirror, x(g.damp_x[0]), g.damp_y))
+        d.place("rppd", damp, db.DCplxTrans(1, 90, not mirror, x(g.damp_x[1]), g.damp_y))
 
         # CE base bus down to the series resistor
         box("Metal1", g.strip[0], g.base_bus[0], g.strip[1], g.base_bus[1])
         end = g.base_ends[-1]
         box("Metal1", g.res_x + end.left, g.res_y + end.bottom, g.res_x + end.right, g.base_bus[0] + 0.1)
 
-        # input port
+        # input: stack on the resistor's outer end, then TopMetal2 down to the bottom edge
         end = g.base_ends[0]
-        box("Metal1", g.res_x + end.left, g.res_y + end.bottom - INPUT_STUB, g.res_x + end.right, g.res_y + end.top)
-        left, right = span(g.res_x + end.left, g.res_x + end.right)
-        bottom = g.res_y + end.bottom - INPUT_STUB
-        d.label("in" + side, "Metal1", (left + right) / 2, bottom + 0.3, left, bottom, right, bottom + 0.6)
+        box("Metal1", g.res_x + end.left, g.input_stack[0], g.res_x + end.right, g.input_stack[1])
+        stack("Metal1", "TopMetal2", g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1])
+        box("TopMetal2", g.input_x[0], g.bottom, g.input_x[1], g.input_stack[1])
+        left, right = span(*g.input_x)
+        d.label("in" + side, "TopMetal2", (left + right) / 2, g.bottom + 1.0, left, g.bottom, right, g.bottom + 2.0)
 
         # mid node: CE collector up to the CB emitter on Metal2
         via_row = (g.ce_y + g.collector_strip.bottom, g.ce_y + g.collector_strip.top)
@@ -341,19 +397,60 @@ def draw(output):
             box("Metal2", edge, g.ce_y + g.inner.bottom, edge + g.ring_width, g.cb_y + g.inner.top)
             vias(VIAS[1], edge, g.ground[0] + 0.6, edge + g.ring_width, g.ground[1])
 
-        # CB base bus out to the feed and the bypass capacitor
-        box("Metal1", g.hbt_x + g.base_strip.left, g.cb_bus[0], g.cb_pad[1], g.cb_bus[1])
-        pad_y = ((g.cb_bus[0] + g.cb_bus[1]) / 2 - CB_PAD / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2 + CB_PAD / 2)
-        stack("Metal1", "TopMetal1", g.cb_pad[0], pad_y[0], g.cb_pad[1], pad_y[1])
-        box("TopMetal1", g.cb_pad[0], pad_y[0], g.bypass_x + g.bypass_plate.left + 1.0, pad_y[1])
+        # ties along the rows, joined to the side ties on Metal1
+        # The bottom row stops short of the CE base feed, which crosses it on Metal1, and also
+        # goes straight up into the ground band; the Metal2 mid strap and collector sheet cover
+        # the other two rows, so these reach ground through the sides only.
+        inner = (g.ring_in + g.ring_width, g.ring_out - g.ring_width)
+        crossing = (g.res_x + g.base_ends[-1].left - TIE_GAP, g.res_x + g.base_ends[-1].right + TIE_GAP)
+        bottom_row = g.rows[0]
+        for x0, x1, start, stop in ((g.ring_in, crossing[0], inner[0], crossing[0]),
+                                    (crossing[1], g.ring_out, crossing[1], inner[1])):
+            box("Metal1", x0, bottom_row[0], x1, bottom_row[1])
+            box("Metal2", x0, bottom_row[0], x1, bottom_row[1])
+            vias(CONTACT, start, bottom_row[0], stop, bottom_row[1])
+            vias(VIAS[0], start + TIE_GAP, bottom_row[0], stop - TIE_GAP, bottom_row[1])
+            vias(VIAS[1], start + TIE_GAP, bottom_row[0], stop - TIE_GAP, bottom_row[1])
+        for row in g.rows[1:]:
+            box("Metal1", g.ring_in, row[0], g.ring_out, row[1])
+            vias(CONTACT, inner[0], row[0], inner[1], row[1])
+
+        # CB base bus, ending in the cb port just outside the ring
+        box("Metal1", g.hbt_x + g.base_strip.left, g.cb_bus[0], g.cb_end, g.cb_bus[1])
+        left, right = span(g.ring_out, g.cb_end)
+        d.label("cb_" + side, "Metal1", (left + right) / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2, left, g.cb_bus[0], right,
+                g.cb_bus[1])
+
+        # bypass node: the byp port, the feed's top end and the damping resistor's two outer heads
+        # The gap to the cb port is left for the level above, which joins the two through the
+        # path's estimate, so that extraction keeps the bus and the stack apart from the bypass.
+        box("Metal1", g.byp_start, g.cb_bus[0], g.byp_inner[1], g.cb_bus[1])
+        left, right = span(g.byp_start, g.byp_start + SPLIT_GAP)
+        d.label("byp_" + side, "Metal1", (left + right) / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2, left, g.cb_bus[0], right,
+                g.cb_bus[1])
+        for head in (g.byp_inner, g.byp_outer):
+            box("Metal1", head[0], g.heads_y[0], head[1], g.heads_y[1])
+            box("Metal2", head[0], g.heads_y[0], head[1], g.heads_y[1])
+            vias(VIAS[0], head[0], g.heads_y[0], head[1], g.heads_y[1])
+        for y0, y1 in ((g.heads_y[0], g.heads_y[0] + CROSS_STRAP), (g.heads_y[1] - CROSS_STRAP, g.heads_y[1])):
+            box("Metal2", g.byp_inner[0], y0, g.byp_outer[1], y1)
+
+        # cap_p: the shared inner heads, a stack up to TopMetal1 and on to the bypass's top plate
+        box("Metal1", g.column[0], g.heads_y[0], g.column[1], g.heads_y[1])
+        for metal in METALS[1:5]:
+            box(metal, g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
+        for via in VIAS[:4]:
+            vias(via, g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
+        vias(VIAS[4], g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
+        box("TopMetal1", g.column[0] - TOP_ENCLOSURE, g.cap_stack[0], g.bypass_x + g.bypass_plate.left + 1.0,
+            g.cap_stack[1])
 
         # bypass ground: its plate down to the CE ground band beside the CB
         plate_bottom = g.bypass_y + g.bypass_box.bottom
-        box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.bypass_x + g.bypass_box.right, plate_bottom + 0.1)
-        stack("Metal3", "Metal5", g.cb_pad[0], g.ground[0], g.bypass_x + g.bypass_box.right, pad_y[0] - CLEAR)
-        box("Metal3", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
-        box("Metal4", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
-        box("Metal5", g.ring_out - g.ring_width, g.ground[0], g.cb_pad[0], g.ground[1])
+        box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.edge, plate_bottom + 0.1)
+        stack("Metal3", "Metal5", g.byp_start, g.ground[0], g.edge, g.cap_stack[0] - CLEAR)
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            box(metal, g.ring_out - g.ring_width, g.ground[0], g.byp_start, g.ground[1])
 
         # feed down to the vcas bus on Metal2
         end = g.feed_ends[0]
