@@ -25,9 +25,8 @@ BASE_BUS = 1.0
 CB_STUB = 0.5
 SPLIT_GAP = 0.5
 DAMP_GAP = 0.4
-DAMP_PAIR = 1.6
+DAMP_PAIR = 2.0
 HEAD_WIDEN = 0.5
-CAP_STACK = (-1.0, 3.0)
 CROSS_STRAP = 1.0
 TOP_ENCLOSURE = 0.3
 COLLECTOR_SHEET = 3.0
@@ -206,7 +205,7 @@ def plan(layout):
     g.byp_outer = (g.damp_x[1] + high.bottom, g.damp_x[1] + high.top + HEAD_WIDEN)
     g.damp_right = max(g.byp_outer[1], g.damp_x[1] + g.damp_box.top)
     middle = (g.cb_bus[0] + g.cb_bus[1]) / 2
-    g.cap_stack = (middle + CAP_STACK[0], middle + CAP_STACK[1])
+    g.cap_stack = (g.heads_y[0] + CROSS_STRAP + CLEAR, g.heads_y[1] - CROSS_STRAP - CLEAR)
     g.bypass_x = g.damp_right + CLEAR - g.bypass_box.left
     g.bypass_y = middle - (g.bypass_box.top + g.bypass_box.bottom) / 2
     g.edge = g.bypass_x + g.bypass_box.right
@@ -287,9 +286,12 @@ def current_paths(g):
         base = [f"ib_ce_{side}"]
         middle = (g.input_stack[0] + g.input_stack[1]) / 2
         cut(f"in{side} feed on TopMetal2", ["TopMetal2"], line(g.input_x[0] - 1, middle, g.input_x[1] + 1, middle), base)
-        for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"):
+        end = g.base_ends[0]
+        for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"):
             vias(f"in{side} {via} in the input stack", via,
-                 box(g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1]), base)
+                 box(g.res_x + end.left, g.input_stack[0], g.res_x + end.right, g.input_stack[1]), base)
+        vias(f"in{side} TopVia2 in the input stack", "TopVia2",
+             box(g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1]), base)
         base = [f"ib_cb_{side}"]
         across = (g.cb_bus[0] - 0.1, g.cb_bus[1] + 0.1)
         split = (g.ring_out + g.cb_end) / 2
@@ -370,8 +372,8 @@ def draw(output):
 
         # input: stack on the resistor's outer end, then TopMetal2 down to the bottom edge
         end = g.base_ends[0]
-        box("Metal1", g.res_x + end.left, g.input_stack[0], g.res_x + end.right, g.input_stack[1])
-        stack("Metal1", "TopMetal2", g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1])
+        stack("Metal1", "TopMetal1", g.res_x + end.left, g.input_stack[0], g.res_x + end.right, g.input_stack[1])
+        stack("TopMetal1", "TopMetal2", g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1])
         box("TopMetal2", g.input_x[0], g.bottom, g.input_x[1], g.input_stack[1])
         left, right = span(*g.input_x)
         d.label("in" + side, "TopMetal2", (left + right) / 2, g.bottom + 1.0, left, g.bottom, right, g.bottom + 2.0)

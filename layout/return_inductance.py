@@ -236,6 +236,160 @@ def stage_paths(g, stack_w, stack_h):
     return lead, device + ground + decoupling
 
 
+def mean(pair):
+    return (pair[0] + pair[1]) / 2
+
+
+def rising(name, *values):
+    """Refuse a plan whose coordinates along a path do not rise in the order given."""
+    for value in values:
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ValueError(f"{name}: {value!r} is not a coordinate")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ValueError(f"{name}: expected rising coordinates, got {values}")
+
+
+def bypass_loop(g):
+    """Loop of the right half's CB base current through its bypass, for a unit current.
+
+    Out along the base bus from even pickups on the base strip, across the split between the cb
+    and byp ports, through the two damping halves into the cap_p column, up its stack and along
+    TopMetal1 into the bypass, through the capacitor, down its bottom plate to the ground band,
+    back along the band to the CE emitters and up through the devices to the CB base.
+    """
+    plate_left, plate_right = g.bypass_x + g.bypass_plate.left, g.bypass_x + g.bypass_plate.right
+    plate_bottom, plate_top = g.bypass_y + g.bypass_plate.bottom, g.bypass_y + g.bypass_plate.top
+    rising("bypass path along x", g.strip[0], g.strip[1], g.cb_end, g.byp_start, g.byp_inner[1], g.column[0],
+           g.column[1], g.byp_outer[0], g.byp_outer[1], plate_left, plate_right)
+    rising("bypass path along y", g.ground[0], g.ground[1], g.cb_bus[0], g.cb_bus[1])
+    rising("damping heads", g.heads_y[0], g.cap_stack[0], g.cap_stack[1], g.heads_y[1])
+    rising("bypass plate", plate_bottom, plate_top)
+
+    part = (g.strip[1] - g.strip[0]) / PICKUPS
+    pickups = [g.strip[0] + (index + 0.5) * part for index in range(PICKUPS)]
+    share = 1 / PICKUPS
+    m1_z, m1_t = centre("Metal1"), STACK["Metal1"][1]
+    m2_z, m2_t = centre("Metal2"), STACK["Metal2"][1]
+    m5_z, m5_t = centre("Metal5"), STACK["Metal5"][1]
+    tm1_z, tm1_t = centre("TopMetal1"), STACK["TopMetal1"][1]
+    heads_z, heads_t = span("Metal1", "Metal2")
+    band_z, band_t = span("Metal3", "Metal5")
+    bus_y, bus_w = mean(g.cb_bus), g.cb_bus[1] - g.cb_bus[0]
+    band_y, band_w = mean(g.ground), g.ground[1] - g.ground[0]
+    base_y = g.cb_y + mean((g.base_strip.bottom, g.base_strip.top))
+    emitter_y = g.ce_y + mean((g.emitter_strip.bottom, g.emitter_strip.top))
+    inner_x, outer_x, column_x = mean(g.byp_inner), mean(g.byp_outer), mean(g.column)
+    height = g.heads_y[1] - g.heads_y[0]
+    strap_w = g.strap
+    straps = (g.heads_y[0] + strap_w / 2, g.heads_y[1] - strap_w / 2)
+    stack_y, stack_h = mean(g.cap_stack), g.cap_stack[1] - g.cap_stack[0]
+    plate_x, plate_y = mean((plate_left, plate_right)), mean((plate_bottom, plate_top))
+    plate_w, plate_h = plate_right - plate_left, plate_top - plate_bottom
+
+    # base bus out to the inner head, the split taken as bridged on Metal1 above the cell
+    bars = [Bar(f"base bus {index}", "x", x, inner_x, (bus_y, m1_z), (bus_w, m1_t), share)
+            for index, x in enumerate(pickups)]
+
+    # the inner half straight into the column; the outer half's current round through the
+    # heads and the Metal2 straps at both ends
+    bars.append(Bar("inner damping half", "x", inner_x, column_x, (bus_y, m1_z), (height, m1_t), 0.5))
+    for end, strap_y in zip(("lower", "upper"), straps):
+        head_w = g.byp_inner[1] - g.byp_inner[0]
+        bars += [
+            Bar(f"inner head to the {end} strap", "y", bus_y, strap_y, (inner_x, heads_z), (head_w, heads_t), 0.25),
+            Bar(f"{end} strap", "x", inner_x, outer_x, (strap_y, m2_z), (strap_w, m2_t), 0.25),
+            Bar(f"outer head from the {end} strap", "y", strap_y, bus_y, (outer_x, heads_z),
+                (g.byp_outer[1] - g.byp_outer[0], heads_t), 0.25),
+        ]
+    bars.append(Bar("outer damping half", "x", outer_x, column_x, (bus_y, m1_z), (height, m1_t), 0.5))
+
+    # cap_p column up to TopMetal1 and into the bypass
+    if abs(stack_y - bus_y) > 0.1:
+        bars.append(Bar("column", "y", bus_y, stack_y, (column_x, m1_z), (g.column[1] - g.column[0], m1_t)))
+    bars += [
+        Bar("cap_p stack", "z", m1_z, tm1_z, (column_x, stack_y), (g.column[1] - g.column[0], stack_h)),
+        Bar("TopMetal1 to the bypass", "x", column_x, plate_left, (stack_y, tm1_z), (stack_h, tm1_t)),
+        Bar("bypass top plate", "x", plate_left, plate_x, (plate_y, tm1_z), (plate_h, tm1_t)),
+        Bar("bypass", "z", tm1_z, m5_z, (plate_x, plate_y), (plate_w, plate_h)),
+        Bar("bypass bottom plate", "y", plate_y, band_y, (plate_x, m5_z), (plate_w, m5_t)),
+    ]
+
+    # back along the ground band to the CE emitters, up through the devices to the CB base
+    for index, x in enumerate(pickups):
+        bars += [
+            Bar(f"ground band {index}", "x", plate_x, x, (band_y, band_z), (band_w, band_t), share),
+            Bar(f"emitter stack {index}", "z", band_z, m2_z, (x, emitter_y), (part, g.emitter_strip.height()), share),
+            Bar(f"devices {index}", "y", emitter_y, base_y, (x, DEVICE_Z), (part, DEVICE_T), share),
+        ]
+    return bars
+
+
+def input_feed(g):
+    """Right half's input feed for a unit current: from the secondary's terminal at the bottom edge up
+    the TopMetal2 strip, then down the stack onto the base resistor's outer end."""
+    rising("input feed along y", g.bottom, g.input_stack[0], g.input_stack[1])
+    rising("input feed along x", g.input_x[0], g.input_x[1])
+    tm2_z, tm2_t = centre("TopMetal2"), STACK["TopMetal2"][1]
+    m1_z = centre("Metal1")
+    x, width = mean(g.input_x), g.input_x[1] - g.input_x[0]
+    stack_y, stack_h = mean(g.input_stack), g.input_stack[1] - g.input_stack[0]
+    return [
+        Bar("feed on TopMetal2", "y", g.bottom, stack_y, (x, tm2_z), (width, tm2_t)),
+        Bar("input stack", "z", tm2_z, m1_z, (x, stack_y), (width, stack_h)),
+    ]
+
+
+def bypass_resistance(g, cuts):
+    """DC resistance of the bypass loop outside the damping resistor and the capacitor, ohm.
+
+    `cuts(via, x0, y0, x1, y1)` gives the number of cuts of one via array in a box, as drawn.
+    """
+    def array(via, *area):
+        count = cuts(via, *area)
+        if not (isinstance(count, int) and count > 0):
+            raise ValueError(f"{via}: {count!r} cuts in {area}")
+        return VIA_OHM[via] / count
+
+    bus_w = g.cb_bus[1] - g.cb_bus[0]
+    # a strip that collects evenly along its length has a third of its end-to-end resistance
+    bus = SHEET["Metal1"] * ((g.strip[1] - g.strip[0]) / 3 + g.byp_inner[0] - g.strip[1]) / bus_w
+    # The outer half's current also runs up a head, along a strap and down the other head; with
+    # two equal halves that adds a quarter of the detour.
+    heads = 1 / (1 / SHEET["Metal1"] + 1 / SHEET["Metal2"])
+    half_height = (g.heads_y[1] - g.heads_y[0]) / 2
+    detour = (heads * half_height / (g.byp_inner[1] - g.byp_inner[0])
+              + SHEET["Metal2"] * (mean(g.byp_outer) - mean(g.byp_inner)) / g.strap
+              + heads * half_height / (g.byp_outer[1] - g.byp_outer[0])) / 2
+    column = (g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
+    stack = sum(array(via, *column) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
+    plate_left = g.bypass_x + g.bypass_plate.left
+    link = SHEET["TopMetal1"] * (plate_left - mean(g.column)) / (g.cap_stack[1] - g.cap_stack[0])
+    plate_x = g.bypass_x + mean((g.bypass_plate.left, g.bypass_plate.right))
+    band = SHEET["Metal3"] / 3 * (plate_x - mean(g.strip)) / (g.ground[1] - g.ground[0])
+    emitter = (g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
+    emitters = sum(array(via, *emitter) for via in ("Via2", "Via3"))
+    return bus + detour / 4 + stack + link + band + emitters
+
+
+def feed_resistance(g, head, cuts):
+    """DC resistance of the input feed, ohm: the TopMetal2 strip and the stack's via arrays.
+
+    `head` is the base resistor's outer end (x0, x1), which the stack covers up to TopMetal1.
+    """
+    def array(via, *area):
+        count = cuts(via, *area)
+        if not (isinstance(count, int) and count > 0):
+            raise ValueError(f"{via}: {count!r} cuts in {area}")
+        return VIA_OHM[via] / count
+
+    width = g.input_x[1] - g.input_x[0]
+    strip = SHEET["TopMetal2"] * (mean(g.input_stack) - g.bottom) / width
+    lower = (head[0], g.input_stack[0], head[1], g.input_stack[1])
+    upper = (g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1])
+    return (strip + sum(array(via, *lower) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
+            + array("TopVia2", *upper))
+
+
 def estimate():
     # KLayout is only needed for the drawn geometry, so the formulas above import without it.
     import klayout.db as db
@@ -249,6 +403,7 @@ def estimate():
     g = pa_stage.plan(layout)
     g.vdd_pad_w, g.vdd_pad_h, g.vdd_strap = pa_stage.VDD_PAD_W, pa_stage.VDD_PAD_H, pa_stage.VDD_STRAP
     g.decap_clear = pa_stage.DECAP_CLEAR
+    g.strap = pa_stage.CROSS_STRAP
     lead_n, rest_n = stage_paths(g, pa_stage.COLLECTOR_STACK_W, pa_stage.COLLECTOR_STACK_H)
     lead_p, rest_p = mirrored(lead_n), mirrored(rest_n)
 
@@ -296,6 +451,23 @@ def estimate():
                     for via in pa_stage.VIAS[1:3]))
     r_ret = r_strap + r_side / 2
 
+    # cascode-base loop through the bypass, and the input feed
+    loop_n = bypass_loop(g)
+    l_cb = inductance(loop_n)
+    m_cb = inductance(loop_n, mirrored(loop_n))
+    feed_n = input_feed(g)
+    l_feed = inductance(feed_n)
+    m_feed = inductance(feed_n, mirrored(feed_n))
+
+    def cuts(via, x0, y0, x1, y1):
+        found = [item for item in pa_stage.VIAS if item[0] == via]
+        columns, rows = pa_stage.via_grid(found[0], x0, y0, x1, y1)
+        return columns * rows
+
+    r_cb = bypass_resistance(g, cuts)
+    head = (g.res_x + g.base_ends[0].left, g.res_x + g.base_ends[0].right)
+    r_feed = feed_resistance(g, head, cuts)
+
     print(f"collector at x = +-{g.centre:.2f} um, top edge at y = {g.top:.2f} um, centre-tap landing at (0, {g.top:.2f}) um")
     print(f"l_lead_ph = {l_lead * 1e12:.2f}")
     print(f"m_lead_ph = {m_lead * 1e12:.3f}")
@@ -305,8 +477,17 @@ def estimate():
     print(f"l_emitter_band_dm_ph = {l_band * 1e12:.2f}")
     print(f"r_lead_ohm = {r_lead:.3f}")
     print(f"r_ret_ohm = {r_ret:.3f}")
+    print(f"secondary's terminals at x = +-{mean(g.input_x):.2f} um on the bottom edge, y = {g.bottom:.2f} um")
+    print(f"l_cb_ph = {l_cb * 1e12:.2f}")
+    print(f"k_cb = {m_cb / l_cb:.4f}")
+    print(f"r_cb_ohm = {r_cb:.3f}")
+    print(f"l_feed_ph = {l_feed * 1e12:.2f}")
+    print(f"m_feed_ph = {m_feed * 1e12:.3f}")
+    print(f"k_feed = {m_feed / l_feed:.4f}")
+    print(f"r_feed_ohm = {r_feed:.3f}")
     return {"l_lead": l_lead, "m_lead": m_lead, "k_lead": k_lead, "l_loop": l_loop, "l_ret": l_ret, "l_band": l_band,
-            "r_lead": r_lead, "r_ret": r_ret}
+            "r_lead": r_lead, "r_ret": r_ret, "l_cb": l_cb, "m_cb": m_cb, "r_cb": r_cb, "l_feed": l_feed,
+            "m_feed": m_feed, "k_feed": m_feed / l_feed, "r_feed": r_feed}
 
 
 if __name__ == "__main__":

@@ -35,11 +35,13 @@ xcw_main_pre main_pre vss cparasitic c=10f
 .subckt stage_paths feed_p feed_n inp inn outp outn lead_out_p lead_out_n cb_p cb_n byp_p byp_n
 
 * input feed from the interstage secondary to the stage's input ports
-l_feed_p feed_p feed_mid_p 10p
-l_feed_n feed_n feed_mid_n 10p
-k_feed l_feed_p l_feed_n 0.1
-r_feed_p feed_mid_p inp 0.5
-r_feed_n feed_mid_n inn 0.5
+* The secondary's terminals sit at the bottom edge below each base resistor, and each feed is the
+* TopMetal2 strip over the decoupling and the stack down onto the resistor's outer end.
+l_feed_p feed_p feed_mid_p 19.2p
+l_feed_n feed_n feed_mid_n 19.2p
+k_feed l_feed_p l_feed_n 0.178
+r_feed_p feed_mid_p inp 1.21 $ mostly the stack's vias
+r_feed_n feed_mid_n inn 1.21
 
 * leads from the stage's collector ports to the primary's terminals
 l_lead_p outp lead_p 4.2p
@@ -48,9 +50,11 @@ k_lead l_lead_p l_lead_n 0.13
 r_lead_p lead_p lead_out_p 1.1 $ the via stack's DC resistance
 r_lead_n lead_n lead_out_n 1.1
 
-* cascode-base paths: each CB base's Metal1 bus and via stack up to its bypass
-l_cb_p cb_p cb_mid_p 14p
-l_cb_n cb_n cb_mid_n 14p
-r_cb_p cb_mid_p byp_p 1.2
-r_cb_n cb_mid_n byp_n 1.2
+* cascode-base paths: each CB base's loop through its bypass
+* The base bus, the cap_p stack and TopMetal1 out to the bypass, and the return through its bottom
+* plate and the ground band to the CE emitters. The two halves' loops couple by under 0.001.
+l_cb_p cb_p cb_mid_p 16.3p
+l_cb_n cb_n cb_mid_n 16.3p
+r_cb_p cb_mid_p byp_p 2.6 $ the Metal1 bus and the stack's vias
+r_cb_n cb_mid_n byp_n 2.6
 .ends stage_paths

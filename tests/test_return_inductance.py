@@ -1,6 +1,7 @@
 import importlib.util
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 from scipy import integrate
@@ -133,3 +134,117 @@ def test_two_halves_of_one_strap_add_up_to_the_strap():
     whole = Bar("strap", "y", 0, 20, (0, 12), (12, 3))
     halves = [Bar("strap", "y", 0, 20, (0, 12), (12, 3), 0.5), Bar("strap", "y", 0, 20, (0, 12), (12, 3), 0.5)]
     assert return_inductance.inductance(halves) == pytest.approx(return_inductance.inductance([whole]), rel=0.01)
+
+
+class Box:
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    def height(self):
+        return self.top - self.bottom
+
+
+def long_bypass_plan(run=1000.0):
+    """A stage plan whose bypass sits `run` um out along the base bus, so the loop is two long bars."""
+    return SimpleNamespace(
+        strip=(0.0, 1.0), cb_end=2.0, byp_start=2.5, byp_inner=(run - 1, run), column=(run + 1, run + 2),
+        byp_outer=(run + 3, run + 4), bypass_x=run + 5, bypass_y=1.5, bypass_plate=Box(0.0, 0.0, 6.0, 6.0),
+        cb_bus=(4.0, 5.0), ground=(-3.0, 1.0), cb_y=6.0, base_strip=Box(0.0, -1.2, 1.0, -1.0), ce_y=0.0,
+        emitter_strip=Box(0.0, -0.8, 1.0, 0.8), heads_y=(-0.5, 9.5), cap_stack=(1.0, 8.0), strap=1.0)
+
+
+def feed_plan(bottom=-100.0, centre=10.0):
+    return SimpleNamespace(bottom=bottom, input_stack=(-3.0, -1.0), input_x=(centre - 2, centre + 2))
+
+
+def test_long_bypass_loop_is_the_bus_against_the_band():
+    # out along the 1 um Metal1 bus, back along the Metal3 to Metal5 band 5.5 um lower
+    g = long_bypass_plan()
+    band_z, band_t = return_inductance.span("Metal3", "Metal5")
+    m1_z, m1_t = return_inductance.centre("Metal1"), return_inductance.STACK["Metal1"][1]
+    distance = math.hypot(4.5 - (-1.0), band_z - m1_z)
+    bus, band = (0.5, 999.5), (0.5, 1008.0)
+    expected = (return_inductance.bar_self(bus[1] - bus[0], 1.0, m1_t)
+                + return_inductance.bar_self(band[1] - band[0], 4.0, band_t)
+                - 2 * float(return_inductance.filament_mutual(*bus, *band, distance)))
+    assert return_inductance.inductance(return_inductance.bypass_loop(g)) == pytest.approx(expected, rel=0.03)
+    # about 0.9 nH for the millimetre, far from either bar alone
+    assert 0.7e-9 < expected < 1.1e-9
+
+
+def test_bypass_loop_grows_with_the_run_out_to_the_bypass():
+    short = return_inductance.inductance(return_inductance.bypass_loop(long_bypass_plan(100.0)))
+    long = return_inductance.inductance(return_inductance.bypass_loop(long_bypass_plan(200.0)))
+    assert 1.8 < long / short < 2.2
+
+
+def test_bypass_loop_refuses_a_bypass_inside_the_column():
+    g = long_bypass_plan()
+    g.bypass_x = g.column[0] - 10
+    with pytest.raises(ValueError):
+        return_inductance.bypass_loop(g)
+
+
+def test_bypass_loop_refuses_a_split_inside_the_strip():
+    g = long_bypass_plan()
+    g.cb_end = 0.5
+    with pytest.raises(ValueError):
+        return_inductance.bypass_loop(g)
+
+
+def test_input_feed_is_its_strip_and_its_stack():
+    # strip and stack are perpendicular, so the feed is the sum of their bar inductances
+    g = feed_plan()
+    tm2_z, tm2_t = return_inductance.centre("TopMetal2"), return_inductance.STACK["TopMetal2"][1]
+    stack = tm2_z - return_inductance.centre("Metal1")
+    expected = return_inductance.bar_self(98.0, 4.0, tm2_t) + return_inductance.bar_self(stack, 4.0, 2.0)
+    assert return_inductance.inductance(return_inductance.input_feed(g)) == pytest.approx(expected, rel=0.03)
+
+
+def test_input_feeds_couple_as_parallel_filaments():
+    # strips 1 mm long and 100 um apart, both running up from the bottom edge
+    g = feed_plan(bottom=-1002.0, centre=50.0)
+    feed = return_inductance.input_feed(g)
+    mutual = return_inductance.inductance(feed, return_inductance.mirrored(feed))
+    expected = float(return_inductance.filament_mutual(0, 1000, 0, 1000, 100.0))
+    assert mutual == pytest.approx(expected, rel=0.02)
+    assert mutual > 0
+
+
+@pytest.mark.parametrize("change", [{"bottom": -2.0}, {"input_x": (12.0, 8.0)}, {"input_stack": (-1.0, -3.0)},
+                                    {"bottom": float("nan")}])
+def test_input_feed_refuses_a_plan_out_of_order(change):
+    g = feed_plan()
+    for key, value in change.items():
+        setattr(g, key, value)
+    with pytest.raises(ValueError):
+        return_inductance.input_feed(g)
+
+
+def test_feed_resistance_adds_the_strip_and_each_via_array():
+    g = feed_plan()
+    # ten cuts of every array: four 9 ohm layers, TopVia1 2.2 ohm and TopVia2 1.1 ohm
+    expected = 0.011 * 98.0 / 4.0 + 4 * 0.9 + 0.22 + 0.11
+    assert return_inductance.feed_resistance(g, (6.0, 14.0), lambda *args: 10) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bypass_resistance_adds_its_parts():
+    g = long_bypass_plan(run=20.0)
+    sheet_m1, sheet_m2 = 0.110, 0.088
+    heads = 1 / (1 / sheet_m1 + 1 / sheet_m2)
+    bus = sheet_m1 * (1.0 / 3 + 19.0 - 1.0) / 1.0
+    detour = (heads * 5.0 / 1.0 + sheet_m2 * 4.0 / 1.0 + heads * 5.0 / 1.0) / 2
+    stack = 4 * 0.9 + 0.22
+    link = 0.018 * (25.0 - 21.5) / 7.0
+    band = 0.088 / 3 * (28.0 - 0.5) / 4.0
+    emitters = 2 * 0.9
+    expected = bus + detour / 4 + stack + link + band + emitters
+    assert return_inductance.bypass_resistance(g, lambda *args: 10) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [0, -3, 2.5, None])
+def test_resistances_refuse_a_via_array_without_cuts(count):
+    with pytest.raises(ValueError):
+        return_inductance.bypass_resistance(long_bypass_plan(run=20.0), lambda *args: count)
+    with pytest.raises(ValueError):
+        return_inductance.feed_resistance(feed_plan(), (6.0, 14.0), lambda *args: count)
