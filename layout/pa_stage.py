@@ -419,7 +419,7 @@ def draw(output):
 
         # CB base bus, ending in the cb port just outside the ring
         box("Metal1", g.hbt_x + g.base_strip.left, g.cb_bus[0], g.cb_end, g.cb_bus[1])
-        left, right = span(g.ring_out, g.cb_end)
+        left, right = span(g.strip[1], g.cb_end)
         d.label("cb_" + side, "Metal1", (left + right) / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2, left, g.cb_bus[0], right,
                 g.cb_bus[1])
 
@@ -427,9 +427,9 @@ def draw(output):
         # The gap to the cb port is left for the level above, which joins the two through the
         # path's estimate, so that extraction keeps the bus and the stack apart from the bypass.
         box("Metal1", g.byp_start, g.cb_bus[0], g.byp_inner[1], g.cb_bus[1])
-        left, right = span(g.byp_start, g.byp_start + SPLIT_GAP)
-        d.label("byp_" + side, "Metal1", (left + right) / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2, left, g.cb_bus[0], right,
-                g.cb_bus[1])
+        left, right = span(*g.byp_inner)
+        d.label("byp_" + side, "Metal1", (left + right) / 2, g.heads_y[1] - 0.5, left, g.heads_y[1] - 1.0, right,
+                g.heads_y[1])
         for head in (g.byp_inner, g.byp_outer):
             box("Metal1", head[0], g.heads_y[0], head[1], g.heads_y[1])
             box("Metal2", head[0], g.heads_y[0], head[1], g.heads_y[1])

@@ -155,10 +155,22 @@ which brings each output to 6.8 fF; the same run then gave 14.3% and 21.3%.
 - LVS refuses a schematic that still holds `cparasitic` wire loads, so the drawn stage
   lost them before its first match.
 - The npn13G2 PCell's substrate ring carries no contacts. The script adds them on the
-  ring's sides and ties them to vss, or the extraction finds no path from the substrate
-  to vss.
+  ring's sides and rows and ties them to vss, or the extraction finds no path from the
+  substrate to vss.
 - The standalone KLayout Python module does not register the SG13_dev library, so the
   script imports the kit's PCell library itself when run outside `klayout`.
+
+## Substrate ring tied at its sides only
+
+The first drawing at the axis put substrate contacts only in the ring's two side columns, so
+the middle emitter fingers were 9 to 11 um from a tie. Contacts now run along all three rows
+as well: the CE's bottom row, the row the two devices share and the CB's top row, which lie
+2.6 to 3.1 um from the emitter strips. The shared and top rows are covered by the Metal2 mid
+strap and the collector sheet, so they reach ground on Metal1 through the side columns. The
+bottom row also goes straight up into the ground band through Via1 and Via2. It has no tie
+on its middle 8.6 um, where the CE base feed crosses it on Metal1 from the base resistor.
+Taking the feed to Metal2 there would put a via pair in the base path for ties that the
+shared row already gives the same fingers 3.1 um away.
 
 ## Drawn stage over the current-density limits
 

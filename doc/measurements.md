@@ -222,6 +222,45 @@ netlists, with and without the emitter inductors.
 | tt | 26.63% and 26.27% | 9.97 dB and 9.85 dB | -0.16 and -0.25 points |
 | ss_hot | 21.29% and 21.04% | 8.24 dB and 8.16 dB | -0.25 and -0.16 points |
 
+### Cascode-base loop and input feed
+
+Each CB base and its bypass are separate ports of the drawn stage. The base bus ends in the
+cb port 0.5 um outside the substrate ring, and 0.5 um further out the byp port begins: a
+Metal1 strip that takes the 1.1 kohm feed from vcas and runs into the damping resistor. The
+level above joins each pair through `l_cb` and `r_cb` in `stage_paths` (`pa_top`), in the
+same way as the leads, so the path keeps its inductance although the extraction sees only
+capacitance. The 10 ohm damping resistor is drawn as two w=10u l=0.5u halves standing on
+each side of a shared cap_p column, which goes up to TopMetal1 and on to the bypass's top
+plate. LVS merges the two halves into the schematic's w=20u.
+
+The cascode-base figure is a closed loop: from six even pickups on the base strip out along
+the bus, through the damping halves (the outer half's current runs round through its heads
+and the two Metal2 straps), up the cap_p stack, along TopMetal1 into the bypass, down its
+bottom plate to the ground band, back along the band to the CE emitters and up through the
+devices to the CB base. The bus alone is 8.5 pH of partial self inductance, and the band's
+return adds 5.3 pH after its mutual with the bus. Of the loop's resistance, 1.2 ohm is the
+Metal1 bus and 0.95 ohm the vias of the cap_p stack. The damping resistor and the capacitor
+are in the extracted netlist and are not counted.
+
+The inputs are TopMetal2 strips that run from a stack on each base resistor's outer end
+down over the decoupling to the bottom edge, so the feed no longer passes under ground metal.
+The interstage secondary's terminals are taken to sit on the input ports at the bottom edge,
+12.5 um either side of the axis, below the collectors. Like a lead, a feed is a partial self
+inductance with the coupling between the two sides, and the decoupling's top plate 2.8 um
+below the strip is not counted as a return, so the figure errs high. Its resistance is
+mostly in the stack, 0.55 ohm of it in the two TopVia2.
+
+| Figure | Estimate |
+|---|---|
+| Cascode-base loop, each side | 16.3 pH, 2.6 ohm DC |
+| Coupling between the two cascode-base loops | under 0.001, not in the netlist |
+| Input feed, each side | 19.2 pH, 1.2 ohm DC |
+| Coupling between the feeds | 0.18 |
+
+The figures are printed by `python3 layout/return_inductance.py` at commit 92c5ae5. The
+tests check the cascode-base loop against two long bars (bus and band) with Grover's mutual
+between them, and the feed against the bar formula and the parallel-filament mutual.
+
 ## Load-pull
 
 `loadpull` runs the carrier of `large` (28 GHz, 2 dBm available) into 2:1 VSWR on each
