@@ -120,10 +120,7 @@ class Drawing:
 
     def pcell(self, name, params, x, y, mirror=False):
         """Place a PCell with its origin at (x, y); a mirrored one turns about the vertical axis."""
-        cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-        trans = db.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x), snap(y))
-        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        return cell
+        return self.place(name, params, db.DCplxTrans(1, 180 if mirror else 0, mirror, snap(x), snap(y)))
 
     def place(self, name, params, trans):
         cell = self.layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})

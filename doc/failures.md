@@ -172,6 +172,27 @@ on its middle 8.6 um, where the CE base feed crosses it on Metal1 from the base 
 Taking the feed to Metal2 there would put a via pair in the base path for ties that the
 shared row already gives the same fingers 3.1 um away.
 
+## Band-edge PAE after the cascode-base and feed paths
+
+Splitting each CB base from its bypass, adding the 10 ohm damping resistors and carrying the
+drawn cascode-base loop (16.3 pH, 2.6 ohm) and input feed (19.2 pH a side, k 0.18, 1.2 ohm)
+in `stage_paths` cost about one point of PAE at 30 GHz. `large` on the extracted stage of
+commit b673cfd, against the CI run of 6e1bc3c before the split:
+
+| Corner | PAE at 24, 28, 30 GHz, % | Before the split, % | Output power at 28 GHz, dBm | Lowest Vce at 28 GHz, V |
+|---|---|---|---|---|
+| tt | 23.3, 26.7, 24.6 | 22.9, 26.8, 25.6 | 11.97 | 0.179 |
+| ss_hot | 19.8, 20.5, 17.6 | 19.6, 20.8, 18.6 | 10.15 | 0.230 |
+
+Every row of `large` that was met before is still met, but PAE at 28 GHz at ss_hot is now
+0.5 points over its row instead of 0.76. The feed's inductance is a third of the loss at
+30 GHz: the same run at ss_hot and 30 GHz with the feed's inductors at 0.001 pH (resistance
+kept) gives 17.9%. The rest comes with the damping resistors, the cascode-base loop and the
+new wiring, which were not taken apart. The feed's figure errs high, because it counts no
+return in the decoupling plate under the strip. A shorter feed needs the interstage secondary
+closer than the bottom edge of the decoupling, which is the next step if the margin at
+ss_hot is needed back.
+
 ## Drawn stage over the current-density limits
 
 The first drawing gathered each CB collector into a 6 um stack in the middle of the strip,
