@@ -146,7 +146,9 @@ section 2.15 (Maximum Current Densities):
 `make gds` writes a path list beside the layout (`build/gds/pa_stage.paths.json`) with one
 item for each strap, via array and pin on the stage's current paths: the collector feed from
 each CB collector to its port, the mid node, the CE emitters to the ground band, the necks
-and plates down to the vss pin, the vdd pad and its vias into the plates, and the bias pins.
+and plates down to the vss pin, the vdd pad and its vias into the plates, and the bias feeds
+(the input stacks and strips, the CB base bus and the bypass node's strip). The bypass, its
+damping resistor and their straps carry no average current and are not listed.
 A strap's item is a line across the current, and a via array's is a box. The check measures
 the drawn width of each metal along the line, or counts the cuts in the box, in the GDS
 itself, so a via row cut in the drawing is seen even though the path list is unchanged. An
@@ -238,8 +240,8 @@ the bus, through the damping halves (the outer half's current runs round through
 and the two Metal2 straps), up the cap_p stack, along TopMetal1 into the bypass, down its
 bottom plate to the ground band, back along the band to the CE emitters and up through the
 devices to the CB base. The bus alone is 8.5 pH of partial self inductance, and the band's
-return adds 5.3 pH after its mutual with the bus. Of the loop's resistance, 1.2 ohm is the
-Metal1 bus and 0.95 ohm the vias of the cap_p stack. The damping resistor and the capacitor
+return adds 5.3 pH after its mutuals with the rest of the loop. Of the resistance, 1.2 ohm is the
+Metal1 bus and 0.96 ohm the vias of the cap_p stack. The damping resistor and the capacitor
 are in the extracted netlist and are not counted.
 
 The inputs are TopMetal2 strips that run from a stack on each base resistor's outer end
