@@ -246,13 +246,20 @@ def stepped_wiring(steps, path=ROOT / "spice" / "pa_top.spice"):
         raise BenchError(f"{path}: cannot read ({error})") from None
     lines = ["* pa_top with a series step on each bias node"]
     fed = dict.fromkeys(NODES, 0)
+    inside = False
     for line in text.splitlines():
         tokens = line.split()
         if not lines[1:] and tokens[:1] != [".subckt"]:
             continue
+
+        # the other subcircuits of the file, which pa_top uses, go through as they are
         if tokens[:2] == [".subckt", "pa_top"]:
+            inside = True
             line = " ".join([".subckt", "pa_top_wake", *tokens[2:]])
+        elif not inside:
+            pass
         elif tokens[:1] == [".ends"]:
+            inside = False
             lines.append("* bias steps")
             lines += [f"vstep_{node} {node}_load {node} dc {steps.get(node, 0.0):.6e}" for node in NODES]
             line = ".ends pa_top_wake"

@@ -364,8 +364,10 @@ def test_drive_record_without_carrier_fails(tmp_path, write_wrdata):
 
 def test_each_signal_block_takes_the_stepped_node():
     wiring = wake.stepped_wiring({"vb_pa": -5e-3})
-    lines = {line.split()[0]: line.split() for line in wiring.splitlines() if line and line[0] in "xv."}
-    assert lines[".subckt"][1] == "pa_top_wake"
+    lines = {line.split()[0]: line.split() for line in wiring.splitlines() if line and line[0] in "xv"}
+    subckts = [line.split()[1] for line in wiring.splitlines() if line.startswith(".subckt")]
+    ends = [line.split()[1] for line in wiring.splitlines() if line.startswith(".ends")]
+    assert subckts == ends == ["pa_top_wake", "stage_paths"]
     assert "vb_drv_load" in lines["xin"] and "vcas_drv_load" in lines["xdrv"]
     assert "vb_pa_load" in lines["xmid"] and "vcas_pa_load" in lines["xpa"]
     assert lines["xbias"][2:4] == ["vb_drv", "vb_pa"] and lines["xcas"][1:3] == ["vcas_drv", "vcas_pa"]
@@ -376,7 +378,7 @@ def test_each_signal_block_takes_the_stepped_node():
 def test_wiring_without_a_fed_node_fails(tmp_path):
     source = (wake.ROOT / "spice" / "pa_top.spice").read_text()
     changed = tmp_path / "pa_top.spice"
-    changed.write_text(source.replace("vcas_pa vdd vss pa_stage", "vcas_drv vdd vss pa_stage"))
+    changed.write_text(source.replace("pa_outn vcas_pa vdd vss", "pa_outn vcas_drv vdd vss"))
     with pytest.raises(BenchError):
         wake.stepped_wiring({}, changed)
 
