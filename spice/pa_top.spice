@@ -1,5 +1,6 @@
 * boltburst-pa top level
 .subckt pa_top rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss loop_out loop_in
++ params: feed_scale=1
 
 * signal path
 xin rfin_p rfin_n drv_inp drv_inn vb_drv vss xfmr_in
@@ -10,6 +11,7 @@ xout lead_out_p lead_out_n vdd rfout_p rfout_n vss xfmr_out
 
 * the stage's input feed, cascode-base paths and output leads (stage_paths, below)
 xpaths feed_p feed_n pa_inp pa_inn pa_outp pa_outn lead_out_p lead_out_n pa_cb_p pa_cb_n pa_byp_p pa_byp_n stage_paths
++ feed_scale={feed_scale}
 
 * bias
 * The mirror's helper loop leaves through loop_out and returns through loop_in. Every bench ties the
@@ -31,14 +33,16 @@ xcw_main_pre main_pre vss cparasitic c=10f
 * paths of the drawn stage that extraction can't see
 * The stage's netlist is extracted with capacitance only, so the inductance and resistance of the
 * wires between its ports and its neighbours come from the drawn geometry, with partial self and
-* mutual inductances (layout/return_inductance.py). Decks that scale an estimate alter these by name.
+* mutual inductances (layout/return_inductance.py). Decks that scale the leads alter them by name.
 .subckt stage_paths feed_p feed_n inp inn outp outn lead_out_p lead_out_n cb_p cb_n byp_p byp_n
++ params: feed_scale=1
 
 * input feed from the interstage secondary to the stage's input ports
 * The secondary's terminals sit at the bottom edge below each base resistor, and each feed is the
 * TopMetal2 strip over the decoupling and the stack down onto the resistor's outer end.
-l_feed_p feed_p feed_mid_p 19.2p
-l_feed_n feed_n feed_mid_n 19.2p
+* feed_scale runs the feed at a multiple of its estimate.
+l_feed_p feed_p feed_mid_p {19.2p*feed_scale}
+l_feed_n feed_n feed_mid_n {19.2p*feed_scale}
 k_feed l_feed_p l_feed_n 0.178
 r_feed_p feed_mid_p inp 1.21 $ mostly the stack's vias
 r_feed_n feed_mid_n inn 1.21

@@ -48,6 +48,8 @@ let lead_ph = 1e12*@l.xdut.xpaths.l_lead_p[inductance]
 let lret_ph = 1e12*@l.xdut.xout.l_ret[inductance]
 echo "lead_ph = $&lead_ph"
 echo "lret_ph = $&lret_ph"
+let feed_ph = 1e12*@l.xdut.xpaths.l_feed_p[inductance]
+echo "feed_ph = $&feed_ph"
 
 * carrier
 let step = v(tstepnode)

@@ -1,4 +1,7 @@
 * shared drive, load and supplies of the RF benches
+* the stage's input feed at its estimate, unless a run sets another multiple
+.param feed_scale=1
+
 * supplies
 vdd vdd 0 {vdd}
 vddl vddl 0 {vddl}
@@ -24,4 +27,4 @@ rsn sn rfin_n 50
 rlp rfout_p 0 50
 rln rfout_n 0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl 0 bias_loop bias_loop pa_top feed_scale={feed_scale}

@@ -2,7 +2,7 @@ boltburst-pa stability, four 50 ohm ports from 1 to 90 GHz, and a common-mode ri
 .include ../spice/pa_top.spice
 .include reference.inc
 
-.param bias_scale=1
+.param bias_scale=1 feed_scale=1
 
 * supplies at their pads
 vdd vdd_pad 0 {vdd}
@@ -39,7 +39,7 @@ vp2 rfin_n 0 dc 0 ac 1 portnum 2 z0 50
 vp3 rfout_p 0 dc 0 ac 1 portnum 3 z0 50
 vp4 rfout_n 0 dc 0 ac 1 portnum 4 z0 50
 
-xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss bias_loop bias_loop pa_top
+xdut rfin_p rfin_n rfout_p rfout_n iref cas_en cas_pre main_en main_pre vdd vddl vss bias_loop bias_loop pa_top feed_scale={feed_scale}
 
 * common-mode kick into both stage collectors
 * The 8 ps pulse carries energy past 90 GHz, and 100 uA moves the collectors by only about 20 mV.
