@@ -1,5 +1,6 @@
 """Mixed-mode K and mu of the amplifier from ngspice four-port S-parameters."""
 
+import argparse
 import sys
 
 import numpy as np
@@ -66,12 +67,12 @@ def _worst(frequency, values, name):
 
 
 def check_span(frequency, span=SPAN_HZ, band=BAND_HZ):
-    """Refuse a sweep that leaves out part of the judged span or holds no point in band."""
+    """Refuse a sweep that leaves out part of the judged span or, with a band, holds no point in it."""
     low, high = span
     if frequency[0] > low * (1 + SPAN_TOLERANCE) or frequency[-1] < high * (1 - SPAN_TOLERANCE):
         raise StabilityError(f"the sweep runs from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz, "
                              f"not over {low / 1e9:g} to {high / 1e9:g} GHz")
-    if not np.any(in_band(frequency, band)):
+    if band is not None and not np.any(in_band(frequency, band)):
         raise StabilityError(f"no point of the sweep lies in {band[0] / 1e9:g} to {band[1] / 1e9:g} GHz")
 
 
@@ -80,10 +81,19 @@ def in_band(frequency, band=BAND_HZ):
     return (frequency >= low * (1 - SPAN_TOLERANCE)) & (frequency <= high * (1 + SPAN_TOLERANCE))
 
 
-def stability_figures(network):
-    """(name, value) pairs: each minimum and the frequency in GHz where it falls."""
+def band_inside(span, band=BAND_HZ):
+    return span[0] <= band[0] and band[1] <= span[1]
+
+
+def stability_figures(network, span=SPAN_HZ):
+    """(name, value) pairs: each minimum and the frequency in GHz where it falls.
+
+    Every point of the record is judged, and the record must cover the span. The in-band mu is given
+    when the span holds the band.
+    """
     frequency = network.frequency.f
-    check_span(frequency)
+    band = BAND_HZ if band_inside(span) else None
+    check_span(frequency, span, band)
     differential, common = mixed_mode(network)
     frequency_ghz = frequency / 1e9
     figures = []
@@ -95,22 +105,48 @@ def stability_figures(network):
     ):
         value, where = _worst(frequency_ghz, values, name)
         figures += [(name, value), (f"{name}_ghz", where)]
+    least = min(figures[0::2], key=lambda figure: figure[1])
+    figures += [("k_mu_min", least[1]), ("k_mu_min_ghz", dict(figures)[f"{least[0]}_ghz"])]
 
     # The least mu over 1 to 90 GHz often falls far below the band, so the band's own is printed too.
-    band = in_band(frequency)
-    value, where = _worst(frequency_ghz[band], mu_factor(differential)[band], "mu_inband_min")
-    figures += [("mu_inband_min", value), ("mu_inband_min_ghz", where)]
+    if band is not None:
+        inside = in_band(frequency, band)
+        value, where = _worst(frequency_ghz[inside], mu_factor(differential)[inside], "mu_inband_min")
+        figures += [("mu_inband_min", value), ("mu_inband_min_ghz", where)]
     return figures
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1 or (argv and argv[0].startswith("-")):
-        print("usage: python3 -m boltburst.stability [FILE]", file=sys.stderr)
-        return 2
+def parse_span(text_low, text_high):
     try:
-        path = record_path(argv[0] if argv else None, SPARAM_FILE)
-        figures = stability_figures(read_sparams(path))
+        low, high = float(text_low), float(text_high)
+    except ValueError:
+        raise StabilityError(f"span {text_low} {text_high} is not two numbers in Hz") from None
+    if not 0 < low < high or not np.isfinite(high):
+        raise StabilityError(f"span {text_low} {text_high} must rise from above zero")
+    return low, high
+
+
+class _Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"error: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def main(argv=None):
+    parser = _Parser(prog="python3 -m boltburst.stability")
+    parser.add_argument("--span", nargs=2, metavar=("LOW", "HIGH"), default=None,
+                        help="judged span in Hz (default 1e9 90e9, with the 20 to 32 GHz band)")
+    parser.add_argument("file", nargs="?", help="wrdata file of the sixteen S vectors (default "
+                        f"$SIGNOFF_DIR/{SPARAM_FILE})")
+    try:
+        arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    except SystemExit as stop:
+        return stop.code
+    try:
+        span = SPAN_HZ if arguments.span is None else parse_span(*arguments.span)
+        path = record_path(arguments.file, SPARAM_FILE)
+        figures = stability_figures(read_sparams(path), span)
     except (WrdataError, StabilityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
