@@ -75,8 +75,10 @@ def test_passive_pads_from_ngspice(cases, cli, figures):
     assert printed["mucm_min"] == pytest.approx(1.75, rel=1e-6)
     assert printed["mu_inband_min"] == pytest.approx(4.0, rel=1e-6)
     assert printed["mu_inband_min_ghz"] == pytest.approx(30.6667, rel=1e-5)
+    assert printed["k_mu_min"] == pytest.approx(1.42, rel=1e-6)
     assert set(printed) == {"k_min", "k_min_ghz", "mu_min", "mu_min_ghz", "kcm_min", "kcm_min_ghz",
-                            "mucm_min", "mucm_min_ghz", "mu_inband_min", "mu_inband_min_ghz"}
+                            "mucm_min", "mucm_min_ghz", "k_mu_min", "k_mu_min_ghz", "mu_inband_min",
+                            "mu_inband_min_ghz"}
 
 
 def test_ngspice_port_order(cases):
@@ -312,3 +314,62 @@ def test_module_entry_point(cases, tmp_path, run_module, figures):
     missing = run_module("boltburst.stability", env={"SIGNOFF_DIR": str(tmp_path)})
     assert missing.returncode != 0
     assert "sparams.txt" in missing.stderr
+
+
+# a span of one's own, as the stage's bench uses
+
+STAGE_SPAN = (90e9, 500e9)
+STAGE_FREQUENCY = [90e9, 200e9, 350e9, 500e9]
+
+
+@pytest.mark.parametrize("order", ["differential worst", "common mode worst"])
+def test_least_of_the_four_over_a_span(order):
+    # K of the matched amplifier is 1.45 at |S12 S21| = 0.4 and its mu 2.5; the unstable one gives
+    # K = 0.936 and mu = 0.409, so the least of the four is the unstable mode's mu in either order.
+    good = [matched(8, 0.05)] * 4
+    bad = [matched(8, 0.05), UNSTABLE, matched(8, 0.05), matched(8, 0.05)]
+    sdd, scc = (bad, good) if order == "differential worst" else (good, bad)
+    printed = dict(stability_figures(network(STAGE_FREQUENCY, single_ended(sdd, scc)), STAGE_SPAN))
+    assert printed["k_mu_min"] == pytest.approx(0.91 / 2.223, rel=1e-9)
+    assert printed["k_mu_min_ghz"] == 200
+    assert "mu_inband_min" not in printed
+
+
+def test_least_is_k_when_k_is_lower():
+    # |S12 S21| = 0.4 gives K = 1.45 against mu = 2.5
+    s = single_ended([matched(8, 0.05)] * 4, [matched(4, 0.05)] * 4)
+    printed = dict(stability_figures(network(STAGE_FREQUENCY, s), STAGE_SPAN))
+    assert printed["k_mu_min"] == pytest.approx(1.45, rel=1e-9)
+
+
+def test_span_through_the_command(tmp_path, write_wrdata, cli, figures):
+    s = single_ended([matched(8, 0.05)] * 4, [matched(8, 0.05)] * 4)
+    path = write_sparams(tmp_path / "sparams.txt", STAGE_FREQUENCY, s, write_wrdata)
+    result = cli("boltburst.stability", "--span", "90e9", "500e9", path)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["k_mu_min"] == pytest.approx(1.45, rel=1e-6)
+    assert "mu_inband_min" not in printed
+    # the default span wants 1 GHz and a point in band
+    result = cli("boltburst.stability", path)
+    assert result.returncode != 0 and "from 90 to 500 GHz, not over 1 to 90 GHz" in result.stderr
+
+
+@pytest.mark.parametrize("frequency, message", [([90e9, 200e9, 450e9], "to 450 GHz"),
+                                                ([95e9, 200e9, 500e9], "from 95 to")],
+                         ids=["stops at 450 GHz", "starts at 95 GHz"])
+def test_stage_span_not_covered_fails(tmp_path, write_wrdata, cli, frequency, message):
+    s = single_ended([matched(4, 0.05)] * len(frequency), [matched(4, 0.05)] * len(frequency))
+    path = write_sparams(tmp_path / "sparams.txt", frequency, s, write_wrdata)
+    result = cli("boltburst.stability", "--span", "90e9", "500e9", path)
+    assert result.returncode != 0 and message in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("span", [["500e9", "90e9"], ["0", "90e9"], ["90e9", "lots"], ["90e9"]],
+                         ids=["falling", "from zero", "not a number", "one value"])
+def test_bad_span_fails(cases, cli, span):
+    result = cli("boltburst.stability", "--span", *span, cases / "passive_4port_sparams.txt")
+    assert result.returncode != 0
+    assert "error:" in result.stderr
+    assert result.stdout == ""
