@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check setup tests signoff table timestep crossed wake-check clean gds png sweep plots
+.PHONY: all check setup tests signoff table timestep crossed wake-check cb-kick stage-undamped clean gds png sweep plots
 
 all: setup rtl gds table
 
@@ -104,6 +104,35 @@ wake-check: setup rtl gds
 	done; \
 	python3 scripts/wake_check_table.py build/signoff $(WAKE_CHECK_CORNERS) || failed=1; \
 	exit $$failed
+
+# 0.1 ps current kick at one cascode base of the stage and its ring-down, outside CI
+# One run at each of one and two times the cascode-base path's estimate.
+# The stage's schematic is used until its drawing has the cascode-base ports; CB_KICK_VIEW= runs the
+# extracted stage.
+CB_KICK_CORNER := ff_cold
+CB_KICK_VIEW := --schematic
+
+cb-kick: setup rtl gds
+	rm -rf build/signoff/cb_kick.sim.cb_kick
+	signoff sim signoff/cb_kick/cb_kick.toml cb_kick --corner $(CB_KICK_CORNER) $(CB_KICK_VIEW) --samples 0 \
+	    --at cb_scale=1,2 -j 2
+
+# the stage with its bypass resistors shorted, to show what they do, outside CI
+# The copy is written from spice/pa_stage.spice each time, so it follows the stage's own edits.
+# A missed row (exit 1) is what this run may show; anything worse stops make.
+stage-undamped: setup rtl gds
+	rm -rf build/undamped build/signoff/undamped
+	mkdir -p build/undamped
+	sed -e '/^xr_byp_[pn] /d' -e 's/^xc_cb_\([pn]\) cap_\([pn]\) /xc_cb_\1 byp_\2 /' \
+	    spice/pa_stage.spice > build/undamped/pa_stage.spice
+	@grep -q '^xc_cb_p byp_p ' build/undamped/pa_stage.spice && ! grep -q 'cap_[pn]' build/undamped/pa_stage.spice \
+	    || { echo "the stage's bypass no longer reads as expected; build/undamped/pa_stage.spice not written right" >&2; exit 2; }
+	signoff sim signoff/cb_kick/undamped.toml stage_stability --corner $(CB_KICK_CORNER) --schematic --samples 0 -j 2 \
+	    --out build/signoff/undamped/stage_stability; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+	signoff sim signoff/cb_kick/undamped.toml cb_kick --corner $(CB_KICK_CORNER) --schematic --samples 0 \
+	    --at cb_scale=1,2 -j 2 --out build/signoff/undamped/cb_kick; \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
 
 clean:
 	rm -rf build

@@ -12,6 +12,10 @@ ikick vss cb_p dc 0 pulse(0 1m 2p 0.02p 0.02p 0.08p 1)
 
 .save v(cb_p) v(cb_n) v(vss) v(cb_scale_node)
 
+* Trapezoidal steps ring on the kick's edges and stall the run, so gear is used. At 0.01 ps steps its
+* own damping of a 500 GHz ring is under 1e-6 a period.
+.option method=gear
+
 .control
 op
 let iq_stage_ma = 1e3*(@q.xstage.xq_cb_p.qnpn13g2[ic] + @q.xstage.xq_cb_n.qnpn13g2[ic])

@@ -5,10 +5,10 @@ from boltburst.ringdown import RingdownError, ringdown, ringdown_figures
 from boltburst.waveforms import WrdataError
 
 KICK = 2e-12
-# 180 GHz passes the 90 GHz moving average untouched, and the windows lie seven of its periods apart
-EARLY, WINDOW, SMOOTH, FLOOR = 2.2e-12, 20e-12, 1 / 90e9, 45e9
+# 180 GHz passes the average over 2/90 GHz untouched, and the windows lie seven of its periods apart
+EARLY, WINDOW, SMOOTH, FLOOR = 2.2e-12, 20e-12, 2 / 90e9, 100e9
 LATE = EARLY + 7 / 180e9
-TIME = np.arange(0, 70e-12, 0.013e-12)  # off the reader's own 0.01 ps grid on purpose
+TIME = np.arange(0, 80e-12, 0.013e-12)  # off the reader's own 0.01 ps grid on purpose
 
 
 def ring(frequency, tau, amplitude=10e-3, time=TIME, slow=True):
@@ -72,7 +72,7 @@ def test_kick_that_missed_fails():
 
 
 def test_short_record_fails():
-    time = TIME[TIME < 60e-12]
+    time = TIME[TIME < 70e-12]
     with pytest.raises(RingdownError, match="not from 0 to"):
         judge(ring(200e9, 30e-12, time=time), time)
 
@@ -114,3 +114,13 @@ def test_garbled_file_fails(tmp_path, write_wrdata, cli, edit):
     result = cli("boltburst.ringdown", "--early", "2.2e-12", "--late", "40.2e-12", path)
     assert result.returncode != 0 and result.stderr.startswith("error:")
     assert result.stdout == ""
+
+
+def test_overdamped_response_has_no_frequency(tmp_path, write_wrdata):
+    # a spike that relaxes with no swing back gives no spectral peak, so no frequency is printed
+    after = np.clip(TIME - KICK, 0, None)
+    spike = 10e-3 * np.exp(-after / 0.3e-12) * (TIME > KICK)
+    path = write_wrdata(tmp_path / "kick.txt", "time", TIME, {"vdm": spike, "vcm": ring(200e9, 10e-12)})
+    printed = dict(ringdown_figures(path, EARLY, LATE, WINDOW, SMOOTH, FLOOR))
+    assert "ring_dm_ghz" not in printed and printed["ring_dm_decay"] < 1e-3
+    assert printed["ring_cm_ghz"] == pytest.approx(200, rel=0.05)
