@@ -382,3 +382,20 @@ The large-signal sign row first listed 24, 28 and 30 GHz in its `at`. Since 28 G
 for it, which cost four runs in CI and stopped the datasheet plots on two runs at one carrier.
 Fix: the row is split into `xi_sign_large` at the bench's own carrier and `xi_sign_large_edges`
 at 24 and 30 GHz, which reuses the runs of `pae_band`.
+
+## Cascode-base path without its damping resistor
+
+With the 14 pH and 1.2 ohm of each cascode-base path in the netlist and no resistor in series
+with the 65 fF bypass, `stage_stability` at ff_cold fails at twice the path's estimate: the
+least of K and mu is -1.95 at 170 GHz at full bias and -1.24 at 172 GHz at half bias, with
+|S22| of 1.13 at the collectors in both modes. At the estimate it holds, barely (1.014 at
+239 GHz, full bias). The 10 ohm rppd in series with each bypass brings the worst case to 1.083
+at 152 GHz (full bias, twice the estimate), and 1.29 at the estimate. Runs: `make
+stage-undamped` and `stage_stability` at ff_cold on the stage as it is, both on the schematic
+at 3b4341b.
+
+With every port at 50 ohm neither stage has a growing mode. The CB emitters' and bases'
+resonances stay damped (least damping ratio 0.36 without the resistors, 0.56 with them), and a
+0.1 ps kick at one cascode base dies away by a factor of about 1e-4 in 36 ps in both. So the
+failure is a negative resistance that a reactive load at the collectors could turn into an
+oscillation, not one that the bench's own ports start.
