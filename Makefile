@@ -107,10 +107,9 @@ wake-check: setup rtl gds
 
 # 0.1 ps current kick at one cascode base of the stage and its ring-down, outside CI
 # One run at each of one and two times the cascode-base path's estimate.
-# The stage's schematic is used until its drawing has the cascode-base ports; CB_KICK_VIEW= runs the
-# extracted stage.
+# The stage is extracted from its drawing; CB_KICK_VIEW=--schematic runs its schematic instead.
 CB_KICK_CORNER := ff_cold
-CB_KICK_VIEW := --schematic
+CB_KICK_VIEW :=
 
 cb-kick: setup rtl gds
 	rm -rf build/signoff/cb_kick.sim.cb_kick
