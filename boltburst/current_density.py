@@ -8,7 +8,7 @@ import resource
 import sys
 from pathlib import Path
 
-from boltburst.model_bench import BenchError, run_ngspice, signoff_paths
+from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
 from boltburst.waveforms import read_text
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -1,16 +1,15 @@
 """Command bench of the behavioural model: transistor runs at signoff's corner, fit, check, noise floor and EVM."""
 
 import argparse
-import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from boltburst import evm, model
+from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
 from boltburst.waveforms import WrdataError, phasor, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,32 +35,10 @@ NOISE_FILE = "noise.txt"
 RPPD_DECK = "rppd.sp"
 RPPD_NOISE_FILE = "rppd_noise.txt"
 RPPD_AC_FILE = "rppd_ac.txt"
-NGSPICE_TIMEOUT_S = 2400
 
 # rppd noise check
 BOLTZMANN = 1.380649e-23
 RPPD_RATIO_RANGE = (0.5, 2.0)
-
-
-class BenchError(RuntimeError):
-    """A simulation or its output that the bench cannot use."""
-
-
-def signoff_paths():
-    """Run folder, corner header and cell netlist that signoff hands a command bench."""
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} not set; signoff starts this bench")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    if not folder.is_dir():
-        raise BenchError(f"{folder}: no such folder")
-    for path in (header, netlist):
-        if not path.is_file():
-            raise BenchError(f"{path}: no such file")
-    return folder, header, netlist
 
 
 def step_time():
@@ -192,34 +169,6 @@ wrdata {RPPD_AC_FILE} z_real
 .endc
 .end
 """
-
-
-def run_ngspice(folder, deck_name, output_name, *other_outputs):
-    """Run one deck in batch mode and fail on an exit code, an error line or a missing output."""
-    folder = Path(folder)
-    log_path = folder / (Path(deck_name).stem + ".log")
-    output = folder / output_name
-    for name in (output_name, *other_outputs):
-        (folder / name).unlink(missing_ok=True)
-    try:
-        with open(log_path, "w") as log:
-            completed = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, timeout=NGSPICE_TIMEOUT_S)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck_name}: ngspice ran past {NGSPICE_TIMEOUT_S} s") from None
-    text = log_path.read_text(errors="replace")
-    if completed.returncode != 0:
-        raise BenchError(f"{deck_name}: ngspice exited with {completed.returncode} (see {log_path})")
-    trouble = re.compile(r"\berror\b|timestep too small|aborted|unable to open", re.IGNORECASE)
-    errors = [line for line in text.splitlines() if trouble.search(line)]
-    if errors:
-        raise BenchError(f"{deck_name}: {errors[0].strip()} (see {log_path})")
-    for name in (output_name, *other_outputs):
-        if not (folder / name).is_file():
-            raise BenchError(f"{deck_name}: ngspice wrote no {name} (see {log_path})")
-    return output
 
 
 def cut(time, values, end):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from boltburst.settle import DEVICES
+from boltburst.devices import DEVICES
 from boltburst.waveforms import WrdataError, read_wrdata, record_path
 
 PEAKS_FILE = "collector_currents.txt"

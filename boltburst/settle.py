@@ -5,12 +5,11 @@ import sys
 
 import numpy as np
 
+from boltburst.devices import DEVICES
 from boltburst.waveforms import WrdataError, read_text, read_wrdata, record_path
 
 RECORD_FILE = "enable_currents.txt"
 PIN = "v(tx_en)"
-DEVICES = ("stage_ce_p", "stage_ce_n", "stage_cb_p", "stage_cb_n",
-           "driver_ce_p", "driver_ce_n", "driver_cb_p", "driver_cb_n")
 
 
 class SettleError(ValueError):

@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from boltburst import settle
-from boltburst.model_bench import (F0, LOAD_OHM, SOURCE_OHM, TIME_STEP, BenchError, cut, deck_head,
-                                   run_ngspice, signoff_paths, source_amplitude)
+from boltburst.devices import DEVICES
+from boltburst.model_bench import F0, LOAD_OHM, SOURCE_OHM, TIME_STEP, cut, deck_head, source_amplitude
+from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
 from boltburst.waveforms import WrdataError, phasor, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,8 +23,6 @@ SEQUENCER_LINK = "pa_seq.vvp"
 NODES = ("vb_drv", "vb_pa", "vcas_drv", "vcas_pa")
 GROUPS = {"stage": "vb_pa", "driver": "vb_drv"}
 SIGNAL_CELLS = {"xfmr_in", "pa_driver", "xfmr_mid", "pa_stage"}
-DEVICES = ("stage_ce_p", "stage_ce_n", "stage_cb_p", "stage_cb_n",
-           "driver_ce_p", "driver_ce_n", "driver_cb_p", "driver_cb_n")
 PROBES = {"stage": "xpa", "driver": "xdrv"}
 
 # Steps go down, the side from which the nodes rise during the wake. 5 mV on a main

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from boltburst import settle, wake
-from boltburst.model_bench import BenchError
+from boltburst.ngspice import BenchError
 
 FINAL_NODES = {"vb_drv": 0.875, "vb_pa": 0.846, "vcas_drv": 1.860, "vcas_pa": 1.837}
 FINAL_CURRENTS = {"stage_ce": 4.2e-3, "stage_cb": 4.2e-3, "driver_ce": 1.2e-3, "driver_cb": 1.2e-3}
