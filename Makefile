@@ -28,14 +28,16 @@ include rtl/rules.mk
 tests: setup
 	python3 -m pytest -q tests
 
-# every bench at the typical corner, then the results table
+# every bench at the typical corner in one call on every core, then the results table
 # A missed row (exit 1) still leaves its figures in the table; anything worse stops make.
+CORES ?= $(shell nproc)
+TABLE_OUT := build/signoff/boltburst.typical
+
 table: setup rtl gds
-	@for bench in $(TYPICAL_BENCHES); do \
-	    signoff sim signoff/boltburst.toml $$bench --corner tt --samples 0; \
-	    status=$$?; [ $$status -le 1 ] || exit $$status; \
-	done
-	python3 scripts/results_table.py build/signoff
+	signoff sim signoff/boltburst.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(CORES) \
+	    --out $(TABLE_OUT); \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+	python3 scripts/results_table.py $(TABLE_OUT) --config signoff/boltburst.toml
 
 # drawn power stage; the script runs every time because it takes seconds
 gds:

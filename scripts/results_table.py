@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 """Merge the spec tables of `signoff sim` runs into one results table."""
 
+import argparse
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
 class TableError(ValueError):
-    """A table that can't be read as signoff writes it."""
+    """A table or configuration that can't be read as signoff writes it."""
 
 
 def split_cells(line):
@@ -40,6 +42,7 @@ def read_table(path):
 
 
 def merged(folder, config="boltburst"):
+    """Rows of every CONFIG.sim.BENCH run under folder, bench by bench."""
     tables = sorted(Path(folder).glob(f"{config}.sim.*/spec/table.md"))
     if not tables:
         raise TableError(f"{folder}: no {config}.sim.*/spec/table.md")
@@ -50,12 +53,56 @@ def merged(folder, config="boltburst"):
     return rows
 
 
-def main(argv):
-    if len(argv) not in (2, 3):
-        print("usage: results_table.py BUILD_SIGNOFF_FOLDER [CONFIG]", file=sys.stderr)
-        return 2
+def config_rows(path, root):
+    """[[spec]] entries of a configuration and of the files it includes, in signoff's order."""
     try:
-        rows = merged(*argv[1:])
+        settings = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    included = settings.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        rows += config_rows(Path(root) / name, root)
+    return rows + settings.get("spec", [])
+
+
+def bench_by_row(config, root="."):
+    """{row text as the table prints it: bench} over a configuration's rows."""
+    benches = {}
+    for row in config_rows(config, root):
+        if "name" not in row or "." not in row.get("figure", ""):
+            raise TableError(f"{config}: a [[spec]] row lacks a name or a BENCH.NAME figure")
+        text = (row.get("about") or row["name"]).replace("|", r"\|")
+        bench = row["figure"].split(".", 1)[0]
+        if benches.setdefault(text, bench) != bench:
+            raise TableError(f"{config}: rows of {benches[text]} and {bench} print the same text {text!r}")
+    return benches
+
+
+def split_run(folder, config, root="."):
+    """Rows of one `signoff sim` run of several benches, bench by bench as `merged` gives them."""
+    benches = bench_by_row(config, root)
+    rows = []
+    for cells in read_table(Path(folder) / "spec" / "table.md"):
+        if cells[0] not in benches:
+            raise TableError(f"{folder}: no row of {config} prints {cells[0]!r}")
+        rows.append([benches[cells[0]]] + cells)
+    if not rows:
+        raise TableError(f"{folder}: the table holds no row")
+    return sorted(rows, key=lambda row: row[0])
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="results_table.py", description=__doc__)
+    parser.add_argument("folder", help="build/signoff, or with --config one run's folder")
+    parser.add_argument("name", nargs="?", default="boltburst", help="configuration whose runs are merged")
+    parser.add_argument("--config", help="split one run of several benches by this configuration's rows")
+    arguments = parser.parse_args(argv[1:])
+    try:
+        if arguments.config:
+            rows = split_run(arguments.folder, arguments.config)
+        else:
+            rows = merged(arguments.folder, arguments.name)
     except (OSError, TableError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
