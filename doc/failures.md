@@ -53,6 +53,14 @@ stopped after `ready` still took 9 minutes). The carrier now starts at 163 ns, 7
 of a 5 ns window from 170 ns. Seven nanoseconds cover the bias nodes' shift under drive:
 `pdc_drift_pct` in `large` is under 0.3% between the two windows ending at 3.5 and 4 ns.
 
+That run still took 359 s at tt and 508 s at ff_cold, the longest single run of CI. The window
+is now 14 whole cycles from 170 ns, as in `large`, with the carrier from 165.5 ns, and the deck
+prints `pout_drift_pct` against the 14 cycles before the window. In a copy of the `large` deck
+run to 6 ns at tt and ff_cold, the window ending 4.5 ns after the carrier starts holds `pdc_mw`
+within 0.04% and `pout_dbm` within 0.002 dB of the window ending at 6 ns. On the new deck
+`system` reads 11.907 dBm at tt (11.904 before) and 13.101 dBm at ff_cold (13.102), with a
+drift of 0.02% and 0.03%, and takes 216 s and 256 s.
+
 ## Measures that read zero after an aborted transient
 
 In the first whole sign-off run, `powerdown` at every corner (85 C, 2.1 V) stopped at
@@ -382,3 +390,16 @@ The large-signal sign row first listed 24, 28 and 30 GHz in its `at`. Since 28 G
 for it, which cost four runs in CI and stopped the datasheet plots on two runs at one carrier.
 Fix: the row is split into `xi_sign_large` at the bench's own carrier and `xi_sign_large_edges`
 at 24 and 30 GHz, which reuses the runs of `pae_band`.
+
+## Carrier windows that cannot be shorter
+
+The carrier runs of `large` and `loadpull` stop at 4 ns and judge their settling by
+`pdc_mw` in the last 14 cycles against the 14 before, which must stay under 0.3%. Copies of
+both decks run to 6 ns (tt and ff_cold, and tt at load phases 0, 45, 90 and 135 deg) show that
+the bias shift under drive is S-shaped: the drift between the two windows is small at first
+(0.08% for windows ending at 1.5 ns at tt, where `pdc_mw` is still 1.6% low), peaks near 3 ns
+and falls to 0.21% at 4 ns. For windows ending at 3.5 ns it is 0.31% in `large` at tt and 0.27
+to 0.44% in `loadpull`, so 4 ns stays. A drift check over a window shorter than 14 cycles
+would read smaller for the same slope, so the windows keep their length too. The same holds
+for the full-drive runs of `wake`: cut from 84 to 56 cycles, their drift reads smaller while
+the gain and phase slopes move by up to 18%.
