@@ -12,9 +12,9 @@ vtstop tstopnode 0 {tstop}
 vtstep tstepnode 0 {tstep}
 vlest lest_scale_node 0 {lest_scale}
 
-.save v(rfout_p) v(rfout_n) v(rfin_p) v(rfin_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode) v(lest_scale_node)
+.save v(rfout_p) v(rfout_n) i(vdd) v(vdd) v(fcnode) v(pavsnode) v(tstopnode) v(tstepnode) v(lest_scale_node)
 .save v(xdut.pa_outp) v(xdut.pa_outn) v(xdut.xpa.mid_p) v(xdut.xpa.mid_n) v(xdut.pa_inp) v(xdut.pa_inn)
-.save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n) v(xdut.drv_inp) v(xdut.drv_inn)
+.save v(xdut.drv_outp) v(xdut.drv_outn) v(xdut.xdrv.mid_p) v(xdut.xdrv.mid_n)
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ic] @q.xdut.xpa.xq_ce_n.qnpn13g2[ic] @q.xdut.xpa.xq_cb_p.qnpn13g2[ic] @q.xdut.xpa.xq_cb_n.qnpn13g2[ic]
 .save @q.xdut.xpa.xq_ce_p.qnpn13g2[ib] @q.xdut.xpa.xq_ce_n.qnpn13g2[ib] @q.xdut.xpa.xq_cb_p.qnpn13g2[ib] @q.xdut.xpa.xq_cb_n.qnpn13g2[ib]
 .save @q.xdut.xdrv.xq_cb_p.qnpn13g2[ic] @q.xdut.xdrv.xq_cb_n.qnpn13g2[ic]

@@ -393,8 +393,9 @@ at 24 and 30 GHz, which reuses the runs of `pae_band`.
 
 ## Carrier windows that cannot be shorter
 
-The carrier runs of `large` and `loadpull` stop at 4 ns and judge their settling by
-`pdc_mw` in the last 14 cycles against the 14 before, which must stay under 0.3%. Copies of
+The carrier runs of `large` and `loadpull` stop at 4 ns and print `pdc_drift_pct`, the change
+of `pdc_mw` between the last 14 cycles and the 14 before, which the system bench's note above
+takes to be under 0.3%. Copies of
 both decks run to 6 ns (tt and ff_cold, and tt at load phases 0, 45, 90 and 135 deg) show that
 the bias shift under drive is S-shaped: the drift between the two windows is small at first
 (0.08% for windows ending at 1.5 ns at tt, where `pdc_mw` is still 1.6% low), peaks near 3 ns
