@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 TOTAL = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
+# The project's command benches print the CPU time of their own ngspice runs.
+COMMAND_TOTAL = re.compile(r"^ngspice_cpu_s = ([0-9.eE+-]+)\s*$", re.M)
+LOGS = {"run.log": TOTAL, "command.log": COMMAND_TOTAL}
 
 
 class CostError(ValueError):
@@ -14,18 +17,18 @@ class CostError(ValueError):
 
 def run_seconds(log):
     """The run's analysis seconds, or None where ngspice never printed them (an aborted run)."""
-    found = TOTAL.findall(Path(log).read_text(errors="replace"))
+    found = LOGS[Path(log).name].findall(Path(log).read_text(errors="replace"))
     return float(found[-1]) if found else None
 
 
 def bench_seconds(spec_folder):
-    """{bench: (runs, seconds, runs without a figure)} over spec_folder/BENCH/RUN/run.log."""
+    """{bench: (runs, seconds, runs without a figure)} over the run.log or command.log of spec_folder/BENCH/RUN."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise CostError(f"{spec_folder}: no such folder")
     totals = {}
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
-        logs = sorted(bench.glob("*/run.log"))
+        logs = sorted(log for name in LOGS for log in bench.glob(f"*/{name}"))
         if not logs:
             continue
         seconds = [run_seconds(log) for log in logs]

@@ -39,3 +39,15 @@ def test_folder_without_logs_fails(tmp_path):
 
 def test_missing_folder_fails(tmp_path):
     assert bench_cpu.main(["x", str(tmp_path / "none")]) == 1
+
+
+def test_command_bench_counts_its_ngspice_time(tmp_path):
+    log(tmp_path, "large", "tt", 50.5)
+    for run, text in (("tt", "settle_ns = 46\nngspice_cpu_s = 242.5\n"), ("ss_hot", "settle_ns = 50\nngspice_cpu_s = 300\n"),
+                      ("ff_cold", "error: ngspice exited with 1\n")):
+        path = tmp_path / "wake" / run
+        path.mkdir(parents=True)
+        (path / "command.log").write_text(text)
+    totals = bench_cpu.bench_seconds(tmp_path)
+    assert totals["wake"] == (3, pytest.approx(542.5), 1)
+    assert totals["large"] == (1, pytest.approx(50.5), 0)
