@@ -224,11 +224,12 @@ SG13G2 kit under `$PDK_ROOT`. Only a run of `signoff run` whose last line is
 list in `signoff/pending`.
 
 ```
-make          # builds the Python package and the sequencer, runs every bench at tt and prints the results
+make          # builds the Python package and the sequencer, runs every bench at tt in one signoff sim on every core and prints the results
 make check    # runs the tests and signoff run on each configuration in signoff/
 ```
 
-`make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
+`make` leaves its runs in `build/signoff/boltburst.typical`, and `make CORES=2` holds it to two
+cores. `make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
 largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
 and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
 crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make sweep` runs the
