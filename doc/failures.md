@@ -53,13 +53,14 @@ stopped after `ready` still took 9 minutes). The carrier now starts at 163 ns, 7
 of a 5 ns window from 170 ns. Seven nanoseconds cover the bias nodes' shift under drive:
 `pdc_drift_pct` in `large` is under 0.3% between the two windows ending at 3.5 and 4 ns.
 
-That run still took 359 s at tt and 508 s at ff_cold, the longest single run of CI. The window
-is now 14 whole cycles from 170 ns, as in `large`, with the carrier from 165.5 ns, and the deck
-prints `pout_drift_pct` against the 14 cycles before the window. In a copy of the `large` deck
-of commit 356cd45 run to 6 ns at tt and ff_cold, the window ending 4.5 ns after the carrier starts holds `pdc_mw`
-within 0.04% and `pout_dbm` within 0.002 dB of the window ending at 6 ns. On the new deck
-(`signoff sim` of commit 59708f6) `system` reads 11.907 dBm at tt (11.904 before) and 13.101 dBm at ff_cold (13.102), with a
-drift of 0.02% and 0.03%, and takes 216 s and 256 s.
+At commit 356cd45 that deck still took 359 s at tt and 508 s at ff_cold (`signoff sim`), the
+longest single run of CI. The window is now 14 whole cycles from 170 ns, as in `large`, with the
+carrier from 165.5 ns, and the deck prints `pout_drift_pct` against the 14 cycles before the
+window. In a copy of the `large` deck of commit 356cd45 run to 6 ns at tt and ff_cold, the window
+ending 4.5 ns after the carrier starts holds `pdc_mw` within 0.04% and `pout_dbm` within
+0.002 dB of the window ending at 6 ns. On the new deck (`signoff sim` of commit 59708f6)
+`system` reads 11.907 dBm at tt (11.904 before) and 13.101 dBm at ff_cold (13.102), with a drift
+of 0.02% and 0.03%, and takes 216 s and 256 s.
 
 ## Measures that read zero after an aborted transient
 
@@ -393,17 +394,17 @@ at 24 and 30 GHz, which reuses the runs of `pae_band`.
 
 ## Carrier windows that cannot be shorter
 
-The carrier runs of `large` and `loadpull` stop at 4 ns and print `pdc_drift_pct`, the change
-of `pdc_mw` between the last 14 cycles and the 14 before. At tt (one `signoff sim` of every
-typical bench, commit 59cdb12) it reads 0.17% in `large` at
-28 GHz, 0.21% at 30 GHz and 0.52% at 24 GHz, and 0.13 to 0.32% over the eight load phases,
-so the 0.3% that the system bench's note above relies on is already reached. Copies of both
-decks of commit 356cd45 run to 6 ns (tt and ff_cold, and tt at load phases 0, 45, 90 and 135 deg), with the
-windows averaged from the recorded supply power, show that the bias shift under drive is
-S-shaped: the drift between the two windows is small at first (0.08% for windows ending at
-1.5 ns in `large` at tt, where `pdc_mw` is still 1.6% low), peaks near 3 ns and then falls.
-Windows ending at 3.5 ns drift by 0.31% in `large` at tt and 0.27 to 0.44% in `loadpull`,
-against 0.18 to 0.27% at 4 ns, so 4 ns stays. A drift check over a window shorter than 14
-cycles would read smaller for the same slope, so the windows keep their length too. The
-full-drive runs of `wake` behave alike: cut from 84 to 56 cycles, their drift reads smaller
-while the gain and phase slopes move by up to 18%.
+The carrier runs of `large` and `loadpull` stop at 4 ns and print `pdc_drift_pct`, the change of
+`pdc_mw` between the last 14 cycles and the 14 before. At tt (one `signoff sim` of every typical
+bench, commit 59cdb12) it reads 0.17% in `large` at 28 GHz, 0.21% at 30 GHz and 0.52% at 24 GHz,
+and 0.13 to 0.32% over the eight load phases, so the 0.3% that the system bench's note above
+relies on is already reached. Copies of both decks of commit 356cd45 run to 6 ns (tt and
+ff_cold, and tt at load phases 0, 45, 90 and 135 deg), with the windows averaged from the
+recorded supply power, show that the bias shift under drive is S-shaped: the drift between the
+two windows is small at first (0.08% for windows ending at 1.5 ns in `large` at tt, where
+`pdc_mw` is still 1.6% low), peaks near 3 ns and then falls. Windows ending at 3.5 ns drift by
+0.31% in `large` at tt and 0.27 to 0.44% in `loadpull`, against 0.18 to 0.27% at 4 ns, so 4 ns
+stays. A drift check over a window shorter than 14 cycles would read smaller for the same slope,
+so the windows keep their length too. The full-drive runs of `wake` behave alike: their records
+from a tt run of commit df994ce, cut from 84 to 56 cycles, read a smaller drift while the gain
+and phase slopes move by up to 18%.
