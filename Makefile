@@ -67,11 +67,21 @@ plots: setup
 	python3 scripts/plots.py $(PLOT_RUN) doc --name "$(PLOT_NAME)" \
 	    $(if $(wildcard $(SWEEP_OUT)/spec/large),--sweep $(SWEEP_OUT)/spec --sweep-name "$(SWEEP_NAME)")
 
+# every configuration side by side, each log printed when all have ended
+# The smaller runs fit beside boltburst's, whose planted faults leave most cores idle at its end.
 signoff: setup rtl gds
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/signoff; \
+	pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=0; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || exit 1; \
-	done
+	    cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$failed
 
 check: tests signoff
 

@@ -225,7 +225,7 @@ list in `signoff/pending`.
 
 ```
 make          # builds the Python package and the sequencer, runs every bench at tt in one signoff sim on every core and prints the results
-make check    # runs the tests and signoff run on each configuration in signoff/
+make check    # runs the tests and signoff run on each configuration in signoff/, side by side
 ```
 
 `make` leaves its runs in `build/signoff/boltburst.typical`, and `make CORES=2` holds it to two
