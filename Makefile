@@ -26,7 +26,7 @@ setup: $(VENV)/.installed
 include rtl/rules.mk
 
 tests: setup
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n 4 tests
 
 # every bench at the typical corner in one call on every core, then the results table
 # A missed row (exit 1) still leaves its figures in the table; anything worse stops make.
