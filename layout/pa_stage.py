@@ -20,7 +20,6 @@ DECAP_W, DECAP_L = 32.0, 25.0
 
 # spacings and strap sizes, um
 CLEAR = 0.5
-FEED_CLEAR = 1.0
 BASE_BUS = 1.0
 CB_STUB = 0.5
 SPLIT_GAP = 0.5
@@ -28,6 +27,7 @@ DAMP_GAP = 0.4
 DAMP_PAIR = 2.0
 HEAD_WIDEN = 0.5
 CROSS_STRAP = 1.0
+PLANE_OVER = 1.0
 TOP_ENCLOSURE = 0.3
 COLLECTOR_SHEET = 3.0
 COLLECTOR_STACK_W, COLLECTOR_STACK_H = 6.0, 3.0
@@ -166,7 +166,6 @@ def plan(layout):
     g.cb_bus = (g.cb_y + g.base_strip.top - BASE_BUS, g.cb_y + g.base_strip.top)
     g.ground = (g.ce_y + outer.bottom, g.ce_y + g.emitter_strip.top + 0.13)
     g.res_y = g.ce_y + implant.bottom - CLEAR - base_res.dbbox().top
-    g.feed_y = g.cb_bus[1] - g.feed_ends[-1].top
 
     # collector: one via row at the strip's upper edge, away from the CB emitter's Metal2, then a
     # Metal2 sheet over the strip that carries the ends' current to a stack in its middle
@@ -177,14 +176,12 @@ def plan(layout):
     g.top = g.stack_y[1] + PORT_STUB
 
     # horizontal plan for the right half, the left half its mirror image: the devices at the axis,
-    # then the cascode-base feed, the bypass's damping resistor and the bypass outside them
+    # then the damping resistor right beside the split and the cascode-base feed outside it
     g.hbt_x = AXIS_GAP / 2 - outer.left
     g.ring_in, g.ring_out = g.hbt_x + outer.left, g.hbt_x + outer.right
     g.strip = (g.hbt_x + g.emitter_strip.left, g.hbt_x + g.emitter_strip.right)
     g.centre = (g.strip[0] + g.strip[1]) / 2
     g.stack_x = (g.centre - COLLECTOR_STACK_W / 2, g.centre + COLLECTOR_STACK_W / 2)
-    g.feed_x = g.ring_out + FEED_CLEAR - feed_res.dbbox().left
-    g.feed_right = g.feed_x + feed_res.dbbox().right
     g.cb_end = g.ring_out + CB_STUB
     g.byp_start = g.cb_end + SPLIT_GAP
     g.res_x = g.centre - BASE_RES_W / 2
@@ -194,18 +191,26 @@ def plan(layout):
     damp = layout.create_cell("rppd", "SG13_dev", {"w": f"{DAMP_RES_W}u", "l": f"{DAMP_RES_L}u", "b": "0"})
     g.damp_box = damp.dbbox()
     low, high = shapes_of(layout, damp, "Metal1")
-    g.damp_x = (g.feed_right + DAMP_GAP + g.damp_box.top, g.feed_right + DAMP_GAP + g.damp_box.top + DAMP_PAIR)
+    first = g.byp_start + high.top + HEAD_WIDEN
+    g.damp_x = (first, first + DAMP_PAIR)
     g.damp_y = (g.cb_bus[0] + g.cb_bus[1]) / 2 - DAMP_RES_W / 2
     g.heads_y = (g.damp_y + low.left, g.damp_y + low.right)
-    g.byp_inner = (g.damp_x[0] - high.top - HEAD_WIDEN, g.damp_x[0] - high.bottom)
+    g.byp_inner = (g.byp_start, g.damp_x[0] - high.bottom)
     g.column = (g.damp_x[0] - low.top, g.damp_x[1] + low.top)
     g.byp_outer = (g.damp_x[1] + high.bottom, g.damp_x[1] + high.top + HEAD_WIDEN)
     g.damp_right = max(g.byp_outer[1], g.damp_x[1] + g.damp_box.top)
     middle = (g.cb_bus[0] + g.cb_bus[1]) / 2
     g.cap_stack = (g.heads_y[0] + CROSS_STRAP + CLEAR, g.heads_y[1] - CROSS_STRAP - CLEAR)
-    g.bypass_x = g.damp_right + CLEAR - g.bypass_box.left
+    g.feed_x = g.damp_right + DAMP_GAP - feed_res.dbbox().left
+    g.feed_right = g.feed_x + feed_res.dbbox().right
+    g.feed_y = g.cb_bus[1] - g.feed_ends[-1].top
+
+    # bypass over the devices' outer end and the split, its bottom plate clear of the cap_p column
+    # on Metal5; a Metal5 plane over the base bus joins the plate to the ground band, so the loop
+    # returns right above the bus
+    g.bypass_x = g.column[0] - CLEAR - g.bypass_box.right
     g.bypass_y = middle - (g.bypass_box.top + g.bypass_box.bottom) / 2
-    g.edge = g.bypass_x + g.bypass_box.right
+    g.plane = (g.ground[1] - 0.1, g.cb_bus[1] + PLANE_OVER)
 
     # supply decoupling below the devices, one capacitor each side of the axis, fed from the
     # centre-tap landing by a strap down the axis; ground necks beside the base resistors
@@ -293,7 +298,7 @@ def current_paths(g):
         across = (g.cb_bus[0] - 0.1, g.cb_bus[1] + 0.1)
         split = (g.ring_out + g.cb_end) / 2
         cut(f"cb{side} Metal1 base bus at the cb port", ["Metal1"], line(split, across[0], split, across[1]), base)
-        beside = (g.feed_right + g.byp_inner[0]) / 2
+        beside = (g.byp_outer[1] + g.feed_x + g.feed_ends[-1].left) / 2
         cut(f"byp{side} Metal1 strip from the feed", ["Metal1"], line(beside, across[0], beside, across[1]), base)
 
     # supply and ground pins of the whole stage
@@ -420,10 +425,13 @@ def draw(output):
         d.label("cb_" + side, "Metal1", (left + right) / 2, (g.cb_bus[0] + g.cb_bus[1]) / 2, left, g.cb_bus[0], right,
                 g.cb_bus[1])
 
-        # bypass node: the byp port, the feed's top end and the damping resistor's two outer heads
+        # bypass node: the byp port on the inner head, the damping resistor's two outer heads and
+        # the feed's top end
         # The gap to the cb port is left for the level above, which joins the two through the
         # path's estimate, so that extraction keeps the bus and the stack apart from the bypass.
         box("Metal1", g.byp_start, g.cb_bus[0], g.byp_inner[1], g.cb_bus[1])
+        end = g.feed_ends[-1]
+        box("Metal1", g.byp_outer[0], g.cb_bus[0], g.feed_x + end.right, g.cb_bus[1])
         left, right = span(*g.byp_inner)
         d.label("byp_" + side, "Metal1", (left + right) / 2, g.heads_y[1] - 0.5, left, g.heads_y[1] - 1.0, right,
                 g.heads_y[1])
@@ -441,15 +449,12 @@ def draw(output):
         for via in VIAS[:4]:
             vias(via, g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
         vias(VIAS[4], g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
-        box("TopMetal1", g.column[0] - TOP_ENCLOSURE, g.cap_stack[0], g.bypass_x + g.bypass_plate.left + 1.0,
+        box("TopMetal1", g.bypass_x + g.bypass_plate.right - 1.0, g.cap_stack[0], g.column[1] + TOP_ENCLOSURE,
             g.cap_stack[1])
 
-        # bypass ground: its plate down to the CE ground band beside the CB
-        plate_bottom = g.bypass_y + g.bypass_box.bottom
-        box("Metal5", g.bypass_x + g.bypass_box.left, g.ground[0], g.edge, plate_bottom + 0.1)
-        stack("Metal3", "Metal5", g.byp_start, g.ground[0], g.edge, g.cap_stack[0] - CLEAR)
-        for metal in ("Metal3", "Metal4", "Metal5"):
-            box(metal, g.ring_out - g.ring_width, g.ground[0], g.byp_start, g.ground[1])
+        # bypass ground: a Metal5 plane from the band up over the base bus and out to the plate
+        # Metal5 keeps the plane 2.6 um above the mid node's Metal2 strap, which it covers.
+        box("Metal5", g.ring_in, g.plane[0], g.bypass_x + g.bypass_box.left + 0.1, g.plane[1])
 
         # feed down to the vcas bus on Metal2
         end = g.feed_ends[0]
