@@ -253,15 +253,17 @@ def bypass_loop(g):
     """Loop of the right half's CB base current through its bypass, for a unit current.
 
     Out along the base bus from even pickups on the base strip, across the split between the cb
-    and byp ports, through the two damping halves into the cap_p column, up its stack and along
-    TopMetal1 into the bypass, through the capacitor, down its bottom plate to the ground band,
-    back along the band to the CE emitters and up through the devices to the CB base.
+    and byp ports, through the two damping halves into the cap_p column, up its stack and back
+    along TopMetal1 into the bypass, which sits over the devices' outer end, through the
+    capacitor, back along the Metal5 plane over the base bus, down the plane to the CE emitters
+    and up through the devices to the CB base.
     """
     plate_left, plate_right = g.bypass_x + g.bypass_plate.left, g.bypass_x + g.bypass_plate.right
     plate_bottom, plate_top = g.bypass_y + g.bypass_plate.bottom, g.bypass_y + g.bypass_plate.top
     rising("bypass path along x", g.strip[0], g.strip[1], g.cb_end, g.byp_start, g.byp_inner[1], g.column[0],
-           g.column[1], g.byp_outer[0], g.byp_outer[1], plate_left, plate_right)
-    rising("bypass path along y", g.ground[0], g.ground[1], g.cb_bus[0], g.cb_bus[1])
+           g.column[1], g.byp_outer[0], g.byp_outer[1])
+    rising("bypass plate along x", g.strip[0], plate_left, plate_right, g.column[0])
+    rising("bypass path along y", g.ground[0], g.plane[0], g.ground[1], g.cb_bus[0], g.cb_bus[1], g.plane[1])
     rising("damping heads", g.heads_y[0], g.cap_stack[0], g.cap_stack[1], g.heads_y[1])
     rising("bypass plate", plate_bottom, plate_top)
 
@@ -273,9 +275,7 @@ def bypass_loop(g):
     m5_z, m5_t = centre("Metal5"), STACK["Metal5"][1]
     tm1_z, tm1_t = centre("TopMetal1"), STACK["TopMetal1"][1]
     heads_z, heads_t = span("Metal1", "Metal2")
-    band_z, band_t = span("Metal3", "Metal5")
     bus_y, bus_w = mean(g.cb_bus), g.cb_bus[1] - g.cb_bus[0]
-    band_y, band_w = mean(g.ground), g.ground[1] - g.ground[0]
     base_y = g.cb_y + mean((g.base_strip.bottom, g.base_strip.top))
     emitter_y = g.ce_y + mean((g.emitter_strip.bottom, g.emitter_strip.top))
     inner_x, outer_x, column_x = mean(g.byp_inner), mean(g.byp_outer), mean(g.column)
@@ -285,6 +285,8 @@ def bypass_loop(g):
     stack_y, stack_h = mean(g.cap_stack), g.cap_stack[1] - g.cap_stack[0]
     plate_x, plate_y = mean((plate_left, plate_right)), mean((plate_bottom, plate_top))
     plate_w, plate_h = plate_right - plate_left, plate_top - plate_bottom
+    # The plane's return is taken as a strip centred over the bus, as wide as the plane reaches above it.
+    return_w = 2 * (g.plane[1] - bus_y)
 
     # base bus out to the inner head, the split taken as bridged on Metal1 above the cell
     bars = [Bar(f"base bus {index}", "x", x, inner_x, (bus_y, m1_z), (bus_w, m1_t), share)
@@ -303,22 +305,25 @@ def bypass_loop(g):
         ]
     bars.append(Bar("outer damping half", "x", outer_x, column_x, (bus_y, m1_z), (height, m1_t), 0.5))
 
-    # cap_p column up to TopMetal1 and into the bypass
+    # cap_p column up to TopMetal1 and back into the bypass
     if abs(stack_y - bus_y) > 0.1:
         bars.append(Bar("column", "y", bus_y, stack_y, (column_x, m1_z), (g.column[1] - g.column[0], m1_t)))
     bars += [
         Bar("cap_p stack", "z", m1_z, tm1_z, (column_x, stack_y), (g.column[1] - g.column[0], stack_h)),
-        Bar("TopMetal1 to the bypass", "x", column_x, plate_left, (stack_y, tm1_z), (stack_h, tm1_t)),
-        Bar("bypass top plate", "x", plate_left, plate_x, (plate_y, tm1_z), (plate_h, tm1_t)),
+        Bar("TopMetal1 to the bypass", "x", column_x, plate_right, (stack_y, tm1_z), (stack_h, tm1_t)),
+        Bar("bypass top plate", "x", plate_right, plate_x, (plate_y, tm1_z), (plate_h, tm1_t)),
         Bar("bypass", "z", tm1_z, m5_z, (plate_x, plate_y), (plate_w, plate_h)),
-        Bar("bypass bottom plate", "y", plate_y, band_y, (plate_x, m5_z), (plate_w, m5_t)),
     ]
+    if abs(plate_y - bus_y) > 0.1:
+        bars.append(Bar("bypass bottom plate", "y", plate_y, bus_y, (plate_x, m5_z), (plate_w, m5_t)))
 
-    # back along the ground band to the CE emitters, up through the devices to the CB base
+    # back along the plane over the bus, down it to the CE emitters, up through the devices
     for index, x in enumerate(pickups):
+        if abs(plate_x - x) > 0.1:
+            bars.append(Bar(f"plane over the bus {index}", "x", plate_x, x, (bus_y, m5_z), (return_w, m5_t), share))
         bars += [
-            Bar(f"ground band {index}", "x", plate_x, x, (band_y, band_z), (band_w, band_t), share),
-            Bar(f"emitter stack {index}", "z", band_z, m2_z, (x, emitter_y), (part, g.emitter_strip.height()), share),
+            Bar(f"plane down to the band {index}", "y", bus_y, emitter_y, (x, m5_z), (part, m5_t), share),
+            Bar(f"emitter stack {index}", "z", m5_z, m2_z, (x, emitter_y), (part, g.emitter_strip.height()), share),
             Bar(f"devices {index}", "y", emitter_y, base_y, (x, DEVICE_Z), (part, DEVICE_T), share),
         ]
     return bars
@@ -351,8 +356,9 @@ def bypass_resistance(g, cuts):
         return VIA_OHM[via] / count
 
     bus_w = g.cb_bus[1] - g.cb_bus[0]
+    strip = g.strip[1] - g.strip[0]
     # a strip that collects evenly along its length has a third of its end-to-end resistance
-    bus = SHEET["Metal1"] * ((g.strip[1] - g.strip[0]) / 3 + g.byp_inner[0] - g.strip[1]) / bus_w
+    bus = SHEET["Metal1"] * (strip / 3 + g.byp_inner[0] - g.strip[1]) / bus_w
     # The outer half's current also runs up a head, along a strap and down the other head; with
     # two equal halves that adds a quarter of the detour.
     heads = 1 / (1 / SHEET["Metal1"] + 1 / SHEET["Metal2"])
@@ -362,13 +368,16 @@ def bypass_resistance(g, cuts):
               + heads * half_height / (g.byp_outer[1] - g.byp_outer[0])) / 2
     column = (g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
     stack = sum(array(via, *column) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
-    plate_left = g.bypass_x + g.bypass_plate.left
-    link = SHEET["TopMetal1"] * (plate_left - mean(g.column)) / (g.cap_stack[1] - g.cap_stack[0])
+    plate_right = g.bypass_x + g.bypass_plate.right
+    link = SHEET["TopMetal1"] * (mean(g.column) - plate_right) / (g.cap_stack[1] - g.cap_stack[0])
+    # the plane back over the bus, then down across the whole strip's width into the band
     plate_x = g.bypass_x + mean((g.bypass_plate.left, g.bypass_plate.right))
-    band = SHEET["Metal3"] / 3 * (plate_x - mean(g.strip)) / (g.ground[1] - g.ground[0])
+    plane = SHEET["Metal5"] * ((plate_x - g.strip[1] + strip / 3) / (g.plane[1] - g.plane[0])
+                               + (mean(g.cb_bus) - g.ground[1]) / strip)
+    band = array("Via4", g.ring_in + g.tie_gap, g.ground[0], g.ring_out, g.ground[1])
     emitter = (g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
     emitters = sum(array(via, *emitter) for via in ("Via2", "Via3"))
-    return bus + detour / 4 + stack + link + band + emitters
+    return bus + detour / 4 + stack + link + plane + band + emitters
 
 
 def feed_resistance(g, head, cuts):
@@ -403,7 +412,7 @@ def estimate():
     g = pa_stage.plan(layout)
     g.vdd_pad_w, g.vdd_pad_h, g.vdd_strap = pa_stage.VDD_PAD_W, pa_stage.VDD_PAD_H, pa_stage.VDD_STRAP
     g.decap_clear = pa_stage.DECAP_CLEAR
-    g.strap = pa_stage.CROSS_STRAP
+    g.strap, g.tie_gap = pa_stage.CROSS_STRAP, pa_stage.TIE_GAP
     lead_n, rest_n = stage_paths(g, pa_stage.COLLECTOR_STACK_W, pa_stage.COLLECTOR_STACK_H)
     lead_p, rest_p = mirrored(lead_n), mirrored(rest_n)
 

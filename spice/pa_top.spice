@@ -55,10 +55,11 @@ r_lead_p lead_p lead_out_p 1.1 $ the via stack's DC resistance
 r_lead_n lead_n lead_out_n 1.1
 
 * cascode-base paths: each CB base's loop through its bypass
-* The base bus, the cap_p stack and TopMetal1 out to the bypass, and the return through its bottom
-* plate and the ground band to the CE emitters. The two halves' loops couple by under 0.001.
-l_cb_p cb_p cb_mid_p 16.3p
-l_cb_n cb_n cb_mid_n 16.3p
-r_cb_p cb_mid_p byp_p 2.6 $ the Metal1 bus and the stack's vias
-r_cb_n cb_mid_n byp_n 2.6
+* The base bus out to the damping resistor beside the split, the cap_p stack and TopMetal1 back to
+* the bypass over the devices' outer end, and the return along the Metal5 plane right above the bus
+* and down to the CE emitters. The two halves' loops couple by under 0.001.
+l_cb_p cb_p cb_mid_p 10.4p
+l_cb_n cb_n cb_mid_n 10.4p
+r_cb_p cb_mid_p byp_p 2.4 $ the Metal1 bus and the stack's vias
+r_cb_n cb_mid_n byp_n 2.4
 .ends stage_paths

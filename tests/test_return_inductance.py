@@ -145,31 +145,32 @@ class Box:
 
 
 def long_bypass_plan(run=1000.0):
-    """A stage plan whose bypass sits `run` um out along the base bus, so the loop is two long bars."""
+    """A stage plan whose damping resistor sits `run` um out along the base bus, with the bypass just
+    inside it, so the loop is two long bars."""
     return SimpleNamespace(
         strip=(0.0, 1.0), cb_end=2.0, byp_start=2.5, byp_inner=(run - 1, run), column=(run + 1, run + 2),
-        byp_outer=(run + 3, run + 4), bypass_x=run + 5, bypass_y=1.5, bypass_plate=Box(0.0, 0.0, 6.0, 6.0),
-        cb_bus=(4.0, 5.0), ground=(-3.0, 1.0), cb_y=6.0, base_strip=Box(0.0, -1.2, 1.0, -1.0), ce_y=0.0,
-        emitter_strip=Box(0.0, -0.8, 1.0, 0.8), heads_y=(-0.5, 9.5), cap_stack=(1.0, 8.0), strap=1.0)
+        byp_outer=(run + 3, run + 4), bypass_x=run - 6.5, bypass_y=1.5, bypass_plate=Box(0.0, 0.0, 6.0, 6.0),
+        cb_bus=(4.0, 5.0), ground=(-3.0, 1.0), plane=(0.9, 6.0), cb_y=6.0, base_strip=Box(0.0, -1.2, 1.0, -1.0),
+        ce_y=0.0, emitter_strip=Box(0.0, -0.8, 1.0, 0.8), heads_y=(-0.5, 9.5), cap_stack=(1.0, 8.0), strap=1.0,
+        ring_in=-0.5, ring_out=1.5, tie_gap=0.3)
 
 
 def feed_plan(bottom=-100.0, centre=10.0):
     return SimpleNamespace(bottom=bottom, input_stack=(-3.0, -1.0), input_x=(centre - 2, centre + 2))
 
 
-def test_long_bypass_loop_is_the_bus_against_the_band():
-    # out along the 1 um Metal1 bus, back along the Metal3 to Metal5 band 5.5 um lower
+def test_long_bypass_loop_is_the_bus_against_the_plane():
+    # out along the 1 um Metal1 bus, back along a 3 um strip of the Metal5 plane straight above it
     g = long_bypass_plan()
-    band_z, band_t = return_inductance.span("Metal3", "Metal5")
     m1_z, m1_t = return_inductance.centre("Metal1"), return_inductance.STACK["Metal1"][1]
-    distance = math.hypot(4.5 - (-1.0), band_z - m1_z)
-    bus, band = (0.5, 999.5), (0.5, 1008.0)
+    m5_z, m5_t = return_inductance.centre("Metal5"), return_inductance.STACK["Metal5"][1]
+    bus, plane = (0.5, 999.5), (0.5, 996.5)
     expected = (return_inductance.bar_self(bus[1] - bus[0], 1.0, m1_t)
-                + return_inductance.bar_self(band[1] - band[0], 4.0, band_t)
-                - 2 * float(return_inductance.filament_mutual(*bus, *band, distance)))
+                + return_inductance.bar_self(plane[1] - plane[0], 3.0, m5_t)
+                - 2 * float(return_inductance.filament_mutual(*bus, *plane, m5_z - m1_z)))
     assert return_inductance.inductance(return_inductance.bypass_loop(g)) == pytest.approx(expected, rel=0.03)
-    # about 0.9 nH for the millimetre, far from either bar alone
-    assert 0.7e-9 < expected < 1.1e-9
+    # about 0.85 nH for the millimetre, far from either bar alone
+    assert 0.7e-9 < expected < 1.0e-9
 
 
 def test_bypass_loop_grows_with_the_run_out_to_the_bypass():
@@ -178,9 +179,19 @@ def test_bypass_loop_grows_with_the_run_out_to_the_bypass():
     assert 1.8 < long / short < 2.2
 
 
-def test_bypass_loop_refuses_a_bypass_inside_the_column():
+def test_plane_closer_to_the_bus_lowers_the_loop():
+    # a plane reaching further over the bus spreads the return, which must lower the loop
+    narrow = long_bypass_plan(100.0)
+    wide = long_bypass_plan(100.0)
+    narrow.plane, wide.plane = (0.9, 5.5), (0.9, 7.0)
+    narrow_l = return_inductance.inductance(return_inductance.bypass_loop(narrow))
+    wide_l = return_inductance.inductance(return_inductance.bypass_loop(wide))
+    assert wide_l < narrow_l
+
+
+def test_bypass_loop_refuses_a_bypass_over_the_column():
     g = long_bypass_plan()
-    g.bypass_x = g.column[0] - 10
+    g.bypass_x = g.column[0] - 2
     with pytest.raises(ValueError):
         return_inductance.bypass_loop(g)
 
@@ -188,6 +199,13 @@ def test_bypass_loop_refuses_a_bypass_inside_the_column():
 def test_bypass_loop_refuses_a_split_inside_the_strip():
     g = long_bypass_plan()
     g.cb_end = 0.5
+    with pytest.raises(ValueError):
+        return_inductance.bypass_loop(g)
+
+
+def test_bypass_loop_refuses_a_plane_that_stops_short_of_the_bus():
+    g = long_bypass_plan()
+    g.plane = (0.9, 4.8)
     with pytest.raises(ValueError):
         return_inductance.bypass_loop(g)
 
@@ -230,15 +248,16 @@ def test_feed_resistance_adds_the_strip_and_each_via_array():
 
 def test_bypass_resistance_adds_its_parts():
     g = long_bypass_plan(run=20.0)
-    sheet_m1, sheet_m2 = 0.110, 0.088
+    sheet_m1, sheet_m2, sheet_m5 = 0.110, 0.088, 0.088
     heads = 1 / (1 / sheet_m1 + 1 / sheet_m2)
     bus = sheet_m1 * (1.0 / 3 + 19.0 - 1.0) / 1.0
     detour = (heads * 5.0 / 1.0 + sheet_m2 * 4.0 / 1.0 + heads * 5.0 / 1.0) / 2
     stack = 4 * 0.9 + 0.22
-    link = 0.018 * (25.0 - 21.5) / 7.0
-    band = 0.088 / 3 * (28.0 - 0.5) / 4.0
+    link = 0.018 * (21.5 - 19.5) / 7.0
+    plane = sheet_m5 * ((16.5 - 1.0 + 1.0 / 3) / 5.1 + (4.5 - 1.0) / 1.0)
+    band = 0.9
     emitters = 2 * 0.9
-    expected = bus + detour / 4 + stack + link + band + emitters
+    expected = bus + detour / 4 + stack + link + plane + band + emitters
     assert return_inductance.bypass_resistance(g, lambda *args: 10) == pytest.approx(expected, rel=1e-9)
 
 
