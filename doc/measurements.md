@@ -227,22 +227,46 @@ netlists, with and without the emitter inductors.
 ### Cascode-base loop and input feed
 
 Each CB base and its bypass are separate ports of the drawn stage. The base bus ends in the
-cb port 0.5 um outside the substrate ring, and 0.5 um further out the byp port begins: a
-Metal1 strip that takes the 1.1 kohm feed from vcas and runs into the damping resistor. The
-level above joins each pair through `l_cb` and `r_cb` in `stage_paths` (`pa_top`), in the
-same way as the leads, so the path keeps its inductance although the extraction sees only
-capacitance. The 10 ohm damping resistor is drawn as two w=10u l=0.5u halves standing on
-each side of a shared cap_p column, which goes up to TopMetal1 and on to the bypass's top
-plate. LVS merges the two halves into the schematic's w=20u.
+cb port 0.5 um outside the substrate ring, and 0.5 um further out the byp port begins on the
+inner head of the damping resistor. The level above joins each pair through `l_cb` and `r_cb`
+in `stage_paths` (`pa_top`), in the same way as the leads, so the path keeps its inductance
+although the extraction sees only capacitance. The 10 ohm damping resistor is drawn as two
+w=10u l=0.5u halves standing on each side of a shared cap_p column, right beside the split.
+LVS merges the two halves into the schematic's w=20u. The 1.1 kohm feed from vcas stands
+outside the damping resistor and joins the outer head on Metal1.
+
+The 65 fF bypass sits over the outer end of the devices and the split, with its bottom plate
+just clear of the cap_p column on Metal5. The cap_p stack goes up to TopMetal1 and back into
+its top plate. A Metal5 plane runs from the ground band up over the mid node's strap and the
+CB base bus and out to the bypass's bottom plate, so the loop's return runs 4 um straight above
+the bus instead of along the band 5.8 um beside it. We keep the plane on Metal5, 2.6 um above
+the Metal2 mid strap, to hold the mid node's added capacitance to about 1.2 fF a side.
 
 The cascode-base figure is a closed loop: from six even pickups on the base strip out along
 the bus, through the damping halves (the outer half's current runs round through its heads
-and the two Metal2 straps), up the cap_p stack, along TopMetal1 into the bypass, down its
-bottom plate to the ground band, back along the band to the CE emitters and up through the
-devices to the CB base. The bus alone is 8.5 pH of partial self inductance, and the band's
-return adds 5.3 pH after its mutuals with the rest of the loop. Of the resistance, 1.2 ohm is the
-Metal1 bus and 0.96 ohm the vias of the cap_p stack. The damping resistor and the capacitor
-are in the extracted netlist and are not counted.
+and the two Metal2 straps), up the cap_p stack, back along TopMetal1 into the bypass, through
+it, back along a strip of the plane over the bus, down the plane to the CE emitters and up
+through the devices to the CB base. The bus contributes 4.9 pH after its mutuals with the rest
+of the loop, the plane's return 2.0 pH and the cap_p stack 1.1 pH. Of the resistance, 1.0 ohm
+is the Metal1 bus and 0.96 ohm the vias of the cap_p stack. The damping resistor and the
+capacitor are in the extracted netlist and are not counted.
+
+With the loop at 10.4 pH, `stage_stability` at ff_cold on the extracted stage holds at every
+bias and at twice the estimate. The least of K and mu is 1.059 at 156.5 GHz at full bias and
+twice the estimate (1.164 at the estimate), 1.083 at half bias and 1.101 at 10% bias. The
+plane also adds capacitance to ground, about 1.2 fF at each mid node and 0.8 fF at each
+collector, and `large` loses 0.1 to 0.5 points of PAE to it. A run with the old 16.3 pH in
+`stage_paths` on the new drawing gave the same PAE, so the loss comes from the capacitance
+and not from the loop.
+
+| PAE of `large` | 24 GHz | 28 GHz | 30 GHz |
+|---|---|---|---|
+| tt | 23.4% | 26.3% | 24.1% |
+| ss_hot | 19.8% | 20.2% | 17.1% |
+| ff_cold | 25.3% | 29.2% | 26.9% |
+
+Runs: `signoff sim` of `stage_stability` at ff_cold and of `large` at ss_hot, tt and ff_cold,
+with the stage extracted, at commit b240839.
 
 The inputs are TopMetal2 strips that run from a stack on each base resistor's outer end
 down over the decoupling to the bottom edge, so the feed no longer passes under ground metal.
@@ -254,14 +278,15 @@ mostly in the stack, 0.55 ohm of it in the two TopVia2.
 
 | Figure | Estimate |
 |---|---|
-| Cascode-base loop, each side | 16.3 pH, 2.6 ohm DC |
+| Cascode-base loop, each side | 10.4 pH, 2.4 ohm DC |
 | Coupling between the two cascode-base loops | under 0.001, not in the netlist |
 | Input feed, each side | 19.2 pH, 1.2 ohm DC |
 | Coupling between the feeds | 0.18 |
 
-The figures are printed by `python3 layout/return_inductance.py` at commit 92c5ae5. The
-tests check the cascode-base loop against two long bars (bus and band) with Grover's mutual
-between them, and the feed against the bar formula and the parallel-filament mutual.
+The figures are printed by `python3 layout/return_inductance.py` at commit b240839 (the feed's
+unchanged since commit 92c5ae5). The tests check the cascode-base loop against two long bars
+(the bus and the plane's strip above it) with Grover's mutual between them, and the feed
+against the bar formula and the parallel-filament mutual.
 
 ## Load-pull
 
