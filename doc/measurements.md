@@ -255,9 +255,9 @@ With the loop at 10.4 pH, `stage_stability` at ff_cold on the extracted stage ho
 bias and at twice the estimate. The least of K and mu is 1.059 at 156.5 GHz at full bias and
 twice the estimate (1.164 at the estimate), 1.083 at half bias and 1.101 at 10% bias. The
 plane also adds capacitance to ground, about 1.2 fF at each mid node and 0.8 fF at each
-collector, and `large` loses 0.1 to 0.5 points of PAE to it. A run with the old 16.3 pH in
-`stage_paths` on the new drawing gave the same PAE, so the loss comes from the capacitance
-and not from the loop.
+collector, and `large` loses up to 0.5 points of PAE at 28 and 30 GHz to it (none at 24 GHz).
+Runs at ss_hot and tt with the old 16.3 pH in `stage_paths` on the new drawing gave the same
+PAE within 0.06 points, so the loss comes from the capacitance and not from the loop.
 
 | PAE of `large` | 24 GHz | 28 GHz | 30 GHz |
 |---|---|---|---|
