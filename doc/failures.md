@@ -442,6 +442,21 @@ resonances stay damped (least damping ratio 0.36 without the resistors, 0.56 wit
 failure is a negative resistance that a reactive load at the collectors could turn into an
 oscillation, not one that the bench's own ports start.
 
+## Long cascode-base loop on the drawn stage
+
+The first drawing of the split ran each cascode base out along a Metal1 bus to a bypass at the
+cell's outer edge, a loop of 16.3 pH and 2.6 ohm a side. On the extracted stage with the 10 ohm
+damping resistor, `stage_stability` failed at ff_cold at twice that estimate: the least of K
+and mu was -0.06 at 136.5 GHz at full bias and 0.75 at half bias (1.106 at the estimate), while
+tt, ss_cold and ss_hot held (`signoff sim` of `stage_stability` at commit 83db4e9). Raising the
+damping resistor to 20 ohm (two w=5u halves) made it stable, 1.096 at the same point, but cost
+0.2 dB of output power at every corner and took PAE at 28 GHz at ss_hot to 19.50%, under its
+row (`large` at tt, ss_hot and ff_cold on that drawing). Fix: the bypass moved over the devices'
+outer end, beside the split, and a Metal5 plane now carries the return straight over the base
+bus, which brings the loop to 10.4 pH and 2.4 ohm with the resistor kept at 10 ohm. The plane
+adds about 1.2 fF at each mid node and 0.8 fF at each collector, which costs up to 0.5 points
+of PAE at 28 and 30 GHz; the loop's own inductance costs nothing measurable there.
+
 ## Carrier windows that cannot be shorter
 
 The carrier runs of `large` and `loadpull` stop at 4 ns and print `pdc_drift_pct`, the change of
