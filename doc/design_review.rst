@@ -379,3 +379,49 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
      - Every attempt was checked for AM-PM and the model fit at ss_hot and ff_cold.
        Compression at ss_hot is 3.8 dB.
      - ``ampm`` and ``model`` at every corner
+   * - H3
+     - Each CB base reached its 65 fF bypass through a Metal1 bus and a via stack whose
+       inductance was in no netlist, and the stability sweep stopped at 90 GHz.
+     - medium
+     - The CB base and its bypass are separate stage ports, joined in ``stage_paths``
+       through the drawn loop's estimate. The bypass now sits beside the split with a
+       Metal5 return plane over the bus, which brings the loop from 16.3 to 10.4 pH and
+       2.4 ohm a side, with 10 ohm of rppd in series with each bypass.
+     - ``layout/return_inductance.py`` and its tests; ``stage_stability`` (see J3)
+   * - H4
+     - The stage's inputs were Metal1 inside the cell under its ground metal, with no
+       estimate of the feed.
+     - medium
+     - The inputs leave on 4 um TopMetal2 strips over the decoupling to the bottom edge,
+       where the interstage secondary's terminals are assumed. The feed, 19.2 pH a side with
+       a coupling of 0.178 and 1.21 ohm, is carried in ``stage_paths``.
+     - FEED_RUNS
+   * - H5
+     - CI took 34.5 minutes and ``make`` ran its benches one at a time.
+     - medium
+     - ``make`` runs every typical bench in one ``signoff sim`` call on every core. The
+       system bench's window moved to where its carrier has settled, the decoupling fault
+       is caught by the transistors' own settling row in seconds, the project rows start
+       the longest runs first, the two configurations run side by side and the tests run on
+       four workers. The carrier windows of ``large`` and ``loadpull`` stay at 4 ns, since
+       shorter ones hide drift (failure notes).
+     - CI_RUNS
+   * - H6
+     - The stage's substrate ring had ties only at its sides.
+     - low
+     - Contacts run along all three rows of the ring. The bottom row has none on its
+       middle 8.6 um, where the CE base feed crosses on Metal1 (failure notes).
+     - DRC and LVS of ``signoff/pa_stage.toml``
+   * - J3
+     - A hand model of the CB device put a negative real part at its emitter between 200
+       and 420 GHz with the base path in place.
+     - medium
+     - The loop was shortened (H3) and the bypass damped by 10 ohm. The project rows
+       ``stage_stability`` and ``stage_node_modes`` hold K and mu from 90 to 500 GHz at
+       every corner, bias scale and one and two times the loop's estimate, with no growing
+       resonance at the CB emitters or bases: the least is 1.059 at 156.5 GHz at ff_cold,
+       full bias, twice the estimate (``signoff sim`` of ``stage_stability`` at commit
+       8d55db6). A 0.1 ps kick at a CB base at ff_cold dies away by 1.6e-4 (at the
+       estimate) and 8.8e-5 (at twice) in 36 ps, ringing near 411 and 264 GHz
+       (``make cb-kick`` at the same commit).
+     - ``stage_stability`` and ``stage_node_modes``; ``make cb-kick``

@@ -12,9 +12,9 @@ import klayout.db as db
 HBT_NX = 10
 BASE_RES_W, BASE_RES_L = 8.0, 0.5
 FEED_RES_W, FEED_RES_L = 1.0, 4.0
-# The schematic's 10 ohm w=20u l=0.5u bypass resistor is drawn as two w=10u halves in parallel,
-# which LVS merges back (w adds); rppd's resistance goes as 1/w at a fixed l, so the halves give the same 10 ohm.
-DAMP_RES_W, DAMP_RES_L = 10.0, 0.5
+# The schematic's 5 ohm w=40u l=0.5u bypass resistor is drawn as two w=20u halves in parallel,
+# which LVS merges back (w adds); rppd's resistance goes as 1/w at a fixed l, so the halves give the same 5 ohm.
+DAMP_RES_W, DAMP_RES_L = 20.0, 0.5
 BYPASS_W, BYPASS_L = 6.5, 6.5
 DECAP_W, DECAP_L = 32.0, 25.0
 

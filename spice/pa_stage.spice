@@ -24,11 +24,12 @@ xq_cb_n outn cb_n mid_n vss npn13G2 Nx=10
 * swing, so the mid node moves with it and the two HBTs share the peak Vce.
 xr_cb_p vcas byp_p vss rppd w=1u l=4u $ about 1.1 kohm, isolates the two bases from each other
 xr_cb_n vcas byp_n vss rppd w=1u l=4u
-* about 10 ohm in series with each bypass damps the path's series resonance with it, which falls
-* above 100 GHz; at 28 GHz it moves the bypass's 87 ohm of reactance by under 1%. The layout draws
-* each as two w=10u halves in parallel beside the bypass, which LVS merges into this one.
-xr_byp_p byp_p cap_p vss rppd w=20u l=0.5u $ about 10 ohm
-xr_byp_n byp_n cap_n vss rppd w=20u l=0.5u
+* about 5 ohm in series with each bypass damps the path's series resonance with it, which falls
+* above 100 GHz. More resistance there lowers the amplifier's differential mu near 20 GHz at
+* ff_cold, where 10 ohm put it under 1 and 5 ohm holds it.
+* The layout draws each as two w=20u halves in parallel beside the bypass, which LVS merges into this one.
+xr_byp_p byp_p cap_p vss rppd w=40u l=0.5u $ about 5 ohm
+xr_byp_n byp_n cap_n vss rppd w=40u l=0.5u
 xc_cb_p cap_p vss cap_cmim w=6.5u l=6.5u $ about 65 fF, sized for a shared swing and for the AM-PM at ff_cold
 xc_cb_n cap_n vss cap_cmim w=6.5u l=6.5u
 

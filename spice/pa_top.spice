@@ -58,8 +58,8 @@ r_lead_n lead_n lead_out_n 1.1
 * The base bus out to the damping resistor beside the split, the cap_p stack and TopMetal1 back to
 * the bypass over the devices' outer end, and the return along the Metal5 plane right above the bus
 * and down to the CE emitters. The two halves' loops couple by under 0.001.
-l_cb_p cb_p cb_mid_p 10.4p
-l_cb_n cb_n cb_mid_n 10.4p
-r_cb_p cb_mid_p byp_p 2.4 $ the Metal1 bus and the stack's vias
-r_cb_n cb_mid_n byp_n 2.4
+l_cb_p cb_p cb_mid_p 10.15p
+l_cb_n cb_n cb_mid_n 10.15p
+r_cb_p cb_mid_p byp_p 1.91 $ the Metal1 bus and the stack's vias
+r_cb_n cb_mid_n byp_n 1.91
 .ends stage_paths
