@@ -457,6 +457,23 @@ bus, which brings the loop to 10.4 pH and 2.4 ohm with the resistor kept at 10 o
 adds about 1.2 fF at each mid node and 0.8 fF at each collector, which costs up to 0.5 points
 of PAE at 28 and 30 GHz; the loop's own inductance costs nothing measurable there.
 
+## Bypass resistance against the 20 GHz stability
+
+With the short loop and 10 ohm in series with each cascode-base bypass, every stage row held,
+but the amplifier's own `stability` at ff_cold fell to K of -129 and mu of 0.961 at 20.5 GHz,
+under the locked 1 to 90 GHz rows (`signoff sim` of `stability` at commit 8d55db6, with the
+feed at its estimate). Runs of copies of the bench that changed one element at a time by name
+showed the cause: the resistance in series with the bypass. With the path's 2.4 ohm taken out
+mu rose to 0.991, with 12 ohm more it fell to 0.850, and the feed's inductance mattered less
+(0.9945 with the feed at a thousandth of its estimate). Adding 3 ohm to each base's feed
+brought mu back to its 1.0006 floor at 1 GHz, but cost 0.4 points of PAE at 28 GHz at ss_hot
+(19.76%, under its row); 1 ohm gave 20.03% and held mu, and a base resistor drawn 0.53 um long
+(about 1 ohm more at tt, less at ff_cold) left mu at 0.997. Fix: the damping resistor drawn at
+5 ohm (two w=20u halves), which holds mu at 1.0006 with K at 74 and lifts PAE at 28 GHz at
+ss_hot to 21.1%. The price is the stage's stability at twice the loop's estimate at ff_cold,
+which this resistance no longer holds (least K and mu -0.64 at 167 GHz at full bias and 0.58
+at half bias); it holds at the estimate (1.077), and stays open in the pending list.
+
 ## Carrier windows that cannot be shorter
 
 The carrier runs of `large` and `loadpull` stop at 4 ns and print `pdc_drift_pct`, the change of
