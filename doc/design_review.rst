@@ -341,8 +341,10 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
    * - F10
      - PAE over mismatch was run only at tt, where the margin is widest.
      - medium
-     - A project row holds PAE at ss_hot over eight samples. It is missed (least 19.5%).
-     - ``pae_mismatch_ss_hot``, in ``signoff/pending``.
+     - A project row holds PAE at ss_hot over eight samples. It was missed (least 19.5%)
+       until the 5 ohm bypass resistors of H3 raised the stage's gain, and is met at 20.32%
+       (clean-clone CI run of fac7d93).
+     - ``pae_mismatch_ss_hot``
    * - F11
      - The plan's Y2 coefficient read 1.61 and Ropt was stated three ways.
      - low
@@ -385,8 +387,9 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
      - medium
      - The CB base and its bypass are separate stage ports, joined in ``stage_paths``
        through the drawn loop's estimate. The bypass now sits beside the split with a
-       Metal5 return plane over the bus, which brings the loop from 16.3 to 10.4 pH and
-       2.4 ohm a side, with 10 ohm of rppd in series with each bypass.
+       Metal5 return plane over the bus, which brings the loop from 16.3 to 10.15 pH and
+       1.91 ohm a side, with 5 ohm of rppd in series with each bypass (10 ohm took the
+       amplifier's mu near 20 GHz under 1 at ff_cold).
      - ``layout/return_inductance.py`` and its tests; ``stage_stability`` (see J3)
    * - H4
      - The stage's inputs were Metal1 inside the cell under its ground metal, with no
@@ -395,7 +398,9 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
      - The inputs leave on 4 um TopMetal2 strips over the decoupling to the bottom edge,
        where the interstage secondary's terminals are assumed. The feed, 19.2 pH a side with
        a coupling of 0.178 and 1.21 ohm, is carried in ``stage_paths``.
-     - FEED_RUNS
+     - ``large``, ``ampm`` and ``stability`` at twice the feed (``--at feed_scale=2`` on
+       commit 6d5ed9a, README): every row of the three holds except those already open; the
+       least K at ff_cold falls from 96 to 5.4.
    * - H5
      - CI took 34.5 minutes and ``make`` ran its benches one at a time.
      - medium
@@ -405,7 +410,8 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
        the longest runs first, the two configurations run side by side and the tests run on
        four workers. The carrier windows of ``large`` and ``loadpull`` stay at 4 ns, since
        shorter ones hide drift (failure notes).
-     - CI_RUNS
+     - clean-clone ``.ci/run`` of fac7d93, 24 minutes on 8 cores (1441 s, 9808 s of
+       analysis); ``make`` on a fresh clone of 1856d14, 6 minutes.
    * - H6
      - The stage's substrate ring had ties only at its sides.
      - low
@@ -416,12 +422,12 @@ runs of commit 2ace2f7 at the four corners, with the stage drawn at the axis and
      - A hand model of the CB device put a negative real part at its emitter between 200
        and 420 GHz with the base path in place.
      - medium
-     - The loop was shortened (H3) and the bypass damped by 10 ohm. The project rows
-       ``stage_stability`` and ``stage_node_modes`` hold K and mu from 90 to 500 GHz at
-       every corner, bias scale and one and two times the loop's estimate, with no growing
-       resonance at the CB emitters or bases: the least is 1.059 at 156.5 GHz at ff_cold,
-       full bias, twice the estimate (``signoff sim`` of ``stage_stability`` at commit
-       8d55db6). A 0.1 ps kick at a CB base at ff_cold dies away by 1.6e-4 (at the
-       estimate) and 8.8e-5 (at twice) in 36 ps, ringing near 411 and 264 GHz
-       (``make cb-kick`` at the same commit).
-     - ``stage_stability`` and ``stage_node_modes``; ``make cb-kick``
+     - The loop was shortened (H3) and each bypass damped by 5 ohm. The rows
+       ``stage_stability`` and ``stage_node_modes`` hold K and mu from 90 to 500 GHz at every
+       corner and bias scale with the loop at one and two times its estimate, with no growing
+       resonance at the CB emitters or bases. At the estimate the least is 1.071 (ff_cold);
+       at twice it ff_cold falls to -0.88 at 170 GHz, which stays open with three attempts.
+       A 0.1 ps kick at a CB base at ff_cold dies away by 1.1e-4 (estimate) and 9.3e-5
+       (twice) in 36 ps (``make cb-kick`` on commit 6d5ed9a).
+     - ``stage_stability`` and ``stage_node_modes`` in the CI run of fac7d93;
+       ``boltburst:spec:stage_stability`` in ``signoff/pending``; ``make cb-kick``

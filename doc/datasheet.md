@@ -22,15 +22,15 @@ supply, bring the amplifier up in a fixed order.
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit 6e1bc3c on 2026-12-20
-(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`), and the CI run of 3684fe2,
+Every figure below comes from the clean-clone CI run of commit fac7d93 on 2026-12-20
+(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`), and the CI run of 1856d14,
 with the same circuits, wrote the same figures. The figures are at the
 four sign-off corners: tt (27 C, 2.0 V), ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and
 ff_cold (-20 C, 2.1 V). The source column says where the figure comes from:
 
 - *extracted* is the whole amplifier on transistors, with `pa_stage` simulated from its
-  extracted layout (capacitance only), the leads and the stage's return loop estimated from
-  the drawing, and every other block as a schematic with estimated wire loads;
+  extracted layout (capacitance only), the leads, the input feed, the cascode-base loops and
+  the stage's return loop estimated from the drawing, and every other block as a schematic with estimated wire loads;
 - *model* is the Python behavioural model, fitted at the same corner from transistor runs
   of the same netlist;
 - *logic* is the sequencer's Icarus bench or the stock OpenROAD flow.
@@ -40,75 +40,78 @@ even where it simulates the extracted stage.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| Output power at 28 GHz, 2 dBm available | at least 8 dBm | 10.15 dBm | ss_hot | extracted | met |
-| Output power at 28 GHz, stretch | at least 10 dBm | 10.15 dBm | ss_hot | extracted | met |
-| Highest peak Vce of any HBT, 28 GHz | at most 3.5 V | 2.99 V | ff_cold | extracted | met |
-| PAE at 28 GHz | at least 20% | 20.76% | ss_hot | extracted | met |
-| PAE at 24 and 30 GHz | at least 14% | 18.62% | ss_hot, 30 GHz | extracted | met |
-| PAE at 28 GHz over mismatch (8 samples at tt) | at least 20% | 26.01% | tt | extracted | met |
-| PAE at 28 GHz over mismatch (8 samples at ss_hot) | at least 20% | 19.53% | ss_hot | extracted | missed |
-| AM-PM from -18 to +2 dBm, 28 GHz | at most 10 deg | 1.67 deg | ss_hot | extracted | met |
-| AM-PM over mismatch (8 samples at tt) | at most 10 deg | 1.47 deg | tt | extracted | met |
+| Output power at 28 GHz, 2 dBm available | at least 8 dBm | 10.36 dBm | ss_hot | extracted | met |
+| Output power at 28 GHz, stretch | at least 10 dBm | 10.36 dBm | ss_hot | extracted | met |
+| Highest peak Vce of any HBT, 28 GHz | at most 3.5 V | 3.28 V | ff_cold | extracted | met |
+| PAE at 28 GHz | at least 20% | 21.17% | ss_hot | extracted | met |
+| PAE at 24 and 30 GHz | at least 14% | 18.17% | ss_hot, 30 GHz | extracted | met |
+| PAE at 28 GHz over mismatch (8 samples at tt) | at least 20% | 26.58% | tt | extracted | met |
+| PAE at 28 GHz over mismatch (8 samples at ss_hot) | at least 20% | 20.32% | ss_hot | extracted | met |
+| AM-PM from -18 to +2 dBm, 28 GHz | at most 10 deg | 1.22 deg | ss_hot | extracted | met |
+| AM-PM over mismatch (8 samples at tt) | at most 10 deg | 0.68 deg | tt | extracted | met |
 | Every HBT's current within 2% of final after enable, no carrier | at most 150 ns | 64.2 ns | tt | extracted | met |
-| Gain within 0.5 dB and phase within 5 deg of final after enable | at most 150 ns | 61.0 ns | ss_hot | model | met |
+| Gain within 0.5 dB and phase within 5 deg of final after enable | at most 150 ns | 61.3 ns | ss_hot | model | met |
 | Power-down supply current at 85 C and 2.1 V | at most 5 uA | 0.119 uA | ss_cold | extracted | met |
 | Quiescent power at tt | at most 50 mW | 26.1 mW | tt | extracted | met |
-| 64-QAM EVM at 6 dB back-off, stretch | at most -25 dB | -24.50 dB | ff_cold | model | missed |
-| Model gain error at -18, -6 and +2 dBm | at most 0.5 dB | 0.27 dB | ff_cold | model | met |
-| Model phase error at -18, -6 and +2 dBm | at most 3 deg | 0.17 deg | ss_cold | model | met |
-| Differential K, 1 to 90 GHz | at least 1 | 98.5 | ff_cold | extracted | met |
+| 64-QAM EVM at 6 dB back-off, stretch | at most -25 dB | -23.87 dB | ff_cold | model | missed |
+| Model gain error at -18, -6 and +2 dBm | at most 0.5 dB | 0.22 dB | ff_cold | model | met |
+| Model phase error at -18, -6 and +2 dBm | at most 3 deg | 0.80 deg | ff_cold | model | met |
+| Differential K, 1 to 90 GHz | at least 1 | 95.8 | ff_cold | extracted | met |
 | Differential mu, 1 to 90 GHz | at least 1 | 1.0006 | ff_cold | extracted | met |
 | Differential mu at 10% and 50% main bias | at least 1 | 1.0006 | ff_cold | extracted | met |
-| Common-mode K and mu at 10%, 50% and full bias | at least 1 | 1.082 and 1.008 | ss_hot | extracted | met |
-| Common-mode ring-down, late over early swing | at most 1 | 1.3e-3 | ss_hot | extracted | met |
+| Common-mode K and mu at 10%, 50% and full bias | at least 1 | 1.072 and 1.008 | ss_hot | extracted | met |
+| Common-mode ring-down, late over early swing | at most 1 | 1.4e-3 | ss_hot | extracted | met |
+| Stage K and mu, 90 to 500 GHz, cascode-base loop at one and two times its estimate | at least 1 | -0.88 | ff_cold, twice the estimate | extracted | missed |
+| Growing resonances at the stage's CB emitters and bases, 90 to 500 GHz | none | none | every corner | extracted | met |
 | Bias mirror loop phase margin, on the real driver and stage | at least 45 deg | 61.1 deg | ff_cold | extracted | met |
-| Output power 150 ns after enable, sequencer in the loop | at least 8 dBm | 10.14 dBm | ss_hot | extracted | met |
-| Re-enable after a fall, every HBT within 2% | at most 150 ns | 64.2 ns | tt | extracted | met |
+| Output power 150 ns after enable, sequencer in the loop | at least 8 dBm | 10.35 dBm | ss_hot | extracted | met |
+| Re-enable after a fall, every HBT within 2% | at most 150 ns | 64.3 ns | tt | extracted | met |
 | Power-down current with vddl lost | at most 5 uA | 0.014 uA | ff_cold, 85 C, 2.1 V | extracted | met |
 | xi sign agreement at 28 GHz, large-signal terminations | agree | agree | every corner | extracted | met |
 | xi sign agreement at 24 and 30 GHz, large-signal terminations | no band | 24 GHz | every corner | extracted | missed |
-| xi sign agreement at 24, 28 and 30 GHz, passive network, 0.5 to 2 times the lead and loop estimate | no band | 24 GHz | tt, ff_cold | extracted | missed |
-| G1/Gopt of the fundamental termination, passive network | at least 0.8 | 0.894 | ff_cold | extracted | met |
-| Lowest Vce of any HBT at full drive | at least 0.3 V | 0.138 V | ff_cold | extracted | missed |
-| Peak Vce of any HBT under 2:1 VSWR, eight phases | at most 3.5 V | 3.45 V | ff_cold, 315 deg | extracted | met |
+| xi sign agreement at 24, 28 and 30 GHz, passive network, 0.5 to 2 times the lead and loop estimate | no band | 24 GHz | ff_cold | extracted | missed |
+| G1/Gopt of the fundamental termination, passive network | at least 0.8 | 0.896 | ff_cold | extracted | met |
+| Lowest Vce of any HBT at full drive | at least 0.3 V | 0.129 V | ff_cold | extracted | missed |
+| Peak Vce of any HBT under 2:1 VSWR, eight phases | at most 3.5 V | 3.78 V | ff_cold, 0 deg | extracted | missed |
 | Reference pin headroom, bias mirror alone | at least 0.3 V | 0.88 V | ss_cold | extracted | met |
 | Mid-node offset from vdd/2, cascode-base divider alone | at most 50 mV | 29 mV | ss_cold | extracted | met |
 | Power-down current of the mirror and of the divider, each alone | at most 1 uA | 0.019 uA | ss_hot | extracted | met |
 | Sequencer bench and reset test, failures | 0 | 0 | | logic | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.87 and 0.12 ns | | logic | met |
 | Sequencer routing and antenna violations | 0 | 0 | | logic | met |
-| Drawn stage alone, output power through xfmr_mid, 3 dBm available | at least 9 dBm | 10.62 dBm | ss_hot | extracted | met |
-| Drawn stage, average current over its current-density limit, worst item | at most 1 | 0.67 | ff_cold | extracted | met |
+| Drawn stage alone, output power through xfmr_mid, 3 dBm available | at least 9 dBm | 10.85 dBm | ss_hot | extracted | met |
+| Drawn stage, average current over its current-density limit, worst item | at most 1 | 0.72 | ff_cold | extracted | met |
 
 The rows that are missed are listed with their attempts in `signoff/pending`. The lowest Vce
 row is a project row: at ff_cold the stage is overdriven and the common-emitter device dips to
-0.14 V at the current peak, below the model's 0.4 V validity and our 0.3 V knee, and the stage
-devices peak at 3.44 mA per Nx, above the model's 3 mA. At 24 GHz the fundamental is still
-slightly inductive, so xi from Y1 and from Y2 disagree in sign there. PAE at ss_hot clears its
-row by 0.76 points, which two of eight mismatch samples do not keep. The EVM row is a stretch
-goal, and its figure is set by how soft the compression knee is at ff_cold and tt (see the
-model below).
+0.13 V at the current peak, below the model's 0.4 V validity and our 0.3 V knee, and the stage
+devices peak at 3.35 mA per Nx, above the model's 3 mA. The same overdrive puts the peak Vce
+under 2:1 VSWR at 3.78 V, and the stage's K and mu near 170 GHz under 1 when its cascode-base
+loop is taken at twice its estimate. At 24 GHz the fundamental is still slightly inductive, so
+xi from Y1 and from Y2 disagree in sign there. PAE at ss_hot clears its row by 1.17 points and
+the worst of eight mismatch samples by 0.32. The EVM row is a stretch goal, and its figure is
+set by how soft the compression knee is at ff_cold and tt (see the model below).
 
 Typical figures at 28 GHz and 2 dBm available drive, from the same run:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Output power (dBm) | 11.91 | 11.06 | 10.15 | 13.09 |
-| PAE (%) | 26.8 | 24.6 | 20.8 | 30.1 |
-| Small-signal gain (dB) | 15.3 | 14.1 | 11.9 | 18.3 |
-| Supply power at full drive (mW) | 52.1 | 45.5 | 42.3 | 62.3 |
+| Output power (dBm) | 12.13 | 11.22 | 10.36 | 13.20 |
+| PAE (%) | 26.9 | 24.5 | 21.2 | 29.1 |
+| Small-signal gain (dB) | 15.9 | 14.6 | 12.3 | 19.2 |
+| Supply power at full drive (mW) | 54.8 | 47.6 | 43.9 | 66.2 |
 | Quiescent power (mW) | 26.1 | 23.4 | 23.6 | 28.8 |
-| Model settling after enable (ns) | 46.3 | 60.5 | 61.0 | 45.1 |
-| Output noise floor, estimate (dBm/Hz) | -146.1 | -147.8 | -148.3 | -144.0 |
+| Model settling after enable (ns) | 46.3 | 60.5 | 61.3 | 45.1 |
+| Output noise floor, estimate (dBm/Hz) | -145.5 | -147.4 | -148.0 | -143.1 |
 
 Under 2:1 VSWR at 28 GHz, over eight reflection phases (same run):
 
 | Corner | Output power, dBm | PAE, % | Peak Vce, V |
 |---|---|---|---|
-| tt | 10.81 to 11.98 | 21.2 to 24.4 | 2.14 to 3.09 |
-| ss_cold | 10.08 to 10.97 | 19.0 to 22.9 | 1.98 to 2.87 |
-| ss_hot | 9.33 to 9.88 | 16.3 to 19.5 | 1.73 to 2.62 |
-| ff_cold | 11.80 to 13.52 | 23.7 to 27.6 | 2.55 to 3.45 |
+| tt | 10.89 to 12.32 | 19.7 to 25.8 | 2.35 to 3.38 |
+| ss_cold | 10.07 to 11.23 | 17.9 to 23.8 | 2.12 to 3.10 |
+| ss_hot | 9.44 to 10.11 | 15.8 to 20.8 | 1.83 to 2.88 |
+| ff_cold | 11.79 to 13.74 | 20.7 to 28.6 | 2.78 to 3.78 |
 
 ## Curves
 
@@ -133,7 +136,7 @@ current is within 20% of final, where the model holds:
 
 ![Wake-up transient](wake.png)
 
-The drawn power stage (74 x 45 um), with its cascodes, bypass and decoupling:
+The drawn power stage (66.8 x 49.1 um), with its cascodes, bypasses and their damping resistors, and decoupling:
 
 ![pa_stage layout](pa_stage_layout.png)
 
@@ -211,12 +214,12 @@ form and the AM-PM curve a rational function of the input power p (in mW):
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| g | 6.079 | 5.287 | 4.054 | 8.856 |
-| A_sat^2, the saturated output (dBm) | 12.90 | 11.99 | 11.48 | 13.80 |
-| s | 1.159 | 1.258 | 1.321 | 1.079 |
-| a1 (rad/mW) | -0.119 | -0.103 | -0.096 | -0.203 |
-| a2 (rad/mW^2) | 0.118 | 0.077 | 0.030 | 0.580 |
-| b (1/mW^2) | 1.237 | 1.105 | 0.520 | 6.138 |
+| g | 6.285 | 5.413 | 4.130 | 9.285 |
+| A_sat^2, the saturated output (dBm) | 13.03 | 12.10 | 12.04 | 13.83 |
+| s | 1.134 | 1.198 | 1.117 | 1.032 |
+| a1 (rad/mW) | -0.298 | -0.154 | -0.118 | 0.126 |
+| a2 (rad/mW^2) | 0.587 | -0.860 | 0.016 | -0.116 |
+| b (1/mW^2) | 101.3 | 68.38 | 2.318 | 1.806 |
 
 The settling part (`boltburst/wake.py`) carries the bias nodes of a no-carrier wake-up
 through the full-drive sensitivities of gain and phase to each node. A transistor run with
@@ -236,17 +239,20 @@ thermal noise in `.noise` (4kT Re(Z) within 0.1%).
 - The transformers are lumped models with a Q of 12 at 28 GHz. None is drawn, and
   their coupling and parasitics are estimates.
 - The extracted stage carries capacitance only. Magic gives no inductance, so the leads
-  from the collectors to the primary and the stage's common-mode return loop appear only as
-  estimates from the drawing (`layout/return_inductance.py`), carried in `pa_top` and in
-  `xfmr_out`'s centre-tap path. The ground band between the two CE emitter strips (about
+  from the collectors to the primary, the input feed, the cascode-base loops and the stage's
+  common-mode return loop appear only as estimates from the drawing
+  (`layout/return_inductance.py`), carried in `stage_paths` in `pa_top` and in `xfmr_out`'s
+  centre-tap path. The ground band between the two CE emitter strips (about
   11 pH in the differential mode) is not carried; on the schematic it costs about 0.3 points
   of PAE at 28 GHz (`doc/measurements.md`).
 - Only `pa_stage` is drawn. The driver, the bias blocks and the transformers are schematics
   with estimated wire loads.
 - The noise floor is an estimate from `.noise`, as described above.
-- The lowest Vce at ff_cold (0.125 V) and the EVM at ff_cold (-24.3 dB) miss their rows. The
+- The lowest Vce at ff_cold (0.129 V), the peak Vce under 2:1 VSWR at ff_cold (3.78 V), the
+  stage's stability at ff_cold with twice the cascode-base loop's estimate and the EVM at
+  ff_cold (-23.9 dB) miss their rows. The
   continuous-mode trajectory of the plan, with xi rising through zero across the band, is
   not reached. Both terminations sit on the negative-xi side instead (`doc/failures.md`).
 - The differential mu factor's least value, 1.0006 at 1 GHz at ff_cold, has little margin,
   because the series-tuned output secondary is nearly lossless at low frequency.
-- Mismatch is run at tt only (8 fixed-seed samples), on the PAE and AM-PM rows.
+- Mismatch is run at tt (8 fixed-seed samples) on the PAE and AM-PM rows, and at ss_hot on PAE.

@@ -469,10 +469,29 @@ mu rose to 0.991, with 12 ohm more it fell to 0.850, and the feed's inductance m
 brought mu back to its 1.0006 floor at 1 GHz, but cost 0.4 points of PAE at 28 GHz at ss_hot
 (19.76%, under its row); 1 ohm gave 20.03% and held mu, and a base resistor drawn 0.53 um long
 (about 1 ohm more at tt, less at ff_cold) left mu at 0.997. Fix: the damping resistor drawn at
-5 ohm (two w=20u halves), which holds mu at 1.0006 with K at 74 and lifts PAE at 28 GHz at
-ss_hot to 21.1%. The price is the stage's stability at twice the loop's estimate at ff_cold,
-which this resistance no longer holds (least K and mu -0.64 at 167 GHz at full bias and 0.58
-at half bias); it holds at the estimate (1.077), and stays open in the pending list.
+5 ohm (two w=20u halves), which holds mu at 1.0006 with K at 96 and lifts PAE at 28 GHz at
+ss_hot to 21.2% (clean-clone CI run of fac7d93). The price is the stage's stability at twice
+the loop's estimate at ff_cold, which this resistance no longer holds (least K and mu -0.88 at
+170 GHz at full bias and 0.34 at half bias); it holds at the estimate (1.071), and stays open
+in the pending list.
+
+## Peak Vce under VSWR at ff_cold with the drawn split
+
+The load-pull row held with 0.046 V to spare before the cascode-base split was drawn (3.454 V
+at ff_cold). The first drawing of the split, with its 10 ohm bypass resistors, long loop and
+input feed, gave 3.60 V at 0 deg, and the drawing of fac7d93 gives 3.78 V, with 315 and 45 deg
+over the 3.5 V row too. The 50 ohm peak at ff_cold rose with it from 2.99 to 3.28 V while the
+output power stayed within 0.1 dB, so the swing is shared less evenly between the CE and CB
+devices there. Runs of copies of `loadpull` at ff_cold that changed one element by name showed
+that neither the feed's nor the loop's inductance moves it by more than 0.04 V, and that 12.4
+ohm in series with each bypass brings it only to 3.72 V. More base resistance (3 and 6 ohm)
+gave 3.75 and 3.72 V for 0.4 and 0.8 points of PAE at ss_hot. The drawn split puts about
+33 fF of wiring on the bypass's two nodes (byp and cap in the extracted netlist), so the bypass
+acts larger than its 65 fF, and drawings with a smaller capacitor were tried: 49 fF gave 3.57 V
+with PAE at 28 GHz at ss_hot at 20.16%, and 41 fF gave 3.44 V with 19.44%, under the PAE row
+(`signoff sim` of `loadpull` at ff_cold and `large` at ss_hot on copies of commit fac7d93).
+None holds both rows, so the row is open with these attempts. The cause underneath is the
+overdrive at ff_cold, which a drive capped by a tail current takes away.
 
 ## Carrier windows that cannot be shorter
 
