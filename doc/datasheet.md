@@ -116,7 +116,7 @@ Under 2:1 VSWR at 28 GHz, over eight reflection phases (same run):
 ## Curves
 
 Output power and PAE across the band at 2 dBm available drive, at the four corners
-(`make sweep` on commit 6e1bc3c, 24 to 30 GHz in 1 GHz steps, extracted stage):
+(the runs of `make sweep`, on 8 cores, on commit 78ba282, 24 to 30 GHz in 1 GHz steps, extracted stage):
 
 ![Output power and PAE against frequency](pout_pae.png)
 
@@ -141,7 +141,7 @@ The drawn power stage (66.8 x 49.1 um), with its cascodes, bypasses and their da
 ![pa_stage layout](pa_stage_layout.png)
 
 The plots are generated files. `scripts/plots.py` (`make plots`) drew them from the records
-of the clean-clone CI run of 3684fe2 and of the sweep above, and `layout/plot.py` (`make png`) drew the
+of the clean-clone CI run of fac7d93 and of the sweep above, and `layout/plot.py` (`make png`) drew the
 layout picture.
 
 ## Ports
