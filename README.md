@@ -235,8 +235,8 @@ allow but the locked corners do not cross (`signoff/crossed/crossed.toml`, `make
 outside CI): slow devices cold at 2.1 V, fast devices hot at 1.9 V, slow passives with fast
 devices and the reverse, and the two skewed MOS corners. The runs were made on commit
 337093d, and `novddl` again on 7b97e90. Every locked row held at all six. These runs predate
-the stage drawn at the axis, the leads and loop in the netlist and the retuned output
-transformer, and were not repeated on 6e1bc3c.
+the stage drawn at the axis, the leads and loop in the netlist, the retuned output
+transformer and the drawn cascode-base split, and were not repeated since.
 
 | Bench | Worst figure at the crossed corners | Where |
 |---|---|---|
@@ -255,8 +255,8 @@ which the carrier (+2 dBm at 28 GHz) is on while the sequencer wakes the amplifi
 (`tb/wake_carrier.sp`, measured by `boltburst/wake_check.py`). `make wake-check` runs it and
 the model's `wake` bench at tt and ss_cold, outside CI, because each carrier run takes about
 an hour of CPU. The figures are from `make wake-check` on commit aca6fee, with the earlier
-drawing of the stage extracted. They predate the redrawn stage and the retuned output
-transformer, and were not repeated on 6e1bc3c.
+drawing of the stage extracted. They predate the redrawn stage, the retuned output
+transformer and the drawn cascode-base split, and were not repeated since.
 
 | Corner | Model settling | Transistor settling | Final gain, model and transistors | Final phase, model and transistors |
 |---|---|---|---|---|
@@ -304,10 +304,10 @@ copy of its schematic without the bypass resistors, both outside CI.
 | `spice/` | one hand-written subcircuit per block; `pa_top` only wires them |
 | `rtl/` | the sequencer `pa_seq`, its Icarus bench and make rules |
 | `tb/` | ngspice benches, the sequencer's d_cosim wrapper and the bench reference |
-| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, settling time, the drawn stage's current-density check |
+| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, resonance damping at a node, ring-down, settling time, the drawn stage's current-density check, the ngspice runner |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
 | `layout/` | the klayout.db script that draws `pa_stage` and lists its current paths, its picture and its lead and loop inductance estimate |
-| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners and the wake check |
+| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners, the wake check and the cascode-base kick |
 | `scripts/` | the results table, run comparison, CPU-time report, datasheet plots and the wake-check table |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, the model, the measurements, design review table, design failures |
