@@ -6,13 +6,12 @@ the peak finds its zero s = sigma + j omega. A positive sigma is a growing mode,
 at the ports, which assume a circuit that is stable with its terminations, see nothing.
 """
 
-import argparse
 import sys
 
 import numpy as np
 
 from boltburst.stability import StabilityError, check_span, parse_span
-from boltburst.waveforms import WrdataError, read_wrdata, record_path
+from boltburst.waveforms import ScriptParser, WrdataError, print_figures, read_wrdata, record_path
 
 RECORDS = ("z_emitter_dm.txt", "z_emitter_cm.txt", "z_base_dm.txt", "z_base_cm.txt")
 VECTOR = "z"
@@ -62,15 +61,8 @@ def node_figures(records, span):
     return figures
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"error: {message}", file=sys.stderr)
-        raise SystemExit(2)
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m boltburst.node_modes")
+    parser = ScriptParser(prog="python3 -m boltburst.node_modes")
     parser.add_argument("--span", nargs=2, metavar=("LOW", "HIGH"), required=True, help="judged span in Hz")
     parser.add_argument("files", nargs="*", help=f"impedance records (default {' '.join(RECORDS)} in $SIGNOFF_DIR)")
     try:
@@ -84,8 +76,7 @@ def main(argv=None):
     except (WrdataError, StabilityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -1,11 +1,10 @@
 """Ring-down after a short kick: late over early peak-to-peak swing and the ringing frequency."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from boltburst.waveforms import WrdataError, read_wrdata, record_path
+from boltburst.waveforms import ScriptParser, WrdataError, print_figures, read_wrdata, record_path
 
 RECORD = "kick.txt"
 MODES = ("dm", "cm")
@@ -91,15 +90,8 @@ def ringdown_figures(path, early, late, window, smooth, floor_hz, ceiling_hz=1e1
     return figures
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"error: {message}", file=sys.stderr)
-        raise SystemExit(2)
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m boltburst.ringdown")
+    parser = ScriptParser(prog="python3 -m boltburst.ringdown")
     parser.add_argument("--early", type=float, required=True, help="start of the early window, s")
     parser.add_argument("--late", type=float, required=True, help="start of the late window, s")
     parser.add_argument("--window", type=float, default=20e-12, help="length of each window, s")
@@ -125,8 +117,7 @@ def main(argv=None):
     except (WrdataError, RingdownError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

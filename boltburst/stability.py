@@ -1,12 +1,11 @@
 """Mixed-mode K and mu of the amplifier from ngspice four-port S-parameters."""
 
-import argparse
 import sys
 
 import numpy as np
 import skrf
 
-from boltburst.waveforms import WrdataError, read_wrdata, record_path
+from boltburst.waveforms import ScriptParser, WrdataError, print_figures, read_wrdata, record_path
 
 SPARAM_FILE = "sparams.txt"
 SPARAM_NAMES = tuple(f"S_{row}_{column}" for row in range(1, 5) for column in range(1, 5))
@@ -126,15 +125,8 @@ def parse_span(text_low, text_high):
     return low, high
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.print_usage(sys.stderr)
-        print(f"error: {message}", file=sys.stderr)
-        raise SystemExit(2)
-
-
 def main(argv=None):
-    parser = _Parser(prog="python3 -m boltburst.stability")
+    parser = ScriptParser(prog="python3 -m boltburst.stability")
     parser.add_argument("--span", nargs=2, metavar=("LOW", "HIGH"), default=None,
                         help="judged span in Hz (default 1e9 90e9, with the 20 to 32 GHz band)")
     parser.add_argument("file", nargs="?", help="wrdata file of the sixteen S vectors (default "
@@ -150,8 +142,7 @@ def main(argv=None):
     except (WrdataError, StabilityError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

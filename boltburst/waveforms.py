@@ -1,6 +1,8 @@
 """ngspice wrdata files and harmonic phasors of transient records."""
 
+import argparse
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -30,6 +32,21 @@ def record_path(file, default_name):
     if not folder:
         raise WrdataError(f"no FILE given and SIGNOFF_DIR is not set (expected {default_name})")
     return Path(folder) / default_name
+
+
+class ScriptParser(argparse.ArgumentParser):
+    """Arguments of a bench script: a bad one prints the usage and "error: ..." and exits with 2."""
+
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        print(f"error: {message}", file=sys.stderr)
+        raise SystemExit(2)
+
+
+def print_figures(figures):
+    """Each (name, value) as signoff reads a bench's figures."""
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 @dataclass(frozen=True)

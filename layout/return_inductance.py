@@ -344,17 +344,19 @@ def input_feed(g):
     ]
 
 
+def via_array_ohm(cuts, via, *area):
+    """Resistance of one via array, with `cuts(via, x0, y0, x1, y1)` giving its drawn cut count."""
+    count = cuts(via, *area)
+    if not (isinstance(count, int) and count > 0):
+        raise ValueError(f"{via}: {count!r} cuts in {area}")
+    return VIA_OHM[via] / count
+
+
 def bypass_resistance(g, cuts):
     """DC resistance of the bypass loop outside the damping resistor and the capacitor, ohm.
 
     `cuts(via, x0, y0, x1, y1)` gives the number of cuts of one via array in a box, as drawn.
     """
-    def array(via, *area):
-        count = cuts(via, *area)
-        if not (isinstance(count, int) and count > 0):
-            raise ValueError(f"{via}: {count!r} cuts in {area}")
-        return VIA_OHM[via] / count
-
     bus_w = g.cb_bus[1] - g.cb_bus[0]
     strip = g.strip[1] - g.strip[0]
     # a strip that collects evenly along its length has a third of its end-to-end resistance
@@ -367,16 +369,16 @@ def bypass_resistance(g, cuts):
               + SHEET["Metal2"] * (mean(g.byp_outer) - mean(g.byp_inner)) / g.strap
               + heads * half_height / (g.byp_outer[1] - g.byp_outer[0])) / 2
     column = (g.column[0], g.cap_stack[0], g.column[1], g.cap_stack[1])
-    stack = sum(array(via, *column) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
+    stack = sum(via_array_ohm(cuts, via, *column) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
     plate_right = g.bypass_x + g.bypass_plate.right
     link = SHEET["TopMetal1"] * (mean(g.column) - plate_right) / (g.cap_stack[1] - g.cap_stack[0])
     # the plane back over the bus, then down across the whole strip's width into the band
     plate_x = g.bypass_x + mean((g.bypass_plate.left, g.bypass_plate.right))
     plane = SHEET["Metal5"] * ((plate_x - g.strip[1] + strip / 3) / (g.plane[1] - g.plane[0])
                                + (mean(g.cb_bus) - g.ground[1]) / strip)
-    band = array("Via4", g.ring_in + g.tie_gap, g.ground[0], g.ring_out, g.ground[1])
+    band = via_array_ohm(cuts, "Via4", g.ring_in + g.tie_gap, g.ground[0], g.ring_out, g.ground[1])
     emitter = (g.strip[0], g.ce_y + g.emitter_strip.bottom, g.strip[1], g.ce_y + g.emitter_strip.top)
-    emitters = sum(array(via, *emitter) for via in ("Via2", "Via3"))
+    emitters = sum(via_array_ohm(cuts, via, *emitter) for via in ("Via2", "Via3"))
     return bus + detour / 4 + stack + link + plane + band + emitters
 
 
@@ -385,18 +387,12 @@ def feed_resistance(g, head, cuts):
 
     `head` is the base resistor's outer end (x0, x1), which the stack covers up to TopMetal1.
     """
-    def array(via, *area):
-        count = cuts(via, *area)
-        if not (isinstance(count, int) and count > 0):
-            raise ValueError(f"{via}: {count!r} cuts in {area}")
-        return VIA_OHM[via] / count
-
     width = g.input_x[1] - g.input_x[0]
     strip = SHEET["TopMetal2"] * (mean(g.input_stack) - g.bottom) / width
     lower = (head[0], g.input_stack[0], head[1], g.input_stack[1])
     upper = (g.input_x[0], g.input_stack[0], g.input_x[1], g.input_stack[1])
-    return (strip + sum(array(via, *lower) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
-            + array("TopVia2", *upper))
+    return (strip + sum(via_array_ohm(cuts, via, *lower) for via in ("Via1", "Via2", "Via3", "Via4", "TopVia1"))
+            + via_array_ohm(cuts, "TopVia2", *upper))
 
 
 def estimate():
