@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all check setup tests signoff table timestep crossed wake-check cb-kick stage-undamped clean gds png sweep plots
+.PHONY: all check setup tests signoff table epi-device crossed wake-check cb-kick stage-undamped clean gds png sweep plots
 
 all: setup rtl gds table
 
@@ -85,13 +85,10 @@ signoff: setup rtl gds
 
 check: tests signoff
 
-# time-step halving check on the large-signal bench
-timestep: setup rtl gds
-	signoff sim signoff/boltburst.toml large --corner tt --samples 0 --at tstep=1e-12
-	cp build/signoff/boltburst.sim.large/spec/values.csv build/timestep_1ps.csv
-	signoff sim signoff/boltburst.toml large --corner tt --samples 0 --at tstep=0.35e-12
-	cp build/signoff/boltburst.sim.large/spec/values.csv build/timestep_0p35ps.csv
-	python3 scripts/compare_runs.py build/timestep_1ps.csv build/timestep_0p35ps.csv
+# one npn13G2 driven into saturation at ss_hot, at steps from 1 ps to 0.35 fs, with the kit's
+# card and with its epi charge at zero, outside CI
+epi-device: setup
+	signoff sim signoff/step/step.toml epi_device --corner ss_hot --samples 0
 
 # crossed corners, outside CI: each block's shortest bench, then the table of their rows
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,slow_passives_fast_devices,fast_passives_slow_devices,sf_cold_lv,fs_hot_hv
