@@ -89,9 +89,10 @@ that covers it. A run marked pending is listed in ``signoff/pending``.
    * - R9
      - A 1 ps step pulls an 84 GHz resonance about 2% low; fine steps cost CPU time.
      - medium
-     - Benches start the carrier from the operating point and print ``pdc_drift_pct``.
-     - ``make timestep`` runs ``large`` at 1 ps and 0.35 ps and compares the figures;
-       ``.ci/run`` prints each bench's CPU seconds.
+     - Carriers start from the operating point at 1 ps. Finer steps never settle with the
+       kit's HBT epi charge (failure notes), so the carrier without it stands in.
+     - ``halving`` rows at ss_hot and ff_cold; ``make epi-device``; ``.ci/run`` prints each
+       bench's CPU seconds.
    * - S1
      - At ss_cold a beta-helper emitter follower on the replica leaves less than
        0.3 V of compliance for the reference.

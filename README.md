@@ -286,8 +286,9 @@ make check    # runs the tests and signoff run on each configuration in signoff/
 
 `make` leaves its runs in `build/signoff/boltburst.typical`, and `make CORES=2` holds it to two
 cores. On a fresh clone of commit 1856d14 with an empty HOME, `make` took 6 minutes on 8 cores,
-including the Python package's installation. `make timestep` runs the large-signal bench at 1 ps and 0.35 ps steps and prints the
-largest change of any figure. `make gds` draws the stage into `build/gds/pa_stage.gds`
+including the Python package's installation. `make epi-device` runs one npn13G2 into saturation at
+ss_hot at steps from 1 ps to 0.35 fs, with the kit's card and with its epi charge at zero, outside
+CI. `make gds` draws the stage into `build/gds/pa_stage.gds`
 and `make png` redraws its picture. `make crossed` runs each block's shortest bench at six
 crossed corners (`signoff/crossed/crossed.toml`), outside CI. `make sweep` runs the
 large-signal bench from 24 to 30 GHz in 1 GHz steps at the four corners, and `make plots PLOT_NAME=...`
@@ -304,10 +305,10 @@ copy of its schematic without the bypass resistors, both outside CI.
 | `spice/` | one hand-written subcircuit per block; `pa_top` only wires them |
 | `rtl/` | the sequencer `pa_seq`, its Icarus bench and make rules |
 | `tb/` | ngspice benches, the sequencer's d_cosim wrapper and the bench reference |
-| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, resonance damping at a node, ring-down, settling time, the drawn stage's current-density check, the ngspice runner |
+| `boltburst/` | Python: the behavioural model and its benches (AM-AM, AM-PM, settling, noise, EVM), wrdata reading, harmonic phasors, terminations and xi fits, mixed-mode stability, resonance damping at a node, ring-down, settling time, the drawn stage's current-density check, the time-step check, the ngspice runner |
 | `flow/` | the stock OpenROAD flow on sg13g2_stdcell for the sequencer |
 | `layout/` | the klayout.db script that draws `pa_stage` and lists its current paths, its picture and its lead and loop inductance estimate |
-| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners, the wake check and the cascode-base kick |
-| `scripts/` | the results table, run comparison, CPU-time report, datasheet plots and the wake-check table |
+| `signoff/` | the configurations (`boltburst`, and `pa_stage` of kind analog), the locked limits, the pending list, the crossed corners, the wake check, the cascode-base kick and the one-device step run |
+| `scripts/` | the results table, CPU-time report, datasheet plots and the wake-check table |
 | `tests/` | tests of the Python code, with inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, the model, the measurements, design review table, design failures |

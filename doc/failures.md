@@ -509,3 +509,38 @@ stays. A drift check over a window shorter than 14 cycles would read smaller for
 so the windows keep their length too. The full-drive runs of `wake` behave alike: their records
 from a tt run of commit df994ce, cut from 84 to 56 cycles, read a smaller drift while the gain
 and phase slopes move by up to 18%.
+
+## Full-drive figures that follow the time step
+
+The carrier benches run at 1 ps, 36 points a carrier cycle. `large` run at finer steps
+(`signoff sim signoff/boltburst.toml large --corner ss_hot,ff_cold --samples 0 --at tstep=...`
+on commit 1c4c7b6) moved every full-drive figure, and each halving moved it further instead of
+less:
+
+| Step | PAE at ss_hot, % | Peak Vce at ff_cold, V | Stage mid node under drive at ff_cold, V |
+|---|---|---|---|
+| 1 ps | 21.17 | 3.278 | 0.917 |
+| 0.1 ps | 20.87 | 3.463 | 0.833 |
+| 44.6 fs | 20.52 | 3.570 | 0.770 |
+| 22.3 fs | 20.07 | 3.618 | 0.723 |
+| 11.15 fs | 19.33 | 3.603 | 0.690 |
+
+No step converged, and the cause is in the kit's npn13G2 card rather than in the circuit.
+`make epi-device` drives one Nx = 10 device at ss_hot from 25 ohm into 100 ohm, so that its
+collector falls to about 0.22 V at the current peak. With the kit's card its mean collector
+current falls from 11.22 mA at 1 ps to 10.92, 10.32, 9.75, 9.34 and 9.06 mA at 100, 22.3, 5.6,
+1.4 and 0.35 fs, and is still falling at the end. With the card's epi charge (qco, 1e-18 C) set
+to zero in a copy it stays between 11.23 and 11.29 mA at every step (commit aaf80b9). A charge
+of 1e-18 C cannot move an 11 mA average by a fifth, and at the finer steps the device comes out
+of saturation sooner, which more stored charge would delay, so the drift is numerical. ngspice's
+VBIC starts to follow the epi charge's dynamics only as the step approaches them, and they are
+far faster than any step reached. Gear integration, reltol of 1e-6 with tighter absolute
+tolerances, and a smaller chgtol gave the same drift in separate runs of the same device deck.
+
+The `halving` bench runs the stage's carrier with qco at zero too. At 44.6 fs it reads 21.18%
+PAE at ss_hot, against 21.19% at 1 ps, and 3.16 V of peak Vce at ff_cold, against 3.15 V, so
+apart from the epi charge the 1 ps runs have settled. The kit's card at 1 ps gives the same PAE
+at ss_hot (21.17%) and a peak Vce 0.12 V higher at ff_cold, and halving its step moves it by
+under 0.01 V and 0.05 points. The benches therefore stay at 1 ps, four project rows hold the
+halving and the figures with qco at zero, and no figure from a run of the kit's card below
+0.5 ps is used.

@@ -313,3 +313,33 @@ worst as `ic_peak_ma_per_nx`, to hold against the model's 3 mA per Nx. A device 
 carries a positive current fails the run, because that means a wrong probe or sign.
 
     python3 -m boltburst.peaks [collector_currents.txt] --nx stage=10 --nx driver=4
+
+## Time step
+
+The kit's npn13G2 card gives ngspice's VBIC an epi charge (qco) of 1e-18 C. Once a device's
+internal base-collector junction is driven well forward, its figures move with the time step
+below about 0.5 ps and do not settle at any step that we can run (`doc/failures.md`). We
+therefore keep the carrier benches at 1 ps and check that step with `boltburst.halving`, a
+command bench that runs `tb/large.sp` four times at signoff's corner:
+
+| Run | HBT card | Step |
+|---|---|---|
+| `step` | the kit's | the bench's, `SIGNOFF_TSTEP` or 1 ps |
+| `half` | the kit's | half of it |
+| `epi_free_step` | qco at zero | the bench's |
+| `epi_free_fine` | qco at zero | 800 points a carrier cycle, 44.6 fs at 28 GHz |
+
+The copy without the epi charge is written into the run folder from the kit's
+`cornerHBT.lib`: every model file that it includes and that sets qco is copied with qco at
+zero, the others are included from the kit, and the corner's header is copied with its HBT
+library line pointing at the copy. A header without exactly one such line, or a library in
+which no file sets qco, fails the run. Each run reads `vce_peak_v` and `pae_pct` from its own
+log, where each must appear once as a number. The bench prints the kit's figures at both
+steps and their moves (`vce_peak_change_v`, `pae_change_pct`, the size of the move in either
+direction), and the figures at 44.6 fs without the epi charge (`vce_peak_epi_free_v`,
+`pae_epi_free_pct`) with their moves from the bench's step.
+
+`boltburst.epi_device` drives one Nx = 10 device from 25 ohm into 100 ohm, with the base at
+0.86 V and a 0.25 V swing at 28 GHz, at six steps from 1 ps to 0.35 fs with each card, and
+prints the mean collector current over the second half of 1 ns (`make epi-device`, at ss_hot).
+It reads only the corner's header, so signoff notes that its figures are not the circuit's.
