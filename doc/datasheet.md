@@ -148,14 +148,15 @@ layout picture.
 
 | Port | Direction | Domain | Description |
 |---|---|---|---|
-| rfin_p, rfin_n | in | RF | differential input, 100 ohm, DC-grounded through the input transformer |
-| rfout_p, rfout_n | out | RF | differential output into a 100 ohm load, DC-grounded through the output transformer |
+| rfin_p, rfin_n | in | RF | differential input, 100 ohm, no DC path to ground (floating primary) |
+| rfout_p, rfout_n | out | RF | differential output into a 100 ohm load, AC-coupled through the secondary's series capacitors |
 | iref | in | vdd | reference current, 100 uA sunk into an NMOS diode at 0.9 to 1.0 V; its source must hold the current to 0.3 V below vdd |
 | cas_en, cas_pre | in | 1.2 V | cascode-base divider enable and precharge, from pa_seq |
 | main_en, main_pre | in | 1.2 V | bias mirror enable and stage-base precharge, from pa_seq |
 | vdd | supply | | 1.9 to 2.1 V, collectors and bias |
 | vddl | supply | | 1.2 V logic supply for the level shifters; the bias blocks switch off when it is lost |
 | vss | ground | | |
+| loop_out, loop_in | | bias | the bias mirror's helper loop, tied together in use; they are separate only so that the loop gain can be measured |
 
 The sequencer `pa_seq` is a separate digital block on sg13g2_stdcell:
 
@@ -193,12 +194,16 @@ At the 200 MHz clock, with tx_en rising at the pin:
 | Step | Start after tx_en | Length |
 |---|---|---|
 | Synchroniser and filter | 0 | 2 to 3 clock cycles |
-| cas_en rises, cas_pre pulse (cascode bases charged from a low-impedance copy of the ladder) | 10 to 15 ns | 4 cycles, 20 ns |
-| main_en rises, main_pre pulse (stage base charged to the replica's voltage) | 30 to 35 ns | 4 cycles, 20 ns |
-| Settle count | 50 to 55 ns | 10 cycles, 50 ns |
+| cas_en rises, cas_pre pulse (cascode bases charged from a low-impedance copy of the ladder) | 15 to 20 ns | 4 cycles, 20 ns |
+| main_en rises, main_pre pulse (stage base charged to the replica's voltage) | 35 to 40 ns | 4 cycles, 20 ns |
+| Settle count | 55 to 60 ns | 10 cycles, 50 ns |
 | ready rises | 105 to 110 ns | |
 
-When tx_en falls, main_en, main_pre and ready drop together after the synchroniser, and
+The outputs are registered from the next state, one cycle after the filter has seen the rise,
+so cas_en rises on the fourth clock edge after tx_en. The sequencer's Icarus bench
+(`rtl/pa_seq_tb.sv`) checks every edge of the sequence against that fourth edge, with tx_en
+moving 1 ns and 4 ns after a clock edge, and ready at 105 to 110 ns after the pin. When tx_en
+falls, main_en, main_pre and ready drop together on the fourth clock edge after it, and
 cas_en follows after a hold of 4 cycles. A rise during that hold goes straight to the main
 step, since the cascode bases are still at their targets. The bias currents settle within
 2% 45 to 65 ns after tx_en rises, and the gain and phase well before ready.
