@@ -87,8 +87,14 @@ check: tests signoff
 
 # one npn13G2 driven into saturation at ss_hot, at steps from 1 ps to 0.35 fs, with the kit's
 # card and with its epi charge at zero, outside CI
+# signoff exits 1 here because the bench reads no cell netlist, so the figures are taken from
+# the bench's own log, which holds them only when every run finished.
+EPI_DEVICE_OUT := build/signoff/epi_device
+
 epi-device: setup
-	signoff sim signoff/step/step.toml epi_device --corner ss_hot --samples 0
+	signoff sim signoff/step/step.toml epi_device --corner ss_hot --samples 0 --out $(EPI_DEVICE_OUT); \
+	    status=$$?; [ $$status -le 1 ] || exit $$status
+	grep ' = ' $(EPI_DEVICE_OUT)/spec/epi_device/ss_hot/command.log
 
 # crossed corners, outside CI: each block's shortest bench, then the table of their rows
 CROSSED_CORNERS := ss_cold_hv,ff_hot_lv,slow_passives_fast_devices,fast_passives_slow_devices,sf_cold_lv,fs_hot_hv
