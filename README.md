@@ -69,14 +69,15 @@ current-density limits by a row of `signoff/pa_stage.toml`.
 ## Results
 
 The tables are the ones that `signoff run` wrote (`build/signoff/NAME/spec/table.md`) in the
-clean-clone CI run of commit fac7d93 on 2026-12-20, at tt, ss_cold, ss_hot and ff_cold. The
-whole `.ci/run` took 24 minutes on 8 cores (1441 s). The CI run of 1856d14 before it, with the same
-circuits, wrote the same tables; it ended in SIGNOFF FAIL only because the load-pull row was
-not yet in `signoff/pending`. Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted
+clean-clone CI run of commit 6e9ad90 on 2026-12-21, at tt, ss_cold, ss_hot and ff_cold. The
+whole `.ci/run` took 29 minutes on 8 cores (1716 s, 11606 s of analysis). Every row that the CI
+run of fac7d93 also had reads the same, since the circuits are the same, and the four rows on
+the time step are new. Every row of `signoff/boltburst.toml` ran with `pa_stage` extracted
 from its layout (capacitance only), its leads, loops and input feed estimated from the drawing,
 and the other blocks as schematics with estimated wire loads, which is why signoff's status
-column says "on the schematic". The model rows come from the Python model fitted at each corner
-from transistor runs of the same netlist. `signoff/boltburst.toml` ended in SIGNOFF OPEN, with
+column says "on the schematic". The carrier runs use a 1 ps step (see Time step below). The
+model rows come from the Python model fitted at each corner from transistor runs of the same
+netlist. `signoff/boltburst.toml` ended in SIGNOFF OPEN, with
 every missed row in `signoff/pending`, and `signoff/pa_stage.toml` in SIGNOFF PASS (no DRC
 error, an LVS match, the current-density row met). All five planted faults were caught: the
 logic fault by the sequencer's bench, the reference switch left closed by the power-down row,
@@ -110,6 +111,10 @@ row by LVS, and a collector's Via1 row cut to four cuts by the current-density r
 | Sequencer worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 2.8718 | ns | tt | 2.8718 | 2.8718 | met |
 | Sequencer worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.1231 | ns | tt | 0.1231 | 0.1231 | met |
 | Sequencer routing and antenna violations after the stock flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Move of the highest peak Vce of any HBT, 28 GHz, 2 dBm available drive, when the bench's 1 ps step is halved | at most 0.02 | 0.00824 | V | ff_cold | 0.00123 | 0.00824 | met on the schematic |
+| Move of the PAE, 28 GHz, 2 dBm available drive, when the bench's 1 ps step is halved | at most 0.2 | 0.0439 | % | ff_cold | 0.0074 | 0.0439 | met on the schematic |
+| Highest peak Vce of any HBT at full drive, 28 GHz, HBT epi charge at zero, 800 points a cycle | at most 3.5 | 3.1616 | V | ff_cold | 2.3612 | 3.1616 | met on the schematic |
+| PAE at 28 GHz, 2 dBm available drive, HBT epi charge at zero, 800 points a cycle | at least 20 | 21.183 | % | ss_hot | 21.183 | 28.144 | met on the schematic |
 | Highest peak Vce of any HBT at full drive, 28 GHz, 2:1 VSWR at eight reflection phases | at most 3.5 | 3.7781 | V | ff_cold load_phase_deg=0 | 1.8301 | 3.7781 | missed on the schematic |
 | PAE at 28 GHz over device mismatch at ss_hot, where its margin is least | at least 20 | 20.317 | % | ss_hot sample 4 | 20.317 | 21.696 | met on the schematic |
 | Every HBT collector current within 2% of final after tx_en rises again, 15 ns after a fall (cascode hold) and 30 ns after a fall during the wake-up | at most 150 | 64.31 | ns | tt t_fall=5e-08 t_off=3e-08 | 42.89 | 64.31 | met on the schematic |
@@ -147,11 +152,37 @@ row are open too: the planned xi trajectory, and the HBTs' peak current at ff_co
 Nx against the model's 3 mA. PAE over mismatch at ss_hot, missed before, is now met (20.32% at
 the worst of eight samples), because the 5 ohm bypass resistors give the stage more gain.
 
+### Time step
+
+The carrier benches run at 1 ps, 36 points a carrier cycle. With the kit's npn13G2 card, the
+full-drive figures move as the step is cut below about 0.5 ps and settle at no step, because
+ngspice's VBIC follows the card's epi charge (qco, 1e-18 C) only once the step comes near its
+far faster dynamics (`doc/failures.md`). One device on its own shows it: its mean collector
+current falls from 11.22 mA at 1 ps to 9.06 mA at 0.35 fs with the kit's card, and stays between
+11.23 and 11.29 mA with qco at zero (`make epi-device` at ss_hot, commit 318fd36). The `halving`
+bench holds the 1 ps step at ss_hot and ff_cold, with the kit's card at 1 ps and 0.5 ps, and
+with qco at zero at 1 ps and 44.6 fs (CI run of 6e9ad90):
+
+| Corner | Figure | Kit's card, 1 ps | Kit's card, 0.5 ps | qco at zero, 1 ps | qco at zero, 44.6 fs |
+|---|---|---|---|---|---|
+| ss_hot | PAE at 28 GHz, % | 21.17 | 21.17 | 21.19 | 21.18 |
+| ss_hot | Peak Vce, V | 2.363 | 2.364 | 2.353 | 2.361 |
+| ff_cold | PAE at 28 GHz, % | 29.14 | 29.19 | 28.04 | 28.14 |
+| ff_cold | Peak Vce, V | 3.278 | 3.287 | 3.146 | 3.162 |
+
+With qco at zero the figures at 44.6 fs agree with those at 1 ps, so the 1 ps runs have
+settled apart from the epi charge. The kit's card at 1 ps gives the same PAE at ss_hot and a
+peak Vce 0.12 V higher at ff_cold. AM-PM moves more than the other figures: in copies of the
+`ampm` deck with qco at zero in a copy of the card (on the circuits of aaf80b9), it reads 1.98 deg
+at ss_hot and 3.25 deg at ff_cold at 44.6 fs, against 1.22 and 1.17 deg from the kit's card at
+1 ps, all far inside the 10 deg row. A copy of the system deck at 5 ps in place of its 10 ps
+step (on the same circuits) moved the output power at ss_hot by 0.0003 dB.
+
 ### Load-pull under 2:1 VSWR
 
 The `loadpull` bench runs the amplifier at 28 GHz and 2 dBm available into 2:1 VSWR on each
 50 ohm half, at eight reflection phases. The project row holds every HBT's peak Vce at 3.5 V
-or less. Spread over the eight phases, from the CI run of fac7d93:
+or less. Spread over the eight phases, from the CI run of 6e9ad90 (that of fac7d93 gave the same):
 
 | Corner | Output power, dBm | PAE, % | Peak Vce, V |
 |---|---|---|---|

@@ -22,9 +22,10 @@ supply, bring the amplifier up in a fixed order.
 
 ## Performance
 
-Every figure below comes from the clean-clone CI run of commit fac7d93 on 2026-12-20
-(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`), and the CI run of 1856d14,
-with the same circuits, wrote the same figures. The figures are at the
+Every figure below comes from the clean-clone CI run of commit 6e9ad90 on 2026-12-21
+(`signoff run signoff/boltburst.toml` and `signoff/pa_stage.toml`), and the CI runs of fac7d93
+and 1856d14, with the same circuits, wrote the same figures. The carrier runs use a 1 ps step,
+which the two step rows below check. The figures are at the
 four sign-off corners: tt (27 C, 2.0 V), ss_cold (-20 C, 1.9 V), ss_hot (85 C, 1.9 V) and
 ff_cold (-20 C, 2.1 V). The source column says where the figure comes from:
 
@@ -79,6 +80,8 @@ even where it simulates the extracted stage.
 | Sequencer bench and reset test, failures | 0 | 0 | | logic | met |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate | at least 0 ns | 2.87 and 0.12 ns | | logic | met |
 | Sequencer routing and antenna violations | 0 | 0 | | logic | met |
+| Move of peak Vce and PAE at 28 GHz when the 1 ps step is halved | at most 0.02 V and 0.2 points | 0.008 V and 0.04 points | ff_cold | extracted | met |
+| Peak Vce and PAE at 28 GHz with the HBT epi charge at zero, 44.6 fs step | at most 3.5 V and at least 20% | 3.16 V and 21.18% | ff_cold and ss_hot | extracted | met |
 | Drawn stage alone, output power through xfmr_mid, 3 dBm available | at least 9 dBm | 10.85 dBm | ss_hot | extracted | met |
 | Drawn stage, average current over its current-density limit, worst item | at most 1 | 0.72 | ff_cold | extracted | met |
 
@@ -261,3 +264,8 @@ thermal noise in `.noise` (4kT Re(Z) within 0.1%).
 - The differential mu factor's least value, 1.0006 at 1 GHz at ff_cold, has little margin,
   because the series-tuned output secondary is nearly lossless at low frequency.
 - Mismatch is run at tt (8 fixed-seed samples) on the PAE and AM-PM rows, and at ss_hot on PAE.
+- The carrier runs use a 1 ps step. With the kit's npn13G2 card the full-drive figures move as
+  the step is cut below about 0.5 ps and settle at no step, because of the card's epi charge
+  (qco). With that charge at zero the stage's figures at 44.6 fs agree with those at 1 ps within
+  0.02 V and 0.11 points, and AM-PM reads up to 3.25 deg at ff_cold against 1.17 deg at 1 ps
+  (README, Time step).

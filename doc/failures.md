@@ -530,16 +530,17 @@ No step converged, and the cause is in the kit's npn13G2 card rather than in the
 collector falls to about 0.22 V at the current peak. With the kit's card its mean collector
 current falls from 11.22 mA at 1 ps to 10.92, 10.32, 9.75, 9.34 and 9.06 mA at 100, 22.3, 5.6,
 1.4 and 0.35 fs, and is still falling at the end. With the card's epi charge (qco, 1e-18 C) set
-to zero in a copy it stays between 11.23 and 11.29 mA at every step (commit aaf80b9). A charge
-of 1e-18 C cannot move an 11 mA average by a fifth, and at the finer steps the device comes out
-of saturation sooner, which more stored charge would delay, so the drift is numerical. ngspice's
-VBIC starts to follow the epi charge's dynamics only as the step approaches them, and they are
-far faster than any step reached. Gear integration, reltol of 1e-6 with tighter absolute
-tolerances, and a smaller chgtol gave the same drift in separate runs of the same device deck.
+to zero in a copy it stays between 11.23 and 11.29 mA at every step (`make epi-device` on
+commit 318fd36). A charge of 1e-18 C cannot move an 11 mA average by a fifth, and at the finer
+steps the device comes out of saturation sooner, which more stored charge would delay, so the
+drift is numerical. ngspice's VBIC starts to follow the epi charge's dynamics only as the step
+approaches them, and they are far faster than any step reached. Gear integration and a reltol
+of 1e-6 with tighter absolute tolerances gave the same drift, and a smaller chgtol changed
+nothing, in separate runs of the same device deck.
 
-The `halving` bench runs the stage's carrier with qco at zero too. At 44.6 fs it reads 21.18%
-PAE at ss_hot, against 21.19% at 1 ps, and 3.16 V of peak Vce at ff_cold, against 3.15 V, so
-apart from the epi charge the 1 ps runs have settled. The kit's card at 1 ps gives the same PAE
+The `halving` bench runs the stage's carrier with qco at zero too (CI run of 6e9ad90). At
+44.6 fs it reads 21.18% PAE at ss_hot, against 21.19% at 1 ps, and 3.16 V of peak Vce at
+ff_cold, against 3.15 V, so apart from the epi charge the 1 ps runs have settled. The kit's card at 1 ps gives the same PAE
 at ss_hot (21.17%) and a peak Vce 0.12 V higher at ff_cold, and halving its step moves it by
 under 0.01 V and 0.05 points. The benches therefore stay at 1 ps, four project rows hold the
 halving and the figures with qco at zero, and no figure from a run of the kit's card below

@@ -125,24 +125,25 @@ figures and then fails if the ratio lies outside 0.5 to 2.
 
 ## Results
 
-These figures come from the clean-clone CI run of commit 6e1bc3c (`signoff run`), with
-`pa_stage` extracted from its layout, the leads and loop estimated from the drawing and the
-other blocks as schematics.
+These figures come from the clean-clone CI run of commit 6e9ad90 (`signoff run`), with
+`pa_stage` extracted from its layout, the leads, loops and input feed estimated from the
+drawing and the other blocks as schematics. The stepped transistor run that the model is
+fitted to and checked against uses a 1 ps step, like the other carrier benches, and the README
+(Time step) says why that step stands.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | Row |
 |---|---|---|---|---|---|
-| gain_err_db (dB) | 0.031 | 0.100 | 0.034 | 0.272 | at most 0.5 |
-| phase_err_deg (deg) | 0.111 | 0.169 | 0.097 | 0.108 | at most 3 |
-| evm_db (dB) | -24.82 | -25.58 | -25.40 | -24.50 | at most -25 (stretch) |
-| noise_dbm_hz (dBm/Hz) | -146.06 | -147.78 | -148.31 | -143.96 | |
+| gain_err_db (dB) | 0.163 | 0.055 | 0.069 | 0.216 | at most 0.5 |
+| phase_err_deg (deg) | 0.193 | 0.032 | 0.155 | 0.805 | at most 3 |
+| evm_db (dB) | -24.82 | -25.39 | -24.65 | -23.87 | at most -25 (stretch) |
+| noise_dbm_hz (dBm/Hz) | -145.50 | -147.35 | -148.01 | -143.13 | |
 | rppd_noise_ratio | 1.000 | 1.000 | 1.000 | 1.000 | 0.5 to 2 |
-| g | 5.852 | 5.122 | 3.957 | 8.359 | |
-| a_sat (sqrt(mW)) | 4.439 | 3.992 | 3.839 | 4.846 | |
-| s | 1.133 | 1.220 | 1.205 | 1.100 | |
-| psat_dbm (dBm) | 12.95 | 12.02 | 11.69 | 13.71 | |
-| ngspice_cpu_s (s) | 140.9 | 144.1 | 105.4 | 182.4 | |
+| g | 6.285 | 5.413 | 4.130 | 9.285 | |
+| a_sat (sqrt(mW)) | 4.480 | 4.028 | 3.998 | 4.912 | |
+| s | 1.134 | 1.198 | 1.117 | 1.032 | |
+| psat_dbm (dBm) | 13.03 | 12.10 | 12.04 | 13.83 | |
+| ngspice_cpu_s (s) | 154.7 | 150.9 | 117.1 | 202.8 | |
 
-The gain and phase rows are met at all four corners. The EVM stretch row is missed at ff_cold
-and tt, where the knee is softest. The output retune for a larger swing at ss_hot softened the
-knee at tt (s from 1.16 to 1.13), which took tt from -25.03 dB in the run of a554f6f to
--24.82 dB. The bench is not run with mismatch samples.
+The gain and phase rows are met at all four corners. The EVM stretch row is missed at ff_cold,
+ss_hot and tt, where the knee is softest (s of 1.03, 1.12 and 1.13), and met at ss_cold.
+The bench is not run with mismatch samples.
