@@ -7,6 +7,7 @@ from pathlib import Path
 
 from boltburst.halving import epi_free_header, read_figures
 from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
+from boltburst.waveforms import print_figures
 
 # From 22.3 fs down each step is a quarter of the one before.
 STEPS = (1e-12, 1e-13, 2.232e-14, 5.58e-15, 1.395e-15, 3.49e-16)
@@ -78,8 +79,7 @@ def main(argv=None):
         return 1
 
     result["ngspice_cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result.items())
     return 0
 
 

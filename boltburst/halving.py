@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
+from boltburst.waveforms import print_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 LARGE_DECK = ROOT / "tb" / "large.sp"
@@ -178,8 +179,7 @@ def main(argv=None):
         "fine_step_fs": 1e15 * fine,
         "ngspice_cpu_s": usage.ru_utime + usage.ru_stime,
     }
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result.items())
     return 0
 
 

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from boltburst import halving
+from boltburst import epi_device, halving
 from boltburst.ngspice import BenchError
 
 # kit stand-in
@@ -184,25 +184,29 @@ Path("terminations_tran.txt").write_text("time vc_p\\n")
 """
 
 
-@pytest.fixture
-def bench_run(tmp_path, kit, cli):
-    _, header = kit
-    fake = tmp_path / "fake"
+def stand_in(tmp_path, header, script_text):
+    """A stand-in ngspice on the PATH, a run folder and cells; returns the bench's environment."""
     tools = tmp_path / "bin"
     work = tmp_path / "work"
-    for folder in (fake, tools, work):
+    for folder in (tools, work):
         folder.mkdir()
     script = tools / "ngspice"
-    script.write_text(f"#!{sys.executable}\n" + FAKE_NGSPICE)
+    script.write_text(f"#!{sys.executable}\n" + script_text)
     script.chmod(0o755)
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
+    return {"PATH": f"{tools}:/usr/bin:/bin", "SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(header),
+            "SIGNOFF_NETLIST": str(netlist)}
+
+
+@pytest.fixture
+def bench_run(tmp_path, kit, cli):
+    fake = tmp_path / "fake"
+    fake.mkdir()
+    environment = {**stand_in(tmp_path, kit[1], FAKE_NGSPICE), "FAKE_NGSPICE_DIR": str(fake)}
 
     def run(env=None):
-        environment = {"PATH": f"{tools}:/usr/bin:/bin", "FAKE_NGSPICE_DIR": str(fake),
-                       "SIGNOFF_DIR": str(work), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
-        environment.update(env or {})
-        result = cli("boltburst.halving", env=environment)
+        result = cli("boltburst.halving", env={**environment, **(env or {})})
         calls = fake / "calls.txt"
         result.calls = calls.read_text().splitlines() if calls.exists() else []
         return result
@@ -252,8 +256,6 @@ def test_bench_fails_on_what_it_cannot_use(bench_run, env, message):
 
 # one device at many steps
 
-from boltburst import epi_device  # noqa: E402
-
 
 def test_device_deck_runs_at_its_step(kit):
     _, header = kit
@@ -288,22 +290,10 @@ Path("collector.txt").write_text("0 1\\n")
 
 @pytest.fixture
 def device_run(tmp_path, kit, cli):
-    _, header = kit
-    tools = tmp_path / "bin"
-    work = tmp_path / "work"
-    for folder in (tools, work):
-        folder.mkdir()
-    script = tools / "ngspice"
-    script.write_text(f"#!{sys.executable}\n" + DEVICE_NGSPICE)
-    script.chmod(0o755)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    environment = stand_in(tmp_path, kit[1], DEVICE_NGSPICE)
 
     def run(env=None):
-        environment = {"PATH": f"{tools}:/usr/bin:/bin", "SIGNOFF_DIR": str(work),
-                       "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
-        environment.update(env or {})
-        return cli("boltburst.epi_device", env=environment)
+        return cli("boltburst.epi_device", env={**environment, **(env or {})})
 
     return run
 
