@@ -62,31 +62,30 @@ def epi_free_header(header, folder):
         raise BenchError(f"{corner_lib}: no such file")
     folder.mkdir(parents=True, exist_ok=True)
 
-    zeroed = 0
+    # Several sections include the same model file, which is copied once.
+    targets = {}
 
     def include(match):
-        nonlocal zeroed
         original = (corner_lib.parent / match.group(1)).resolve()
-        if not original.is_file():
-            raise BenchError(f"{corner_lib}: includes {match.group(1)}, which is missing")
-        model_text = original.read_text(encoding=KIT_ENCODING)
-        copy_text, count = EPI_CHARGE.subn(lambda line: f"{line.group(1)}0", model_text)
-        if count == 0:
-            return f".include {original}"
-        for value in EPI_CHARGE.findall(model_text):
-            try:
-                float(value[1])
-            except ValueError:
-                raise BenchError(f"{original}: qco = {value[1]} is not a number") from None
-        zeroed += count
-        copy = folder / original.name
-        copy.write_text(copy_text, encoding=KIT_ENCODING)
-        return f".include {copy}"
+        if original not in targets:
+            if not original.is_file():
+                raise BenchError(f"{corner_lib}: includes {match.group(1)}, which is missing")
+            model_text = original.read_text(encoding=KIT_ENCODING)
+            copy_text, count = EPI_CHARGE.subn(lambda line: f"{line.group(1)}0", model_text)
+            for value in EPI_CHARGE.findall(model_text):
+                try:
+                    float(value[1])
+                except ValueError:
+                    raise BenchError(f"{original}: qco = {value[1]} is not a number") from None
+            targets[original] = folder / original.name if count else original
+            if count:
+                targets[original].write_text(copy_text, encoding=KIT_ENCODING)
+        return f".include {targets[original]}"
 
     lib_copy = folder / corner_lib.name
     lib_copy.write_text(INCLUDE.sub(include, corner_lib.read_text(encoding=KIT_ENCODING)),
                         encoding=KIT_ENCODING)
-    if zeroed == 0:
+    if all(target == original for original, target in targets.items()):
         raise BenchError(f"{corner_lib}: no included model file sets qco")
 
     copy_header = folder / header.name
@@ -102,7 +101,7 @@ def read_figures(log_path, names=FIGURES):
         raise BenchError(f"{log_path}: cannot read ({error})") from None
     figures = {}
     for name in names:
-        lines = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        lines = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text, re.MULTILINE)
         if len(lines) != 1:
             raise BenchError(f"{log_path}: {name} printed {len(lines)} times where once was expected")
         if not re.fullmatch(NUMBER, lines[0]):
