@@ -3,16 +3,16 @@
 import argparse
 import resource
 import sys
-from pathlib import Path
 
-from boltburst.halving import epi_free_header, read_figures
-from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
+from boltburst.halving import epi_free_header, run_deck
+from boltburst.ngspice import BenchError, signoff_paths
 from boltburst.waveforms import print_figures
 
 # From 22.3 fs down each step is a quarter of the one before.
 STEPS = (1e-12, 1e-13, 2.232e-14, 5.58e-15, 1.395e-15, 3.49e-16)
 STOP = 1e-9
 WINDOW = (0.5e-9, 1e-9)
+FIGURES = ("icc_ma", "vce_min_v")
 
 
 def device_deck(header, step):
@@ -46,15 +46,6 @@ wrdata collector.txt v(collector)
 """
 
 
-def run_device(folder, name, header, step):
-    folder = Path(folder) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = f"{name}.sp"
-    (folder / deck).write_text(device_deck(header, step))
-    run_ngspice(folder, deck, "collector.txt")
-    return read_figures(folder / f"{name}.log", ("icc_ma", "vce_min_v"))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m boltburst.epi_device",
@@ -67,8 +58,9 @@ def main(argv=None):
         epi_free = epi_free_header(header, folder / "epi_free")
         result = {}
         for index, step in enumerate(STEPS):
-            kit = run_device(folder, f"kit_{index}", header, step)
-            free = run_device(folder, f"epi_free_{index}", epi_free, step)
+            kit = run_deck(folder, f"kit_{index}", device_deck(header, step), "collector.txt", FIGURES)
+            free = run_deck(folder, f"epi_free_{index}", device_deck(epi_free, step), "collector.txt",
+                            FIGURES)
             result[f"step_{index}_fs"] = 1e15 * step
             result[f"icc_kit_{index}_ma"] = kit["icc_ma"]
             result[f"icc_epi_free_{index}_ma"] = free["icc_ma"]

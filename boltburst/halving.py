@@ -7,6 +7,7 @@ import resource
 import sys
 from pathlib import Path
 
+from boltburst import runlog
 from boltburst.ngspice import BenchError, run_ngspice, signoff_paths
 from boltburst.waveforms import print_figures
 
@@ -21,7 +22,6 @@ FINE_POINTS_PER_CYCLE = 800
 
 FIGURES = ("vce_peak_v", "pae_pct")
 KIT_ENCODING = "latin-1"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 HBT_LIB = re.compile(r"^[ \t]*\.lib[ \t]+(\S*cornerHBT\.lib)[ \t]+(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 EPI_CHARGE = re.compile(r"^(\+[ \t]*qco[ \t]*=[ \t]*)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
@@ -94,20 +94,15 @@ def epi_free_header(header, folder):
 
 
 def read_figures(log_path, names=FIGURES):
-    """The figures that a run printed as `name = value`, each exactly once and finite."""
+    """The named figures that a run printed as `name = value`, each once and finite."""
     try:
-        text = Path(log_path).read_text(errors="replace")
-    except OSError as error:
-        raise BenchError(f"{log_path}: cannot read ({error})") from None
-    figures = {}
-    for name in names:
-        lines = re.findall(rf"^{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text, re.MULTILINE)
-        if len(lines) != 1:
-            raise BenchError(f"{log_path}: {name} printed {len(lines)} times where once was expected")
-        if not re.fullmatch(NUMBER, lines[0]):
-            raise BenchError(f"{log_path}: {name} = {lines[0]} is not a number")
-        figures[name] = float(lines[0])
-    return figures
+        printed = runlog.read_figures(log_path)
+    except runlog.RunLogError as error:
+        raise BenchError(str(error)) from None
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise BenchError(f"{log_path}: no {', '.join(missing)} printed")
+    return {name: printed[name] for name in names}
 
 
 def change(first, second):
@@ -117,14 +112,19 @@ def change(first, second):
     return {name: abs(second[name] - first[name]) for name in first}
 
 
-def run_large(folder, name, header, netlist, step):
-    """One run of the large-signal deck in its own folder; returns its figures."""
+def run_deck(folder, name, text, output, names=FIGURES):
+    """One deck in its own folder under `folder`; returns the named figures of its log."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = f"{name}.sp"
-    (folder / deck).write_text(large_deck(header, netlist, step))
-    run_ngspice(folder, deck, "terminations_tran.txt")
-    return read_figures(folder / f"{name}.log")
+    (folder / deck).write_text(text)
+    run_ngspice(folder, deck, output)
+    return read_figures(folder / f"{name}.log", names)
+
+
+def run_large(folder, name, header, netlist, step):
+    """One run of the large-signal deck; returns its figures."""
+    return run_deck(folder, name, large_deck(header, netlist, step), "terminations_tran.txt")
 
 
 def bench_step():

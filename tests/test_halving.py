@@ -128,9 +128,9 @@ def test_figures_read_by_name(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (LOG.replace("pae_pct = 21.1736\n", ""), "pae_pct printed 0 times"),
-    (LOG + "pae_pct = 20.5\n", "pae_pct printed 2 times"),
-    (LOG.replace("2.36304", "nan"), "not a number"),
+    (LOG.replace("pae_pct = 21.1736\n", ""), "no pae_pct printed"),
+    (LOG + "pae_pct = 20.5\n", "pae_pct is printed twice"),
+    (LOG.replace("2.36304", "nan"), "not finite"),
     (LOG.replace("2.36304", "2.3.6"), "not a number"),
 ])
 def test_missing_or_garbled_figure_fails(tmp_path, text, message):
@@ -141,7 +141,7 @@ def test_missing_or_garbled_figure_fails(tmp_path, text, message):
 
 
 def test_missing_log_fails(tmp_path):
-    with pytest.raises(BenchError, match="cannot read"):
+    with pytest.raises(BenchError, match="no such file"):
         halving.read_figures(tmp_path / "none.log")
 
 
@@ -244,7 +244,7 @@ def test_bench_step_follows_signoff(bench_run):
     ({"SIGNOFF_TSTEP": "fast"}, "not a number"),
     ({"SIGNOFF_TSTEP": "-1e-12"}, "not a positive step"),
     ({"FAKE_BROKEN": "half"}, "stopped early"),
-    ({"FAKE_SILENT": "epi_free_fine"}, "pae_pct printed 0 times"),
+    ({"FAKE_SILENT": "epi_free_fine"}, "no pae_pct printed"),
     ({"SIGNOFF_NETLIST": "/none/cells.spice"}, "no such file"),
 ])
 def test_bench_fails_on_what_it_cannot_use(bench_run, env, message):
